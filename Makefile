@@ -1,0 +1,33 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ptat_gen startup ctat_gen error_amp pass_dev miller_comp divider ptat_dac cout
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists main test pytest signoff
+.DELETE_ON_ERROR:
+
+all: netlists main
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so an empty netlist is an error here
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM) -o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+main: netlists
+	signoff sim signoff/nukta_rail.toml main --corner tt
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q
+
+# every configuration in signoff/, each run whole
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done

@@ -1,0 +1,30 @@
+nukta_rail psrr: supply rejection at 2 mA
+.include netlist/ref_core.spice
+.include netlist/nukta_rail.spice
+.include benches/lib/trim_pins.spice
+
+* SUPPLY AND PINS
+* The trim pins follow the same supply, ripple included.
+vsrc vsrc 0 dc {vdd} ac 1
+rsup vsrc vdd 1
+xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
+xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+iload vout 0 dc 2m
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+echo "vout_v = $&vout_op"
+* An operating point off regulation makes the AC figure meaningless, so
+* nothing is printed then and the row fails for want of a figure.
+if abs(vout_op - 1.2) < 0.12
+  ac dec 20 1k 10meg
+  meas ac gain_100k find vdb(vout) at=100k
+  let psrr = -gain_100k
+  echo "psrr_db = $&psrr"
+else
+  echo "operating point not regulating"
+end
+.endc
+.end

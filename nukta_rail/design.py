@@ -1,0 +1,16 @@
+"""Design values that the trim procedure and the model take from the circuit."""
+
+from nukta_rail import divider_table
+from nukta_rail.trim import Design
+
+# ptat_dac: a fixed leg of 61 units and binary legs of 1 to 16 units, so
+# Isink(code) is proportional to 61 + code
+DAC_FIXED_UNITS = 61
+SINK_GAIN = tuple((DAC_FIXED_UNITS + code) / (DAC_FIXED_UNITS + 16) for code in range(32))
+
+DESIGN = Design(
+    tap_fraction=tuple(divider_table.K),
+    sink_gain=SINK_GAIN,
+    ptat_27=divider_table.P,
+    curvature=0.0,
+)

@@ -1,0 +1,131 @@
+import math
+
+import numpy as np
+import pytest
+
+from nukta_rail import benchpost
+from nukta_rail.measure import MeasurementError
+
+
+def write_startup(path, time, vout, ramp, vdd):
+    rows = [f"{t:.9e} {v:.9e} {t:.9e} {ramp:.9e} {t:.9e} {vdd:.9e}" for t, v in zip(time, vout)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def first_order(time, start, tau, final=1.2):
+    return final * (1 - np.exp(-np.maximum(time - start, 0) / tau))
+
+
+# START-UP
+
+def test_startup_known_answer(tmp_path, capsys):
+    ramp, vdd, tau = 1e-3, 1.8, 2e-6
+    time = np.linspace(0, ramp + 100e-6, 110001)
+    t0 = ramp * 1.5 / 1.8
+    write_startup(tmp_path / "startup_noload.txt", time, first_order(time, t0, tau), ramp, vdd)
+    write_startup(tmp_path / "startup_load.txt", time, first_order(time, t0, 2 * tau), ramp, vdd)
+    benchpost.startup(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["settle_us"]) == pytest.approx(2 * tau * math.log(100) * 1e6, rel=0.01)
+
+
+def test_startup_takes_the_slower_load_in_both_orders(tmp_path, capsys):
+    ramp, vdd = 1e-6, 1.5
+    time = np.linspace(0, 101e-6, 20201)
+    for slow in ("startup_noload.txt", "startup_load.txt"):
+        fast = "startup_load.txt" if slow == "startup_noload.txt" else "startup_noload.txt"
+        write_startup(tmp_path / slow, time, first_order(time, ramp, 4e-6), ramp, vdd)
+        write_startup(tmp_path / fast, time, first_order(time, ramp, 1e-6), ramp, vdd)
+        benchpost.startup(tmp_path)
+        out = capsys.readouterr().out
+        settle = float(out.split("settle_us = ")[1].split()[0])
+        assert settle == pytest.approx(4 * math.log(100), rel=0.01)
+
+
+def test_startup_dead_rail_fails_the_row(tmp_path, capsys):
+    ramp, vdd = 1e-3, 1.5
+    time = np.linspace(0, ramp + 100e-6, 11001)
+    dead = np.full_like(time, 0.002)
+    write_startup(tmp_path / "startup_noload.txt", time, dead, ramp, vdd)
+    write_startup(tmp_path / "startup_load.txt", time, first_order(time, ramp, 1e-6), ramp, vdd)
+    benchpost.startup(tmp_path)
+    out = capsys.readouterr().out
+    settle = float(out.split("settle_us = ")[1].split()[0])
+    assert settle == pytest.approx(100.0, rel=1e-3)
+    assert "not regulating" in out
+
+
+def test_startup_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        benchpost.startup(tmp_path)
+
+
+# STABILITY
+
+def write_ac(path, frequency, first, second):
+    rows = [f"{f:.9e} {a.real:.9e} {a.imag:.9e} {f:.9e} {b.real:.9e} {b.imag:.9e}"
+            for f, a, b in zip(frequency, first, second)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_stability_of_an_ideal_probe(tmp_path, capsys):
+    # An ideal driver and an infinite load: with 1 V in series, v(x) = T/(1+T)
+    # and no probe current; the injected current all flows into the driver.
+    frequency = np.logspace(1, 9, 641)
+    s = 1j * frequency
+    loop = 1000 / ((1 + s / 1e3) * (1 + s / 5e6))
+    zeros = np.zeros_like(loop)
+    write_ac(tmp_path / "voltage_run.txt", frequency, loop / (1 + loop), zeros)
+    write_ac(tmp_path / "current_run.txt", frequency, zeros, zeros)
+    benchpost.stability(tmp_path)
+    out = capsys.readouterr().out
+    pm = float(out.split("pm_deg = ")[1].split()[0])
+    unity = float(out.split("ugf_mhz = ")[1].split()[0])
+    # two poles at 1 kHz and 5 MHz with a DC gain of 1000: |T| = 1 near 0.98 MHz
+    expected = 1e6 / math.sqrt(1 + (0.98e6 / 5e6) ** 2)
+    assert unity == pytest.approx(expected / 1e6, rel=0.01)
+    phase = math.degrees(math.atan(expected / 1e3) + math.atan(expected / 5e6))
+    assert pm == pytest.approx(180 - phase, abs=0.5)
+
+
+def test_stability_garbled_run_fails(tmp_path):
+    (tmp_path / "voltage_run.txt").write_text("1 2 3\n")
+    (tmp_path / "current_run.txt").write_text("1 2 3 4 5 6\n")
+    with pytest.raises(MeasurementError):
+        benchpost.stability(tmp_path)
+
+
+# NOISE
+
+def test_noise_groups_devices_by_block(tmp_path, capsys):
+    (tmp_path / "noise_totals.txt").write_text(
+        "onoise_total = 5.0e-05\n"
+        "onoise_total.m.xdut.xloop.xcore.xptat.xm1.msky130_fd_pr__pfet_01v8_lvt = 3.0e-05\n"
+        "onoise_total.m.xdut.xloop.xcore.xptat.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.9e-05\n"
+        "onoise_total.m.xdut.xloop.xcore.xptat.xm1.msky130_fd_pr__pfet_01v8_lvt.id = 0.5e-05\n"
+        "onoise_total.m.xdut.xloop.xcore.xptat.xm2.msky130_fd_pr__pfet_01v8_lvt = 4.0e-05\n"
+        "onoise_total_r.xdut.xloop.xdiv.xr2.rbody = 1.0e-05\n"
+        "onoise_total_r.xdut.xloop.xdiv.xr2.rbody_thermal = 1.0e-05\n"
+        "onoise_total_r.xdut.xloop.xdiv.xr2.rbody_1overf = 0\n"
+        "onoise_total_r.rsup = 2.0e-06\n"
+        "onoise_total_r.rsup_thermal = 2.0e-06\n")
+    benchpost.noise(tmp_path)
+    out = capsys.readouterr().out
+    assert "noise_ptat_gen_uvrms = 50" in out
+    assert "noise_divider_uvrms = 10" in out
+    assert "noise_testbench_uvrms = 2" in out
+    assert "vn_uvrms = 50" in out
+
+
+def test_noise_without_resistor_thermal_noise_fails(tmp_path):
+    (tmp_path / "noise_totals.txt").write_text(
+        "onoise_total = 5.0e-05\n"
+        "onoise_total_r.xdut.xloop.xdiv.xr2.r1_thermal = 0\n")
+    with pytest.raises(MeasurementError):
+        benchpost.noise(tmp_path)
+
+
+def test_noise_garbled_file_fails(tmp_path):
+    (tmp_path / "noise_totals.txt").write_text("onoise_total 5.0e-05\n")
+    with pytest.raises(MeasurementError):
+        benchpost.noise(tmp_path)
