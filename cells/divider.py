@@ -33,6 +33,9 @@ TNOM = 30.0
 TEMP = 27.0
 L_GRID = 0.01
 
+# FEED-FORWARD
+FEEDFORWARD_SIDE = 31.5    # um, cap_mim_m3_1 from vout to fb_sense
+
 # SWITCHES AND BUFFERS
 SWITCH_L = 0.42
 SWITCH_W = {1: 0.7, 2: 1, 3: 1.5, 4: 2, 5: 3}  # um by level, leaves first
@@ -138,6 +141,14 @@ class Sheet:
         self.label(x + 20, y, b)
         self.text(note, x + 60, y - 10, 0.2)
 
+    def mim(self, name, x, y, side, top, bottom, note):
+        self.lines.append(
+            f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
+            f"{{name={name}\nmodel=cap_mim_m3_1\nW={side}\nL={side}\nMF=1\nspiceprefix=X}}")
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
+        self.text(note, x + 40, y - 10, 0.2)
+
     def wire_load(self, name, x, y, net, farads):
         self.lines.append(
             f"C {{capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={farads}\nfootprint=1206\ndevice=\"ceramic capacitor\"}}")
@@ -225,6 +236,12 @@ def schematic(d):
             parents.append(parent)
         children = parents
         x += 600
+
+    # FEED-FORWARD CAPACITOR
+    # Bypasses R2 and the tree above the unity-gain frequency, which lifts the
+    # no-load phase margin. The bottom plate sits on vout, the low-impedance side.
+    sheet.mim("CFF", x, 0, FEEDFORWARD_SIDE, "fb_sense", "vout",
+              f"{FEEDFORWARD_SIDE} um square, about 2 pF: phase lead at no load, more lowers the 2 mA gain margin")
     return sheet
 
 

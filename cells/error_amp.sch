@@ -7,7 +7,7 @@ E {}
 T {W/L 8/4: bias diode for the 2 uA sunk from ibias, long so the copies hold their ratio at 1.5 V} -120 -480 0 0 0.2 0.2 {}
 T {W/L 13/4: 1.6 x the diode, about 3.3 uA tail} 200 -480 0 0 0.2 0.2 {}
 T {W/L 0.42/2: about 0.2 uA for the cascode bias} 500 -480 0 0 0.2 0.2 {}
-T {W/L 8/1 standard Vt: high ro sets the DC gain} 820 -480 0 0 0.2 0.2 {}
+T {W/L 4/1 standard Vt: long for ro, narrow to keep the pg pole above 60 MHz} 820 -480 0 0 0.2 0.2 {}
 T {same as MP1} 1180 -480 0 0 0.2 0.2 {}
 T {W/L 0.42/8: weak pull-up, only wins while vcn is low} 1420 -480 0 0 0.2 0.2 {}
 T {W/L 20/1, 2 fingers: weak inversion at 1.8 uA, tail still 0.1 V above x1 at 0.3 V input and 125 C} 160 -280 0 0 0.2 0.2 {}
@@ -15,7 +15,7 @@ T {same as MIN} 580 -280 0 0 0.2 0.2 {}
 T {W/L 6/0.5: low Vgs keeps MN1 out of triode} 1100 -280 0 0 0.2 0.2 {}
 T {same as MC1} 1480 -280 0 0 0.2 0.2 {}
 T {W/L 3/0.5 lvt: low x level for the 0.3 V input} -120 70 0 0 0.2 0.2 {}
-T {W 1.95: 0.65 of the diode sets first-stage gain near 4} 200 70 0 0 0.2 0.2 {}
+T {W 1.65: 0.55 of the diode, first-stage gain near 3 with Gm flat to 43 MHz} 200 70 0 0 0.2 0.2 {}
 T {same as MX1} 580 70 0 0 0.2 0.2 {}
 T {same as ML1} 880 70 0 0 0.2 0.2 {}
 T {W 5.4: 1.8 x the diode, about 1.9 uA per output branch} 1100 70 0 0 0.2 0.2 {}
@@ -56,12 +56,12 @@ C {lab_pin.sym} 620 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 -370 0 0 {name=l11 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 620 -400 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MP1 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MP1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -400 0 0 {name=l14 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 -370 0 0 {name=l15 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 -400 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MP2 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MP2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -400 0 0 {name=l18 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 -370 0 0 {name=l19 sig_type=std_logic lab=vg}
@@ -96,12 +96,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l41 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -20 0 0 0 {name=l42 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 20 30 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MX1 W=1.95 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MX1 W=1.65 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l45 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 280 0 0 0 {name=l46 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 320 30 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MX2 W=1.95 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MX2 W=1.65 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l49 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 580 0 0 0 {name=l50 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 620 30 0 0 {name=l51 sig_type=std_logic lab=vss}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Start-up for ptat_gen with a current-sensing release} -500 -400 0 0 0.5 0.5 {}
 T {SENSE} -100 -300 0 0 0.4 0.4 {}
-T {W/L 2.5/5: a quarter of MN2, 3 times the pull-up current when running} 40 140 0 0 0.2 0.2 {}
+T {W/L 2.5/10 with RSS: a quarter of MN2, releases once the core carries a good part of its current} 40 140 0 0 0.2 0.2 {}
 T {5x5 um: lifts x with a fast supply ramp} 320 140 0 0 0.2 0.2 {}
 T {16 in series, W/L 0.6/20 each: 50 to 130 nA, the residual branch current} 640 -260 0 0 0.2 0.2 {}
 T {pull-up stack} 890 -260 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ C {iopin.sym} -500 -260 0 0 {name=p2 lab=vss}
 C {iopin.sym} -500 -220 0 0 {name=p3 lab=start}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MS1
 W=2.5
-L=5
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,7 +61,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=start}
-C {lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=ssense}
 C {lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CX model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l5 sig_type=std_logic lab=vdd}
@@ -584,3 +584,13 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 200 1340 0 0 {name=l121 sig_type=std_logic lab=y}
 C {lab_pin.sym} 200 1400 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {W/L 0.35/300: degenerates MS1 like RS2 degenerates MN2. Without it MS1 releases at a few tens of nA and the core then creeps up for 20 us.} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RSS
+W=0.35
+L=300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 330 0 0 {name=l201 sig_type=std_logic lab=ssense}
+C {lab_pin.sym} 0 390 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 360 0 0 {name=l203 sig_type=std_logic lab=vss}

@@ -1,10 +1,14 @@
 error_amp, pass_dev and miller_comp in the regulator loop
 
 .param iload=0
-.param vctat=0.42
-.param tap=0.8
+.param vctat=0.3954
+.param tap=0.78
+.param r2=20e3
+.param r1=59e3
 .param vfb={vctat/tap}
-.param isink={(1.2 - (1 + 19.6/45.7)*vfb)/19.6e3}
+.param isink={(1.2 - (1 + r2/r1)*vfb)/r2}
+.param cff_force=0
+.param cff_sense=0
 
 * DEVICES UNDER TEST
 x1 vdd 0 inp inn ibias vg error_amp
@@ -13,20 +17,25 @@ x3 vg vout miller_comp
 x4 vout 0 cout
 
 * DIVIDER
-* res_high_po at 325 ohm/sq on W=1, R2 19.6k, R1 45.7k with the tap at 0.8 of R1
-xr2 vout fb_force 0 sky130_fd_pr__res_high_po W=1 L={19.6e3/325}
-xr1b fb_force tap 0 sky130_fd_pr__res_high_po W=1 L={(1 - tap)*45.7e3/325}
-xr1a tap 0 0 sky130_fd_pr__res_high_po W=1 L={tap*45.7e3/325}
+* res_high_po at 325 ohm/sq on W=1, with the tap at 0.78 of R1 as at mid-scale
+xr2 vout fb_force 0 sky130_fd_pr__res_high_po W=1 L={r2/325}
+xr1b fb_force tap 0 sky130_fd_pr__res_high_po W=1 L={(1 - tap)*r1/325}
+xr1a tap 0 0 sky130_fd_pr__res_high_po W=1 L={tap*r1/325}
 
 * BENCH STAND-INS
 * ideal sources stand in for ptat_dac (isink), ctat_gen (vctat) and ptat_gen (ibias)
-* isink follows vctat so that vout stays near 1.2 V, 23 uA at the typical 0.42 V
+* isink follows vctat so that vout stays near 1.2 V, 26 uA at the typical 0.3954 V
 isink fb_force 0 {isink}
 vinn inn 0 {vctat}
 * ibias is PTAT like the ptat_gen output, 2 uA at 27 C
 bibias ibias 0 i = 2u*(temper + 273.15)/300.15
 iload vout 0 {iload}
 vdd vdd 0 {vdd}
+* the switch tree loads the tap with about 0.5 pF
+ctree tap 0 0.5p
+* candidate feed-forward capacitors, a MIM in the divider, to fb_force or to the tap
+cffa vout fb_force {cff_force}
+cffb vout tap {cff_sense}
 
 * LOOP BREAK
 * Middlebrook injection between the tap and the amplifier input

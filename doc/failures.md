@@ -44,6 +44,23 @@ tool failures that could have hidden a design fault are kept here too.
   ideal amplifier caught it. The whole-circuit stability testbench now uses one
   Tian formula, tested against a known loop.
 
+- **Phase margin at no load of 34 to 45 deg in the whole circuit.** The pass
+  device's no-load pole (about 0.76 MHz with 100 pF) sits below the 1.2 to
+  1.5 MHz unity-gain frequency, and Gm/Cc cannot come down because it sets the
+  rejection at 100 kHz. Even an ideal transconductor gave only 41 deg at
+  fast_hot. Fixed with a 2 pF MIM from vout to fb_sense inside the divider,
+  which adds phase lead and bypasses the tree pole, and with Cc reduced to
+  2.6 pF and the amplifier's Gm roll-off moved from 31 to 44 MHz at tt. The
+  same capacitor across R2 gave only 45 deg and cut the 2 mA gain margin to
+  10.4 dB, because the lead it gives is bounded by (R1 + R2)/R1.
+- **Input pair near triode at ff, 125 C with a 0.3 V input.** The lvt PMOS
+  threshold falls to about 0.2 V, so the tail sits at 0.54 V against 0.43 V on
+  the load diodes, and the DC gain at fast_hot is 46 dB instead of 60. Not fixed
+  in this cut. A folded first stage is the candidate.
+- **A wider pass device does not buy rejection.** 200 to 250 µm lowered the
+  2 mA gain margin to 8 to 10 dB and gained 0.1 dB of rejection at fast_hot, so
+  W stays at 150 µm.
+
 ## Testbenches
 
 - **PTAT reference current read as zero.** The ptat_start testbench took its
