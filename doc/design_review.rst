@@ -25,8 +25,10 @@ what now covers it.
    * - A nulling zero placed at the no-load output pole keeps the loop gain flat above it,
        and at 2 mA the crossover moves past the mirror poles (PM 8 to 44 deg).
      - blocking
-     - Gm·β·Rz below one, zero near the unity-gain frequency, 35 µA no-load pass current,
-       Cc near 4 pF and internal poles above 40 MHz. 2 mA is checked as well as no load.
+     - Gm·β·Rz below one, zero near the unity-gain frequency, 35 µA no-load pass current
+       and internal poles above 40 MHz. 2 mA is checked as well as no load. The built
+       circuit has Cc 2.6 pF with Rz 13.9 kΩ and a 2 pF feed-forward capacitor from vout to
+       the tap, because the no-load pole alone left 34 to 42 deg.
      - phase_margin and gain_margin at 0 and 2 mA at every corner. The stability testbench
        also prints the unity-gain frequency.
    * - Taps on the low side of R1 cannot be reached, since k = Vctat/Vfb stays above 0.73.

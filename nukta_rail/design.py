@@ -8,7 +8,7 @@ from nukta_rail.trim import Design
 DAC_FIXED_UNITS = 61
 SINK_GAIN = tuple((DAC_FIXED_UNITS + code) / (DAC_FIXED_UNITS + 16) for code in range(32))
 
-# Second-order term of the trimmed output at tt and 1.8 V, from a quadratic fit of
+# Second-order term of the trimmed output at tt and 1.8 V, rounded from quadratic fits of
 # the trim testbench's trimmed sweep (-40 to 125 C).
 CURVATURE = -2.0e-6   # V/K^2
 

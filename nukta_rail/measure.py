@@ -12,8 +12,7 @@ class MeasurementError(ValueError):
 
 # READING NGSPICE OUTPUT
 
-def read_columns(path, count):
-    """Read a wrdata file: pairs of (scale, value) columns, `count` signals."""
+def _read_rows(path, width):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
@@ -25,14 +24,20 @@ def read_columns(path, count):
             values = [float(word) for word in line.split()]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number row: {line!r}")
-        if len(values) != 2 * count:
-            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
+        if len(values) != width:
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {width}")
         rows.append(values)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite value")
+    return path, data
+
+
+def read_columns(path, count):
+    """Read a wrdata file: pairs of (scale, value) columns, `count` signals."""
+    path, data = _read_rows(path, 2 * count)
+    if len(data) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
     scale = data[:, 0]
     for column in range(2, 2 * count, 2):
         if not np.allclose(data[:, column], scale, rtol=1e-9, atol=0):
@@ -42,42 +47,17 @@ def read_columns(path, count):
 
 def read_point(path):
     """Read the value of a one-row, one-signal wrdata file, as written after an operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != 2:
-        raise MeasurementError(f"{path}: expected one row of two columns")
-    try:
-        value = float(rows[0][1])
-    except ValueError:
-        raise MeasurementError(f"{path}: not a number {rows[0][1]!r}")
-    if not math.isfinite(value):
-        raise MeasurementError(f"{path}: non-finite value")
-    return value
+    path, data = _read_rows(path, 2)
+    if len(data) != 1:
+        raise MeasurementError(f"{path}: expected one row")
+    return float(data[0, 1])
 
 
 def read_complex_columns(path, count):
     """Read a wrdata file of complex AC vectors: (f, re, im) per signal."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number row: {line!r}")
-        if len(values) != 3 * count:
-            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {3 * count}")
-        rows.append(values)
-    if len(rows) < 2:
+    path, data = _read_rows(path, 3 * count)
+    if len(data) < 2:
         raise MeasurementError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite value")
     return data[:, 0], [data[:, k + 1] + 1j * data[:, k + 2] for k in range(0, 3 * count, 3)]
 
 

@@ -129,3 +129,42 @@ def test_noise_garbled_file_fails(tmp_path):
     (tmp_path / "noise_totals.txt").write_text("onoise_total 5.0e-05\n")
     with pytest.raises(MeasurementError):
         benchpost.noise(tmp_path)
+
+
+# PTAT START-UP
+
+def write_ptat(folder, time, current, running, ramp, vdd, branch=100e-9):
+    rows = [f"{t:.9e} {i:.9e} {t:.9e} {branch:.9e} {t:.9e} {-branch / 2:.9e} "
+            f"{t:.9e} {ramp:.9e} {t:.9e} {vdd:.9e}" for t, i in zip(time, current)]
+    (folder / "ptat_start.txt").write_text("\n".join(rows) + "\n")
+    (folder / "running.txt").write_text(f" 0 {running:.9e}\n")
+
+
+def test_ptat_start_known_answer(tmp_path, capsys):
+    ramp, vdd, tau = 1e-6, 1.8, 3e-6
+    time = np.linspace(0, 101e-6, 20201)
+    t0 = ramp * 1.5 / 1.8
+    write_ptat(tmp_path, time, first_order(time, t0, tau, 4.5e-6), 4.5e-6, ramp, vdd)
+    benchpost.ptat_start(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("settle_us = ")[1].split()[0]) == pytest.approx(
+        tau * math.log(50) * 1e6, rel=0.01)
+    assert float(out.split("branch_na = ")[1].split()[0]) == pytest.approx(100, rel=1e-3)
+
+
+def test_ptat_start_dead_generator_fails_the_row(tmp_path, capsys):
+    ramp, vdd = 1e-3, 1.5
+    time = np.linspace(0, ramp + 100e-6, 11001)
+    write_ptat(tmp_path, time, np.full_like(time, 3e-12), 4.5e-6, ramp, vdd)
+    benchpost.ptat_start(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("settle_us = ")[1].split()[0]) == pytest.approx(100.0, rel=1e-3)
+    assert "is not the running" in out
+
+
+def test_ptat_start_without_reference_fails(tmp_path):
+    time = np.linspace(0, 101e-6, 2021)
+    write_ptat(tmp_path, time, first_order(time, 1e-6, 1e-6, 4.5e-6), 4.5e-6, 1e-6, 1.8)
+    (tmp_path / "running.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benchpost.ptat_start(tmp_path)

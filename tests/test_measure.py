@@ -201,3 +201,17 @@ def test_rms_sum():
     assert measure.rms_sum([3.0, 4.0]) == pytest.approx(5.0)
     with pytest.raises(MeasurementError):
         measure.rms_sum([3.0, -1.0])
+
+
+def test_read_point(tmp_path):
+    point = tmp_path / "point.txt"
+    point.write_text(" 0.0 4.5e-06\n")
+    assert measure.read_point(point) == 4.5e-06
+    point.write_text(" 0.0 4.5e-06\n 1.0 4.6e-06\n")
+    with pytest.raises(MeasurementError):
+        measure.read_point(point)
+    point.write_text(" 0.0 nan\n")
+    with pytest.raises(MeasurementError):
+        measure.read_point(point)
+    with pytest.raises(MeasurementError):
+        measure.read_point(tmp_path / "absent.txt")

@@ -46,7 +46,39 @@ The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/nukta_rail.toml` on the schematic
+netlists, with every block as transistors and estimated wire loads. No block is drawn
+yet, so no figure comes from an extracted layout, and the model is not built yet. Each is
+the worst over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and fast_hot
+(ff, 1.98 V, 125 °C), and over 30 mismatch samples at tt where the row has them. The trim
+error at slow_cold and fast_hot comes from the same run, read by `make corner-check`.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| output error after trim, -40 to 125 °C, 1.5 to 1.98 V, no load | ±2 % | 1.27 % | fast_hot |
+| output error before trim, same sweep (reported) | | 2.11 % | tt |
+| output error at mid-scale codes, tt (design centre) | 2 % | 0.05 % | tt |
+| output error at mid-scale codes, every corner at -40 and 125 °C | 10 % | 2.11 % | tt, 125 °C |
+| line regulation, 1.5 to 1.98 V, 2 mA | 1 %/V | 0.32 %/V | slow_cold |
+| supply rejection at 100 kHz, 2 mA, 1.5 V | 20 dB | 23.9 dB | slow_cold |
+| phase margin, 0 and 2 mA, 100 pF | 45° | 52.9° | tt, 0 mA |
+| gain margin, 0 and 2 mA, 100 pF | 10 dB | 12.8 dB | tt, 2 mA |
+| start-up after 1 µs and 1 ms ramps, to 1 % | 30 µs | 15.3 µs | slow_cold, 1 µs |
+| PTAT generator start-up, to 2 % | 30 µs | 13.3 µs | slow_cold, 1 µs |
+| start-up branch current once running | 200 nA | 133 nA | fast_hot |
+| output noise, 0.1 to 10 kHz, 2 mA (.noise) | 150 µVrms | 84 µVrms | fast_hot |
+| quiescent current, 1.8 V, 27 °C, no load | 80 µA | 68.5 µA | ff process |
+| box temperature coefficient after trim, tt (stretch) | 100 ppm/°C | 86 ppm/°C | tt |
+| undershoot, 0.1 to 2 mA in 1 µs (stretch) | 150 mV | 36 mV | fast_hot |
+| model against transistors after trim | 3 mV | not built | |
+
+The plots come from the same run: the output over temperature before and after trim at
+1.8 V (doc/trim_vout.png), the loop gain at 0 and 2 mA (doc/loop_gain.png) and the
+start-up on the 1 µs ramp with 2 mA (doc/startup.png). `make plots` draws them again
+from the last run.
+
+Open items stand in `signoff/pending`, which CI prints. The start-up on a 1 µs ramp
+overshoots to 1.58 V at tt for about 0.5 µs, which no row bounds (doc/failures.md).
 
 ## Working with it
 
@@ -62,7 +94,9 @@ On a fresh machine two commands do all the set-up and the work:
     bash .ci/run    # installs the Python packages, runs the tests and the whole sign-off
 
 `.ci/run` ends in `make test`, which runs pytest, `signoff run` on every configuration in
-`signoff/` and `make corner-check`.
+`signoff/` and `make corner-check`. While designing, `signoff sim signoff/nukta_rail.toml
+BENCH --corner tt` runs one testbench at one corner. A deck run by hand in plain ngspice
+needs the kit's `.spiceinit` settings (`set ngbehavior=hsa`), which `signoff` supplies.
 
 | folder | contents |
 |---|---|
@@ -72,7 +106,7 @@ On a fresh machine two commands do all the set-up and the work:
 | nukta_rail/ | trim procedure, trim testbench, measurements and post-processing |
 | tests/ | pytest, with test inputs in tests/cases/ |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, plots |
 
 ## Trim
 

@@ -3,6 +3,46 @@
 Each entry is a failure met while designing, with its cause and the fix. Bench and
 tool failures that could have hidden a design fault are kept here too.
 
+## Reference generators
+
+- **Start-up stalled at slow_cold.** The first branch injected through a weak
+  NMOS and released before the cascode bias branches were up, so the core sat
+  at a few nA. Fixed with a PMOS injector driven by an inverter, injection kept
+  below the sense trip point, and a hysteresis stack that doubles the pull-up
+  while injecting.
+- **Start-up re-engaged during the line sweep at ss, -40 C, 1.98 V.** The
+  pull-up current grows with vdd and overtook a sense device of one tenth of
+  MN2. The sense device was raised to a quarter of MN2.
+- **Start-up branch left 206 nA at fast_hot.** An lvt 2/0.5 injector leaked
+  while off. A long series injector stack replaced it.
+- **Core supply sensitivity of 7.4 %/V without cascodes.** Cascodes were added,
+  and the idac cascode was widened to 40/1 (now 45/1) because it was squeezed at
+  1.5 V.
+- **ictat supply sensitivity of 7 to 10 %/V.** The lvt PMOS in weak inversion
+  has an Early voltage near 13 V. A cascode on its own bias brings it to 1.1 to
+  2.1 %/V, still over the 1 %/V block target. Its effect on Vctat is under
+  0.4 mV/V.
+- **Vctat moved 4 mV/V.** The follower's drain was tied to vdd. A cascode (MC5)
+  now sits between them, so the CTAT generator has six NMOS where the paper's
+  has four (the follower is two long devices in series).
+- **First CTAT topology moved ±30 mV for ±20 % bias.** A diode stack with a
+  triode load was replaced by the follower with a mirrored sink, whose
+  overdrive cancels the stack's. ±20 % of bias now moves Vctat by about 5 mV.
+- **Output noise of 185 uVrms at tt.** Flicker noise of the PTAT core's NMOS
+  mirror (10/5 in moderate inversion) gave 175 uVrms alone. The mirror is now
+  10/10 with 100 kOhm source resistors, which lowers its gm/I without adding gate
+  capacitance on `start`. ptat_gen now gives 55 uVrms of 74 at tt.
+- **Strong-inversion mirror would not start.** A 7/40 mirror needed 0.85 V on
+  `start`, but the sense device released the injector at 0.6 V, and the large
+  gate area slowed the node. Source degeneration replaced the long channels,
+  and the sense device got its own source resistor.
+- **MN1 in triode after the mirror change.** With 0.21 V across it the PTAT
+  current fell 11 %. The NMOS cascodes became lvt devices and the cascode bias
+  a stack of three long devices.
+- **150 kOhm source resistors broke the idac line sensitivity.** At 1.5 V, ff,
+  125 C the drop reached 0.42 V and the idac cascode left saturation (3.4 %/V).
+  The resistors are 100 kOhm.
+
 ## Divider and DAC
 
 - **Feedback tree pole at 7 to 8 MHz (tt).** The first tree used 62 switches of
@@ -60,6 +100,15 @@ tool failures that could have hidden a design fault are kept here too.
 - **A wider pass device does not buy rejection.** 200 to 250 µm lowered the
   2 mA gain margin to 8 to 10 dB and gained 0.1 dB of rejection at fast_hot, so
   W stays at 150 µm.
+
+## Whole circuit
+
+- **Start-up overshoot, open.** On the 1 µs ramp with 2 mA the output rises to
+  1.58 V at tt and 1.34 V at slow_cold before the loop takes hold, for about
+  0.5 µs (doc/startup.png). The amplifier releases vg once it is biased, while the
+  100 pF node is still charging through the fully-on pass device. No row bounds
+  this, and it is not fixed in this cut. A slower release of vg or a soft-start
+  on the CTAT input are the candidates.
 
 ## Testbenches
 
