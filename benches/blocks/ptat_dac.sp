@@ -8,7 +8,7 @@ x1 vdd 0 iin isink ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptat_dac
 vsup vdd 0 {vdd}
 
 * BENCH STAND-INS: ptat_gen idac copy and the fb_force node
-iref vdd iin 4u
+iref vdd iin 4.5u
 vfb isink 0 {vsink}
 
 * TRIM PINS THROUGH 1 KOHM
