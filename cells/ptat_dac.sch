@@ -6,7 +6,7 @@ S {}
 E {}
 T {PTAT current DAC: Isink(c) = Isink(16) * (61 + c) / 77} -500 -300 0 0 0.5 0.5 {}
 T {MIRROR} -100 -120 0 0 0.4 0.4 {}
-T {27 x 0.79/16: ratio 5.7 at code 16 (26 uA from a 4.5 uA idac), L 16 for flicker noise, Vov below 0.25 V at fast_hot} 40 -60 0 0 0.2 0.2 {}
+T {27 x 0.79/16: ratio 5.7 at code 16 (26 uA from a 4.5 uA idac), L 16 for flicker noise, Vov 235 mV at fast_hot with a 4.5 uA feed} 40 -60 0 0 0.2 0.2 {}
 T {always on, 1 um per LSB unit so every source sees the same drop} 40 240 0 0 0.2 0.2 {}
 T {fixed leg, 61 LSB units: code 0 at -20.8 %} 340 -60 0 0 0.2 0.2 {}
 T {always on, 1 um per LSB unit} 340 240 0 0 0.2 0.2 {}

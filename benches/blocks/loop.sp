@@ -8,7 +8,7 @@ error_amp, pass_dev and miller_comp in the regulator loop
 .param vfb={vctat/tap}
 .param isink={(1.2 - (1 + r2/r1)*vfb)/r2}
 .param cff_force=0
-.param cff_sense=0
+.param cff_sense=2p
 
 * DEVICES UNDER TEST
 x1 vdd 0 inp inn ibias vg error_amp
@@ -33,7 +33,8 @@ iload vout 0 {iload}
 vdd vdd 0 {vdd}
 * the switch tree loads the tap with about 0.5 pF
 ctree tap 0 0.5p
-* candidate feed-forward capacitors, a MIM in the divider, to fb_force or to the tap
+* feed-forward capacitor: cff_sense stands in for the divider's 2 pF MIM to the tap,
+* cff_force is the rejected place across R2
 cffa vout fb_force {cff_force}
 cffb vout tap {cff_sense}
 

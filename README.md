@@ -50,8 +50,9 @@ All figures below come from one `signoff run signoff/nukta_rail.toml` on the sch
 netlists, with every block as transistors and estimated wire loads. No block is drawn
 yet, so no figure comes from an extracted layout, and the model is not built yet. Each is
 the worst over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and fast_hot
-(ff, 1.98 V, 125 °C), and over 30 mismatch samples at tt where the row has them. The trim
-error at slow_cold and fast_hot comes from the same run, read by `make corner-check`.
+(ff, 1.98 V, 125 °C), and over 30 mismatch samples at tt where the row has them. The trimmed
+error and the PTAT start-up at slow_cold and fast_hot come from the same run, read by
+`make corner-check`.
 
 | row | limit | worst | where |
 |---|---|---|---|

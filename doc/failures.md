@@ -31,7 +31,8 @@ tool failures that could have hidden a design fault are kept here too.
 - **Output noise of 185 uVrms at tt.** Flicker noise of the PTAT core's NMOS
   mirror (10/5 in moderate inversion) gave 175 uVrms alone. The mirror is now
   10/10 with 100 kOhm source resistors, which lowers its gm/I without adding gate
-  capacitance on `start`. ptat_gen now gives 55 uVrms of 74 at tt.
+  capacitance on `start`. In the noise testbench at tt, ptat_gen now gives
+  55 uVrms of 74.
 - **Strong-inversion mirror would not start.** A 7/40 mirror needed 0.85 V on
   `start`, but the sense device released the injector at 0.6 V, and the large
   gate area slowed the node. Source degeneration replaced the long channels,
@@ -105,10 +106,8 @@ tool failures that could have hidden a design fault are kept here too.
 
 - **Start-up overshoot, open.** On the 1 µs ramp with 2 mA the output rises to
   1.58 V at tt and 1.34 V at slow_cold before the loop takes hold, for about
-  0.5 µs (doc/startup.png). The amplifier releases vg once it is biased, while the
-  100 pF node is still charging through the fully-on pass device. No row bounds
-  this, and it is not fixed in this cut. A slower release of vg or a soft-start
-  on the CTAT input are the candidates.
+  0.5 µs (doc/startup.png). The cause has not been traced in simulation yet. No
+  row bounds this, and it is not fixed in this cut.
 
 ## Testbenches
 
