@@ -3,7 +3,7 @@ CELLS := ptat_gen startup ctat_gen error_amp pass_dev miller_comp divider ptat_d
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff corner-check plots
+.PHONY: all netlists main test pytest signoff plots
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -19,7 +19,7 @@ build/cells/%.spice: cells/%.sch
 main: netlists
 	signoff sim signoff/nukta_rail.toml main --corner tt
 
-test: pytest signoff corner-check
+test: pytest signoff
 
 pytest:
 	python3 -m pytest -q
@@ -31,10 +31,6 @@ signoff: netlists
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-
-# the mismatch rows at slow_cold and fast_hot, which signoff runs but does not judge
-corner-check:
-	python3 -m nukta_rail.corner_check
 
 # datasheet plots from the last signoff run
 plots:

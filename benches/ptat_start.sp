@@ -1,30 +1,23 @@
-nukta_rail ptat_start: PTAT generator and start-up branch on a supply ramp
-.param ramp=1u
+nukta_rail ptat_start: PTAT generator and start-up branch inside the macro on a supply ramp
+.include netlist/ref_core.spice
+.include netlist/nukta_rail.spice
+.include benches/lib/trim_pins.spice
 
-* SUPPLY
+.param ramp=1u
+.param rload=1g
+
+* SUPPLY AND PINS
 vsrc vsrc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 1
+xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
 
-* GENERATOR, START-UP AND THEIR REAL LOADS
-* The start-up branch has its own ammeters on its supply pin and on start.
-xptat vdd 0 start iamp ictat idac_out ptat_gen
+* The macro with ammeters on the start-up branch's supply pin and on the PTAT
+* current that the core hands to the DAC.
+xdut vdd vdd_start 0 vout fb_sense fb_sense idac idac_dac
++ d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail_open
 vbranch vdd vdd_start 0
-vstartpin start start_branch 0
-xstart vdd_start 0 start_branch startup
-xctat vdd 0 ictat vctat ctat_gen
-xamp vdd 0 vctat vctat iamp vg error_amp
-vidac idac_out idac 0
-xdac vdd 0 idac fb_force p4 p3 p2 p1 p0 ptat_dac
-
-* fb_force held at its regulating level, as a testbench stand-in for the divider
-vforce fb_force 0 0.52
-
-* ptrim at mid-scale (10000) through 1 kOhm
-rp4 vsrc p4 1k
-rp3 p3 0 1k
-rp2 p2 0 1k
-rp1 p1 0 1k
-rp0 p0 0 1k
+vidac idac idac_dac 0
+rload vout 0 {rload}
 
 * ramp and supply as node voltages for the post-processing
 vramp pramp 0 {ramp}
@@ -32,7 +25,7 @@ vlevel plevel 0 {vdd}
 
 * The reference operating point is steered to the running state, so that it
 * does not depend on the start-up branch under test.
-.nodeset v(start)=0.6 v(xptat.pg)={vdd - 0.7}
+.nodeset v(xdut.xcore.start)=0.6 v(xdut.xcore.xptat.pg)={vdd - 0.7}
 
 .tran 20n {ramp + 100u}
 
@@ -41,8 +34,8 @@ set num_threads=1
 op
 wrdata running.txt i(vidac)
 destroy all
-save i(vidac) i(vbranch) i(vstartpin) v(pramp) v(plevel)
+save i(vidac) i(vbranch) v(pramp) v(plevel)
 run
-wrdata ptat_start.txt i(vidac) i(vbranch) i(vstartpin) v(pramp) v(plevel)
+wrdata ptat_start.txt i(vidac) i(vbranch) v(pramp) v(plevel)
 .endc
 .end

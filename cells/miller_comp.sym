@@ -5,10 +5,13 @@ template="name=x1"
 }
 T {@symname} -67.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -32 0 0 0.2 0.2 {}
-P 4 5 130 -20 -130 -20 -130 20 130 20 130 -20 {}
+P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
 B 5 147.5 -12.5 152.5 -7.5 {name=vg dir=inout}
 L 7 130 -10 150 -10 {}
 T {vg} 125 -14 0 1 0.2 0.2 {}
 B 5 147.5 7.5 152.5 12.5 {name=vout dir=inout}
 L 7 130 10 150 10 {}
 T {vout} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=vss dir=inout}
+L 7 130 30 150 30 {}
+T {vss} 125 26 0 1 0.2 0.2 {}

@@ -1,15 +1,16 @@
 * nukta_rail: trimmed 1.2 V low-dropout voltage source
 
-* The loop closes through fb_sense. nukta_rail_open brings the divider's tap and
-* the amplifier's input out as two ports so that the stability testbench can
-* break the loop between them. The macro ties both to one net.
-.subckt nukta_rail_open vdd vss vout fb_sense fb_amp
+* nukta_rail_open brings three joints out as port pairs so that testbenches can
+* break them: the divider's tap and the amplifier's input (loop gain), the core's
+* PTAT output and the DAC's input (PTAT current), and the start-up branch's
+* supply (its current). The macro ties each pair to one net.
+.subckt nukta_rail_open vdd vdd_start vss vout fb_sense fb_amp idac idac_dac
 + dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
-xcore vdd vss fb_amp vg idac ref_core
+xcore vdd vdd_start vss fb_amp vg idac ref_core
 xpass vdd vg vout pass_dev
-xcomp vg vout miller_comp
+xcomp vg vout vss miller_comp
 xdiv vout vss vdd fb_force fb_sense dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 divider
-xdac vdd vss idac fb_force ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptat_dac
+xdac vdd vss idac_dac fb_force ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptat_dac
 xcout vout vss cout
 
 * WIRE LOAD ESTIMATES
@@ -22,6 +23,6 @@ cw_amp fb_amp vss 5f
 
 .subckt nukta_rail vdd vss vout
 + dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
-xloop vdd vss vout fb_sense fb_sense
+xloop vdd vdd vss vout fb_sense fb_sense idac idac
 + dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 nukta_rail_open
 .ends nukta_rail

@@ -1,8 +1,8 @@
 * ref_core: PTAT generator, start-up, CTAT generator and error amplifier
 
-.subckt ref_core vdd vss fb_sense vg idac
+.subckt ref_core vdd vdd_start vss fb_sense vg idac
 xptat vdd vss start iamp ictat idac ptat_gen
-xstart vdd vss start startup
+xstart vdd_start vss start startup
 xctat vdd vss ictat vctat ctat_gen
 xamp vdd vss fb_sense vctat iamp vg error_amp
 

@@ -156,15 +156,14 @@ def startup(folder):
 
 
 def ptat_start(folder):
-    time, (current, supply_pin, start_pin, ramp, level) = measure.read_columns(
-        folder / "ptat_start.txt", 5)
+    time, (current, supply_pin, ramp, level) = measure.read_columns(
+        folder / "ptat_start.txt", 4)
     running = measure.read_point(folder / "running.txt")
     if not abs(running) > 0:
         raise MeasurementError("the reference operating point has no PTAT current")
     start = measure.supply_reach_time(ramp[0], level[0])
     final = measure.final_value(time, current, 5e-6)
-    branch = max(abs(measure.final_value(time, supply_pin, 5e-6)),
-                 abs(measure.final_value(time, start_pin, 5e-6)))
+    branch = abs(measure.final_value(time, supply_pin, 5e-6))
     emit("running_ua", running * 1e6)
     emit("final_ua", final * 1e6)
     if abs(final / running - 1) > PTAT_BAND:

@@ -134,7 +134,7 @@ def test_noise_garbled_file_fails(tmp_path):
 # PTAT START-UP
 
 def write_ptat(folder, time, current, running, ramp, vdd, branch=100e-9):
-    rows = [f"{t:.9e} {i:.9e} {t:.9e} {branch:.9e} {t:.9e} {-branch / 2:.9e} "
+    rows = [f"{t:.9e} {i:.9e} {t:.9e} {branch:.9e} "
             f"{t:.9e} {ramp:.9e} {t:.9e} {vdd:.9e}" for t, i in zip(time, current)]
     (folder / "ptat_start.txt").write_text("\n".join(rows) + "\n")
     (folder / "running.txt").write_text(f" 0 {running:.9e}\n")
