@@ -5,11 +5,13 @@ nukta_rail stability: loop gain by Tian's injection between the tap and the ampl
 
 .param iload=0
 .param probe=0
+.param dcode=16
+.param pcode=16
 
 * SUPPLY AND PINS
 vsrc vsrc 0 dc {vdd}
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
+xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={dcode} pcode={pcode}
 xdut vdd vdd 0 vout fb_sense fb_amp idac idac d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail_open
 iload vout 0 dc {iload}
 
