@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {36 x 36 um: 2.6 pF, about 14 times the pass gate. Gm/Cc sets the loop gain at 100 kHz} 40 -10 0 0 0.2 0.2 {}
-T {W/L 0.35/13: about 13.9 kOhm, zero near 4.4 MHz, Gm*beta*Rz about 0.7 at 93 uS} 40 190 0 0 0.2 0.2 {}
+T {40 x 40 um: 3.2 pF, sized for 50 deg at dtrim 0 and no load. Gm/Cc sets the loop gain at 100 kHz} 40 -10 0 0 0.2 0.2 {}
+T {W/L 0.35/13: about 13.9 kOhm, zero near 3.6 MHz, Gm*beta*Rz about 0.7 at 93 uS} 40 190 0 0 0.2 0.2 {}
 T {body to vss, where the drawn poly's substrate capacitance goes} 40 250 0 0 0.2 0.2 {}
 T {wire load estimate} 300 110 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vg}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=vout}
 C {iopin.sym} -300 -20 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=mid}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RZ W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
