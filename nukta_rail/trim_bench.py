@@ -1,10 +1,12 @@
 """Trim testbench: trims one part (corner and mismatch sample) on transistors, then sweeps it.
 
-Run by the sign-off as a command bench. Every ngspice run includes the same
-header and netlist, so one sample keeps its mismatch draws from run to run.
+Run by the sign-off as a command bench. One ngspice process holds the part from
+the first reading to the last sweep, and the codes reach it through alterparam,
+so every reading sees the same mismatch draws.
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,47 +21,92 @@ SUPPLIES = (1.5, 1.8, 1.98)
 READ_SUPPLY = 1.8
 SWEEP = (-40, 125, 5)
 
+# Every operating point of the macro needs gmin stepping (the start-up latch), so
+# direct Newton iterations are skipped. KLU is safe here because no .noise runs.
 DECK = """\
-nukta_rail trim: dtrim {dtrim}, ptrim {ptrim}
+nukta_rail trim
 .include {header}
 .include {netlist}
-.include {root}/netlist/ref_core.spice
 .include {root}/netlist/nukta_rail.spice
 .include {root}/benches/lib/trim_pins.spice
 .param vsup={supply}
+.param dcode={mid}
+.param pcode={mid}
+.option klu noopiter
 vsrc vsrc 0 dc {{vsup}}
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={dtrim} pcode={ptrim}
+xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={{dcode}} pcode={{pcode}}
 xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
-.control
-set num_threads=1
-{analyses}
-.endc
+.save v(vout)
 .end
 """
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+FAILURE = re.compile(r"^\s*(error\b|.*\bno such command\b|.*\baborted\b|.*\btoo small\b)", re.IGNORECASE)
 
-def sweep_analyses(tag):
-    lines = []
+
+def check_netlist(text):
+    """The sign-off's netlist must bring the reference core, exactly once."""
+    count = sum(1 for name in SUBCKT.findall(text) if name.lower() == "ref_core")
+    if count != 1:
+        raise MeasurementError(f"the netlist defines ref_core {count} times, expected once")
+
+
+def write_deck(folder, header, netlist, root):
+    check_netlist(Path(netlist).read_text())
+    deck = Path(folder) / "trim.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=root,
+                                supply=READ_SUPPLY, mid=trim.MID_CODE))
+    return deck
+
+
+class Session:
+    """One ngspice process in pipe mode, fed a block of commands at a time."""
+
+    def __init__(self, deck):
+        self.log = (deck.parent / "trim.log").open("w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck.name], cwd=deck.parent, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.run("set num_threads=1")
+
+    def run(self, commands):
+        self.count += 1
+        marker = f"trim_block_{self.count}_done"
+        self.process.stdin.write(commands + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        failures = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise MeasurementError("ngspice ended before the block finished, see trim.log")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            if FAILURE.match(line.split("->", 1)[-1]):
+                failures.append(line.strip())
+        if failures:
+            raise MeasurementError(f"ngspice: {failures[0]}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def set_codes(session, dtrim, ptrim):
+    session.run(f"alterparam dcode={trim.check_code(dtrim)}\n"
+                f"alterparam pcode={trim.check_code(ptrim)}")
+
+
+def sweep(session, tag):
     for supply in SUPPLIES:
-        lines += [f"alterparam vsup={supply}", "reset",
-                  f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
-                  f"wrdata {tag}_{supply:.2f}.txt v(vout)"]
-    return "\n".join(lines)
-
-
-def simulate(folder, name, dtrim, ptrim, analyses):
-    deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=Path.cwd(), dtrim=trim.check_code(dtrim), ptrim=trim.check_code(ptrim),
-        supply=READ_SUPPLY, analyses=analyses))
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log.open("w"),
-                            stderr=subprocess.STDOUT, timeout=1800)
-    failed = [line for line in log.read_text().splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or failed:
-        raise MeasurementError(f"{deck}: ngspice failed, see {log}")
+        session.run(f"alterparam vsup={supply}\nreset\n"
+                    f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}\n"
+                    f"wrdata {tag}_{supply:.2f}.txt v(vout)")
 
 
 def read_sweep(path):
@@ -81,21 +128,34 @@ def box_errors(folder, tag):
     return abs(error_pct), tc_ppm
 
 
-def run(folder):
-    # mid-scale: the two readings and the untrimmed sweep
-    simulate(folder, "untrimmed", 16, 16,
-             "dc temp 27 110 83\nwrdata readings.txt v(vout)\n" + sweep_analyses("untrimmed"))
+def trim_part(session, folder):
+    # mid-scale readings
+    session.run(f"dc temp {trim.READ_TEMPS[0]} {trim.READ_TEMPS[1]} "
+                f"{trim.READ_TEMPS[1] - trim.READ_TEMPS[0]}\nwrdata readings.txt v(vout)")
     temperature, vout = read_sweep(folder / "readings.txt")
     readings = list(zip(temperature.tolist(), vout.tolist()))
     ptrim = trim.slope_code(DESIGN, readings)
 
-    # slope code applied: a fresh 27 C reading
-    simulate(folder, "fresh", 16, ptrim, "dc temp 27 27 1\nwrdata fresh.txt v(vout)")
-    vout = measure.read_point(folder / "fresh.txt")
-    dtrim = trim.absolute_code(DESIGN, readings, ptrim, (27.0, vout))
+    # slope code applied, fresh 27 C reading
+    set_codes(session, trim.MID_CODE, ptrim)
+    session.run(f"reset\ndc temp {trim.READ_TEMPS[0]} {trim.READ_TEMPS[0]} 1\nwrdata fresh.txt v(vout)")
+    fresh = measure.read_point(folder / "fresh.txt")
+    dtrim = trim.absolute_code(DESIGN, readings, ptrim, (trim.READ_TEMPS[0], fresh))
+    return readings, ptrim, dtrim
 
-    # trimmed part over temperature and supply
-    simulate(folder, "trimmed", dtrim, ptrim, sweep_analyses("trimmed"))
+
+def run(folder, header, netlist, root):
+    deck = write_deck(folder, header, netlist, root)
+    session = Session(deck)
+    try:
+        readings, ptrim, dtrim = trim_part(session, folder)
+        set_codes(session, dtrim, ptrim)
+        sweep(session, "trimmed")
+        set_codes(session, trim.MID_CODE, trim.MID_CODE)
+        sweep(session, "untrimmed")
+    finally:
+        session.close()
+
     error_pct, tc_ppm = box_errors(folder, "trimmed")
     untrimmed_pct, _ = box_errors(folder, "untrimmed")
     print(f"readings_v = {readings[0][1]:.6f}")
@@ -108,12 +168,14 @@ def run(folder):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
         print("trim bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
-        run(Path(folder))
-    except (MeasurementError, trim.TrimError, subprocess.TimeoutExpired) as error:
+        run(Path(folder), header, netlist, Path.cwd())
+    except (MeasurementError, trim.TrimError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,71 @@
+import pytest
+
+from nukta_rail import trim_bench
+from nukta_rail.measure import MeasurementError
+
+CORE = ".subckt ref_core vdd vdd_start vss fb_sense vg idac\n.ends ref_core\n"
+LEAF = ".subckt pass_dev vdd vg vout\n.ends\n"
+
+
+def write_netlist(folder, text):
+    path = folder / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+# DECK
+
+def test_deck_takes_the_core_from_the_given_netlist(tmp_path):
+    netlist = write_netlist(tmp_path, LEAF + CORE)
+    deck = trim_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, "/project")
+    text = deck.read_text()
+    assert f".include {netlist}\n" in text
+    assert "ref_core.spice" not in text
+    assert "trim_pins dcode={dcode} pcode={pcode}" in text
+    assert ".save v(vout)" in text
+
+
+def test_netlist_without_the_core_fails(tmp_path):
+    netlist = write_netlist(tmp_path, LEAF)
+    with pytest.raises(MeasurementError):
+        trim_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, "/project")
+    assert not (tmp_path / "trim.sp").exists()
+
+
+def test_netlist_with_the_core_twice_fails(tmp_path):
+    netlist = write_netlist(tmp_path, CORE + LEAF + CORE.upper())
+    with pytest.raises(MeasurementError):
+        trim_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, "/project")
+
+
+def test_a_core_by_another_name_does_not_count(tmp_path):
+    netlist = write_netlist(tmp_path, ".subckt ref_core_lvs a b\n.ends\n" + LEAF)
+    with pytest.raises(MeasurementError):
+        trim_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, "/project")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim_bench.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "none.spice", "/project")
+
+
+# NGSPICE OUTPUT
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector vout",
+    "ngspice 12 -> Error: unknown parameter",
+    "foo: no such command available in ngspice",
+    "doAnalyses: TRAN:  Timestep too small",
+    "run simulation(s) aborted",
+])
+def test_failure_lines_are_caught(line):
+    assert trim_bench.FAILURE.match(line.split("->", 1)[-1])
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "No. of Data Rows : 34",
+])
+def test_ordinary_lines_pass(line):
+    assert not trim_bench.FAILURE.match(line.split("->", 1)[-1])
