@@ -26,9 +26,11 @@ set num_threads=1
 save v(vout) v(pramp) v(plevel)
 run
 wrdata startup_noload.txt v(vout) v(pramp) v(plevel)
+meas tran peak_noload_v max v(vout)
 alterparam rload=600
 reset
 run
 wrdata startup_load.txt v(vout) v(pramp) v(plevel)
+meas tran peak_load_v max v(vout)
 .endc
 .end

@@ -13,6 +13,8 @@ T {W/L 40/1: cascode, holds the MC3 drain away from vdd for line rejection} 740 
 T {MC3 is two W/L 2.9/20 in series: its overdrive cancels the stack overdrives} 440 -310 0 0 0.2 0.2 {}
 T {second half of MC3, 116 um2 in all for flicker noise} 440 -160 0 0 0.2 0.2 {}
 T {W/L 5.4/16: sink, copies MC1 at half its current, long for flicker noise} 440 90 0 0 0.2 0.2 {}
+T {HOLD} 700 -50 0 0 0.4 0.4 {}
+T {22 x 22 um, about 1 pF: holds vctat while MC4 is still off during start-up, so that the amplifier's tail cannot pull it up through the input pair} 740 90 0 0 0.2 0.2 {}
 T {WIRE LOADS} -100 400 0 0 0.4 0.4 {}
 T {wire load estimate} 20 470 0 0 0.2 0.2 {}
 T {wire load estimate} 220 470 0 0 0.2 0.2 {}
@@ -150,3 +152,6 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 400 490 0 0 {name=l29 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 400 550 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 150 0 0 {name=CH model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 120 0 0 {name=l31 sig_type=std_logic lab=vctat}
+C {lab_pin.sym} 700 180 0 0 {name=l32 sig_type=std_logic lab=vss}

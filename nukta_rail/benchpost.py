@@ -142,9 +142,11 @@ def startup_settling(path, tolerance):
 def startup(folder):
     settles = []
     finals = []
+    peaks = []
     for name in ("startup_noload.txt", "startup_load.txt"):
         start, final, time, value = startup_settling(folder / name, 0.01)
         finals.append(final - NOMINAL)
+        peaks.append(float(value.max()))
         if abs(final - NOMINAL) > RUNNING_BAND * NOMINAL:
             # never came up: the output has not settled anywhere useful within the record
             print(f"{name}: final output {final:.4f} V is not regulating")
@@ -153,6 +155,7 @@ def startup(folder):
             settles.append(measure.settle_time(time, value, start, 0.01, final))
     emit("vout_final_err_v", measure.worst(finals))
     emit("settle_us", measure.worst(settles) * 1e6)
+    emit("peak_v", max(peaks))
 
 
 def ptat_start(folder):

@@ -60,6 +60,46 @@ def test_startup_missing_file_fails(tmp_path):
         benchpost.startup(tmp_path)
 
 
+def overshoot(time, start, peak, final=1.2):
+    corners = [0, start, start + 3e-6, start + 6e-6, time[-1]]
+    return np.interp(time, corners, [0, 0, peak, final, final])
+
+
+def figure(out, name):
+    return float(out.split(f"{name} = ")[1].split()[0])
+
+
+def test_startup_peak_known_answer(tmp_path, capsys):
+    ramp, vdd = 1e-6, 1.8
+    time = np.linspace(0, ramp + 100e-6, 20201)
+    write_startup(tmp_path / "startup_noload.txt", time, overshoot(time, ramp, 1.52), ramp, vdd)
+    write_startup(tmp_path / "startup_load.txt", time, first_order(time, ramp, 1e-6), ramp, vdd)
+    benchpost.startup(tmp_path)
+    assert figure(capsys.readouterr().out, "peak_v") == pytest.approx(1.52, abs=2e-3)
+
+
+def test_startup_peak_takes_the_higher_record_in_both_orders(tmp_path, capsys):
+    ramp, vdd = 1e-3, 1.5
+    time = np.linspace(0, ramp + 100e-6, 22001)
+    for high in ("startup_noload.txt", "startup_load.txt"):
+        low = "startup_load.txt" if high == "startup_noload.txt" else "startup_noload.txt"
+        write_startup(tmp_path / high, time, overshoot(time, ramp, 1.41), ramp, vdd)
+        write_startup(tmp_path / low, time, overshoot(time, ramp, 1.27), ramp, vdd)
+        benchpost.startup(tmp_path)
+        assert figure(capsys.readouterr().out, "peak_v") == pytest.approx(1.41, abs=2e-3)
+
+
+def test_startup_garbled_record_fails(tmp_path):
+    ramp, vdd = 1e-6, 1.8
+    time = np.linspace(0, ramp + 100e-6, 2021)
+    write_startup(tmp_path / "startup_noload.txt", time, first_order(time, ramp, 1e-6), ramp, vdd)
+    write_startup(tmp_path / "startup_load.txt", time, first_order(time, ramp, 1e-6), ramp, vdd)
+    with open(tmp_path / "startup_load.txt", "a") as record:
+        record.write("1.02e-04 nan 1.02e-04\n")
+    with pytest.raises(MeasurementError):
+        benchpost.startup(tmp_path)
+
+
 # STABILITY
 
 def write_ac(path, frequency, first, second):

@@ -104,10 +104,32 @@ tool failures that could have hidden a design fault are kept here too.
 
 ## Whole circuit
 
-- **Start-up overshoot, open.** On the 1 µs ramp with 2 mA the output rises to
-  1.58 V at tt and 1.34 V at slow_cold before the loop takes hold, for about
-  0.5 µs (doc/startup.png). The cause has not been traced in simulation yet. No
-  row bounds this, and it is not fixed in this cut.
+- **Start-up overshoot to the supply.** On the 1 µs ramp vout peaked at 1.80 V at
+  tt with no load (1.59 V at 2 mA, 1.45 V at slow_cold, 1.26 V at fast_hot) before
+  it settled. The error amplifier is biased through MN3, which the start-up
+  injection turns on 2 to 5 µs before MP3 delivers ictat and ctat_gen charges. In
+  that gap MC4 is off and the follower is cut off, so vctat floats on about 20 fF,
+  and the gate of MIN couples it to the amplifier's tail with a ratio near 0.7. The
+  tail follows fb_sense, so vout, the tail and vctat rose together and the
+  amplifier kept opening the pass device until mid came up and MC4 pulled vctat
+  down (6.7 µs at tt).
+  We added CH, a 22 x 22 µm MIM capacitor (about 1 pF) from vctat to vss in
+  ctat_gen. The coupling falls to a few percent, the amplifier holds fb_sense at
+  the held vctat, and vout rises with the reference. Vctat now overshoots its final
+  value by at most 2 % (fast_hot), and the output peak is its settled value at every
+  corner (1.201 V at tt, 1.207 V at slow_cold, 1.193 V at fast_hot).
+- **Smaller hold capacitors.** From 50 fF up the output peak was gone in simulation,
+  but vctat itself still overshot by 8 to 18 % at 0.3 pF and 2 to 10 % at 0.5 pF,
+  and only the slow loop kept vout from following it. 1 pF removes the reference
+  overshoot as well.
+- **Gain margin after the hold capacitor.** With vctat held, it no longer follows the
+  tail above a few MHz, and the gain margin at 2 mA falls by about 1 dB (12.75 to
+  11.66 dB at tt, 15.10 to 14.13 dB at slow_cold). The loss hardly depends on the
+  value (12.07 dB at 0.2 pF, 11.80 dB at 0.5 pF), so it is the price of holding the
+  node rather than of its size.
+- **No row bounded the peak.** The startup row counts only the settling time, so it
+  passed while the 1.2 V loads saw the supply. The startup testbench now prints the
+  peak of each record, and the startup_peak row holds it to 1.26 V.
 
 ## Testbenches
 
