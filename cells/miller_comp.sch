@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {40 x 40 um: 3.2 pF, sized for 50 deg at dtrim 0 and no load. Gm/Cc sets the loop gain at 100 kHz} 40 -10 0 0 0.2 0.2 {}
-T {W/L 0.35/13: about 13.9 kOhm, zero near 3.6 MHz, Gm*beta*Rz about 0.7 at 93 uS} 40 190 0 0 0.2 0.2 {}
+T {W/L 0.35/12: about 12.8 kOhm, zero near 3.9 MHz, Gm*beta*Rz about 0.65 at 93 uS. Balances 52 deg at dtrim 0 against 12.4 dB of gain margin at 2 mA} 40 190 0 0 0.2 0.2 {}
 T {body to vss, where the drawn poly's substrate capacitance goes} 40 250 0 0 0.2 0.2 {}
 T {wire load estimate} 300 110 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vg}
@@ -14,7 +14,7 @@ C {iopin.sym} -300 -20 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=mid}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RZ W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RZ W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 200 0 0 {name=l5 sig_type=std_logic lab=vss}
