@@ -1,0 +1,6 @@
+# Corner crossings
+
+## Results
+
+<!-- results: written by crossings/table.py -->
+<!-- end of results -->
