@@ -82,7 +82,7 @@ def design_commit():
     commit = subprocess.run(["git", "log", "-1", "--format=%h"], capture_output=True,
                             text=True, check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "netlist",
-                              "benches", "crossings"], capture_output=True, text=True,
+                              "benches", str(CONFIG)], capture_output=True, text=True,
                              check=True).stdout.strip()
     return f"{commit} with local changes" if changed else commit
 
@@ -107,13 +107,14 @@ def results(config, report, values, finished, command):
     lines = [
         BEGIN,
         "",
-        f"Run finished {stamp:%Y-%m-%d %H:%M} UTC on commit {design_commit()}, made by "
-        "`make crossings`, which runs",
+        f"The run finished at {stamp:%Y-%m-%d %H:%M} UTC on the design of commit "
+        f"{design_commit()}. It was made by `make crossings`, which runs the command below "
+        "and then crossings/table.py.",
         "",
         f"    {command}",
         "",
-        f"and then this table's script. The verdict was {report['verdict']}. Every value "
-        f"comes from the {' and '.join(netlists)} netlists.",
+        f"It ended in SIGNOFF {report['verdict']}. Every value comes from the "
+        f"{' and '.join(netlists)} netlists.",
         "",
         "### Crossings",
         "",
