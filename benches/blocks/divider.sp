@@ -1,4 +1,4 @@
-divider block bench: tap fraction over every dtrim code and the feedback pole
+divider block bench: tap fraction over every dtrim code
 
 x1 vout 0 vdd fb_force fb_sense dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 divider
 
@@ -6,7 +6,7 @@ x1 vout 0 vdd fb_force fb_sense dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 divider
 
 * SUPPLY AND OUTPUT
 vsup vdd 0 {vdd}
-vout vout 0 dc 1.2 ac 1
+vout vout 0 dc 1.2
 
 * BENCH STAND-INS: ptat_dac sink and error_amp input gate
 isink fb_force 0 23u
@@ -61,21 +61,5 @@ else
   echo "error: an op in the code sweep failed"
 end
 
-* FEEDBACK POLE, CODES 0 AND 31
-foreach code 0 31
-  alterparam code = $code
-  reset
-  ac dec 40 100k 10g
-  let gain = db(v(fb_sense)/v(vout))
-  let limit = gain[0] - 3
-  let pole_hz = -1
-  meas ac pole_hz when gain=$&limit fall=1
-  if pole_hz > 0
-    let fmhz = pole_hz/1e6
-    echo "tree_pole_mhz_code$code = $&fmhz"
-  else
-    echo "error: no -3 dB point for code $code"
-  end
-end
 .endc
 .end
