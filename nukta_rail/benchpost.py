@@ -26,6 +26,10 @@ BLOCKS = {
     "xcout": "cout",
 }
 
+# The extracted core is one flat cell whose devices are renumbered, so its noise
+# can only be given for the core as a whole.
+CORE = ("xcore", "ref_core")
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -70,6 +74,8 @@ def block_of(device):
     for prefix, block in BLOCKS.items():
         if path == prefix or path.startswith(prefix + "."):
             return block
+    if path.startswith(CORE[0] + "."):
+        return CORE[1]
     return None
 
 
@@ -116,7 +122,7 @@ def noise(folder):
     thermal = [v for k, v in totals.items() if k.startswith("onoise_total_r.") and k.endswith("_thermal")]
     if not thermal or max(thermal) <= 0:
         raise MeasurementError("no resistor shows thermal noise: the .noise run is not trustworthy")
-    per_block = {block: [] for block in BLOCKS.values()}
+    per_block = {block: [] for block in [*BLOCKS.values(), CORE[1]]}
     outside = []
     for device, value in device_totals(totals).items():
         block = block_of(device)

@@ -157,6 +157,21 @@ def test_noise_groups_devices_by_block(tmp_path, capsys):
     assert "vn_uvrms = 50" in out
 
 
+def test_noise_of_the_extracted_core_goes_to_ref_core(tmp_path, capsys):
+    (tmp_path / "noise_totals.txt").write_text(
+        "onoise_total = 5.0e-05\n"
+        "onoise_total.m.xdut.xloop.xcore.x17.msky130_fd_pr__pfet_01v8_lvt = 3.0e-05\n"
+        "onoise_total.m.xdut.xloop.xcore.x18.msky130_fd_pr__pfet_01v8_lvt = 4.0e-05\n"
+        "onoise_total.m.xdut.xloop.xpass.xmpass.msky130_fd_pr__pfet_01v8 = 1.0e-05\n"
+        "onoise_total_r.xdut.xloop.xdiv.xr2.rbody_thermal = 1.0e-05\n")
+    benchpost.noise(tmp_path)
+    out = capsys.readouterr().out
+    assert "noise_ref_core_uvrms = 50" in out
+    assert "noise_pass_dev_uvrms = 10" in out
+    assert "noise_ptat_gen_uvrms" not in out
+    assert "noise_testbench_uvrms" not in out
+
+
 def test_noise_without_resistor_thermal_noise_fails(tmp_path):
     (tmp_path / "noise_totals.txt").write_text(
         "onoise_total = 5.0e-05\n"
