@@ -27,7 +27,7 @@ what now covers it.
      - blocking
      - Gm·β·Rz below one, zero near the unity-gain frequency, 35 µA no-load pass current
        and internal poles above 40 MHz. 2 mA is checked as well as no load. The built
-       circuit has Cc 2.6 pF with Rz 13.9 kΩ and a 2 pF feed-forward capacitor from vout to
+       circuit has Cc 3.2 pF with Rz 12.8 kΩ and a 2 pF feed-forward capacitor from vout to
        the tap, because the no-load pole alone left 34 to 42 deg.
      - phase_margin and gain_margin at 0 and 2 mA at every corner. The stability testbench
        also prints the unity-gain frequency.
@@ -41,7 +41,8 @@ what now covers it.
    * - The first supply-rejection estimate took 20·log of the UGF ratio and ignored the pass
        device in triode at 1.5 V and 2 mA, which gives 19.4 to 20.2 dB against a 20 dB limit.
      - serious
-     - The UGF must reach 2.4 MHz at tt and 2 MHz at slow_cold.
+     - The UGF was to reach 2.4 MHz at tt and 2 MHz at slow_cold. That target was later
+       dropped (see the trim-end rows below), and the rejection is held by its row.
      - psrr_100k at 1.5 V at every corner.
    * - Line regulation left out the amplifier's finite gain. One gain stage gives 0.64 to
        0.78 %/V on its own and about 1.1 %/V in total.
@@ -68,8 +69,9 @@ what now covers it.
      - minor
      - NMOS-led switches (nfet_01v8_lvt or L of at least 0.5 µm) sized for a tree pole of at
        least five times the UGF at slow_cold.
-     - The divider block testbench prints the tree pole at codes 0 and 31. The stability
-       run at slow_cold with dtrim at 0 and 31 is made once outside CI with the crossings.
+     - The own rows phase_margin_dtrim0 and phase_margin_dtrim31 run the whole loop with
+       the tree at both ends at every corner, slow_cold included, and the crossings run
+       repeats them at slow_cold. The divider tree testbench prints the tree resistance.
    * - Sizing the pass device at ss and 125 C misses 2 mA at -40 C, where a 1 V threshold
        leaves less gate drive.
      - minor
@@ -93,3 +95,100 @@ what now covers it.
        trim first. Until then every run with the schematic core keeps its estimated wire
        loads.
      - Listed in signoff/pending under ref_core_layout until the layout exists.
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every locked row. A reading of its netlists and waveforms at the
+three corners found the cases below, which no row showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - On the 1 µs ramp at tt with no load, vout peaked at 1.80 V before it settled
+       (1.59 V at 2 mA, 1.45 V at slow_cold). The settling row passed.
+     - serious
+     - The amplifier is biased from `start` before ctat_gen has current, so Vctat floated
+       and followed the amplifier's tail through the input gate. A 1 pF MIM capacitor from
+       Vctat to vss (CH in ctat_gen) holds it, and vout rises with the reference.
+     - The own row startup_peak (at most 1.26 V) at every corner, both ramps, 0 and 2 mA.
+       The peak measurement has known-answer, both-order and garbled-input tests.
+   * - With dtrim at 0 and no load the phase margin was 45.1 deg at tt, 0.1 deg from the
+       limit before mismatch or extraction.
+     - serious
+     - Cc raised from 2.6 to 3.2 pF and Rz trimmed to 12.8 kΩ. dtrim 0 keeps more than
+       50 deg at every corner, and the gain margin at 2 mA stays above 12 dB.
+     - The own rows phase_margin_dtrim0, phase_margin_dtrim31, gain_margin_dtrim0 and
+       gain_margin_dtrim31 at every corner, 0 and 2 mA, each dtrim end paired with the
+       opposite ptrim end.
+   * - The trimmed-error and PTAT start-up rows named no corners, so their samples ran at tt
+       only and a stand-in check judged the other corners.
+     - serious
+     - The rows name tt, slow_cold and fast_hot, and the stand-in check is gone.
+     - output_error_trimmed and ptat_startup with their samples at every corner.
+   * - The error amplifier's DC gain is 46 dB at fast_hot against 60 dB planned, and the
+       no-load UGF at slow_cold is 1.28 MHz against 2 MHz planned.
+     - minor
+     - Neither was restored. The gain target came from the line budget, and
+       line_regulation is met with most of its margin left (the finite-gain term is a few
+       tenths of a %/V at fast_hot, and the trim absorbs the static part at each corner).
+       A higher UGF would cost the dtrim 0 margin, and psrr_100k is met at slow_cold with
+       the lower UGF. The crossings run lists the gain as a missed block target.
+     - line_regulation, output_error_trimmed and psrr_100k at every corner, and the
+       crossings run.
+   * - miller_comp tied the nulling resistor's body to vout, while the drawn poly sits over
+       the substrate.
+     - minor
+     - The cell has a vss pin and the body goes there.
+     - phase_margin, gain_margin and the trim-end rows.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+The plan for drawing the core, the model and the planted faults was read against the
+specification and the landed project, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - As one flat cell, ref_core would hide the start-up branch's ammeters, so the PTAT
+       start-up rows would stay on the schematic leaves and run with no wiring.
+     - serious
+     - ref_core has a vdd_start pin for the start-up branch, tied to vdd in the macro. The
+       PTAT current is read where the core hands idac to the DAC. ptat_start runs the whole
+       macro through nukta_rail_open, whose port pairs take the ammeters.
+     - startup_branch_off and ptat_startup on the extracted core.
+   * - The trim testbench included the schematic core by hand, so it would keep it (or
+       define it twice) once the core was drawn.
+     - serious
+     - The testbench lists ref_core in its cells, includes no core of its own, and stops
+       unless the sign-off netlist defines ref_core exactly once.
+     - tests/test_trim_bench.py on the deck it writes, and output_error_trimmed.
+   * - The stability testbench prints nothing more than 0.12 V from 1.2 V, and either dtrim
+       end alone puts vout there.
+     - serious
+     - Each dtrim end is paired with the opposite ptrim end (about 1.15 and 1.23 V).
+     - The four trim-end margin rows.
+   * - At dtrim 0 the feed-forward capacitor gives at most 8 deg of lead, and a 2 MHz UGF
+       at slow_cold would add 8 to 10 deg of lag.
+     - serious
+     - The 2 MHz target is dropped. The dtrim 0 margin comes from Cc and Rz.
+     - psrr_100k at slow_cold, quiescent_current, and the trim-end rows.
+   * - A layout fault in the macro's configuration can only fail a row, benches that probe
+       inner nets are voided under it, and a slip that keeps connectivity passes
+       everything. Aimed at the trim row it would take CI past 30 minutes.
+     - serious
+     - The layout fault is planted in the core's own configuration as a connectivity slip
+       that LVS fails. Benches probe ports or nets labelled in the top cell, and no fault
+       reruns the trim or PTAT start-up rows.
+     - The faults check of signoff/ref_core.toml.

@@ -127,11 +127,32 @@ tool failures that could have hidden a design fault are kept here too.
   11.66 dB at tt, 15.10 to 14.13 dB at slow_cold). The loss hardly depends on the
   value (12.07 dB at 0.2 pF, 11.80 dB at 0.5 pF), so it is the price of holding the
   node rather than of its size.
+- **Phase margin of 45.1 deg at dtrim 0.** The lowest tap raises the feedback
+  factor, which lifts the unity-gain frequency toward the no-load output pole,
+  and there the feed-forward capacitor spans R2 and gives little lead. Cc went
+  from 2.6 to 3.2 pF, which gave 52.1 deg at tt and dtrim 0, but a longer Rz
+  (15 µm) with it cost 1.5 dB of gain margin at 2 mA. With the hold capacitor in
+  ctat_gen the margin at dtrim 0 rose to 53.6 deg while the 2 mA gain margin fell
+  to 11.6 dB, so Rz was shortened to 12 µm (12.8 kΩ): 52.0 deg and 12.4 dB at tt.
+  Supply rejection at slow_cold fell from 23.9 to 22.3 dB.
 - **No row bounded the peak.** The startup row counts only the settling time, so it
   passed while the 1.2 V loads saw the supply. The startup testbench now prints the
   peak of each record, and the startup_peak row holds it to 1.26 V.
 
 ## Testbenches
+
+- **Divider block testbench voided.** Its feedback-pole measure looked for a
+  3 dB drop from vout to fb_sense, which the feed-forward capacitor from vout to
+  fb_sense removes, so the echoed error voided the tap-fraction figures too. The
+  measure was dropped. The tree is judged by the whole loop at both dtrim ends and
+  its resistance by the divider tree testbench.
+- **Trim testbench at 80 s a sample.** Every operating point of the whole macro
+  needs gmin stepping, even 50 mV away from a solved point, so each of the 207
+  points in a sample starts from scratch (about 0.4 s each at tt). One ngspice
+  process per sample, only vout saved, KLU and no direct Newton attempt took off
+  little, because the points themselves dominate. The point count is what the
+  trim needs (two readings, one fresh reading, two sweeps of 34 temperatures at
+  three supplies), so it stays.
 
 - **PTAT reference current read as zero.** The ptat_start testbench took its
   running reference from an operating point while the supply source, a PWL,
