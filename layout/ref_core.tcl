@@ -1,0 +1,720 @@
+# ref_core drawn flat from Magic's sky130 device generators, with every wire painted here.
+#
+# Units are um. Devices sit in rows, each on an M1 rail over the bottom side of its guard
+# rings. Terminals rise on M3 to M4 tracks in the channel beside their row, and a net that
+# uses several channels is joined by an M3 spine left of the rows. M2 carries the straps
+# across fingers. The first row hangs upside down under its rail, so that it and the
+# resistor bank share the bottom channel.
+
+drc off
+cellname create ref_core
+load ref_core
+
+# DRAWING
+
+proc ongrid {value} { expr {round($value * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
+        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2 {x y} { square metal2 $x $y 0.37; square metal3 $x $y 0.33; square via2 $x $y 0.28 }
+proc via3 {x y} { square metal3 $x $y 0.38; square metal4 $x $y 0.33; square via3 $x $y 0.32 }
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# CHANNELS AND SPINES
+
+set track_pitch 0.8
+
+proc channel {name base nets} {
+    global track
+    set index 0
+    foreach net $nets {
+        set track($name,$net) [expr {$base + $index * $::track_pitch}]
+        incr index
+    }
+    return [expr {$base + ($index - 1) * $::track_pitch}]
+}
+
+# Take a pin ({x y} on M2) up or down on M3 to the net's track, and note the x for the trunk.
+proc drop {pin net chan} {
+    global track reach
+    lassign $pin x y
+    via2 $x $y
+    vwire metal3 $x $y $track($chan,$net)
+    via3 $x $track($chan,$net)
+    lappend reach($chan,$net) $x
+}
+
+# Same from a pin that is already on M3.
+proc drop3 {pin net chan} {
+    global track reach
+    lassign $pin x y
+    vwire metal3 $x $y $track($chan,$net)
+    via3 $x $track($chan,$net)
+    lappend reach($chan,$net) $x
+}
+
+proc trunks {} {
+    global track reach
+    foreach key [array names reach] {
+        set xs [lsort -real $reach($key)]
+        set x1 [expr {[lindex $xs 0] - 0.2}]
+        set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 1.0)}]
+        hwire metal4 $track($key) $x1 $x2 0.4
+    }
+}
+
+# An M3 spine at x joins the net's tracks in the channels listed and the M1 rails at the
+# heights listed.
+proc spine {net x width channels rails} {
+    global track reach
+    set ys $rails
+    foreach chan $channels {
+        lappend ys $track($chan,$net)
+        via3 $x $track($chan,$net)
+        lappend reach($chan,$net) $x
+    }
+    foreach y $rails { via1 $x $y; via2 $x $y }
+    set ys [lsort -real $ys]
+    vwire metal3 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] $width
+}
+
+proc label_at {text layer x y} {
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    label $text c $layer
+}
+
+# TRANSISTORS
+# A device is placed by the lower left corner of its guard ring centre line. The local
+# geometry below is that of the kit generator with its gate contacts on top only.
+
+set row_top 0
+
+proc mos {name model width length nf x y {flip 0}} {
+    global dev row_top
+    set type [string index $model 0]
+    set finger [expr {$width / double($nf)}]
+    set pitch [expr {$length + 0.29}]
+    set ring_w [expr {$nf * $pitch + 1.14}]
+    set ring_h [expr {$finger + ($type eq "n" ? 1.26 : 1.31)}]
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    foreach {key value} [list w $finger l $length nf $nf botc 0 viagb 100] {
+        dict set params $key $value
+    }
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
+    if {$flip} { upsidedown }
+    select clear
+    set center [expr {$type eq "n" ? -0.155 : -0.18}]
+    set dev($name) [dict create nf $nf pitch $pitch finger $finger \
+        cx [expr {$x + $ring_w / 2.0}] cy [expr {$y + $ring_h / 2.0}] sign [expr {$flip ? -1 : 1}] \
+        bottom [expr {-$ring_h / 2.0}] top [expr {$ring_h / 2.0}] \
+        diff [expr {$center - $finger / 2.0}] gate [expr {$finger / 2.0 + ($type eq "n" ? 0.12 : 0.14)}]]
+    set row_top [expr {max($row_top, $y + $ring_h)}]
+    return [expr {$x + $ring_w}]
+}
+
+proc geo {name key} { dict get $::dev($name) $key }
+proc stripe {name k} { expr {[geo $name cx] + ($k - [geo $name nf] / 2.0) * [geo $name pitch]} }
+proc ay {name local} { expr {[geo $name cy] + [geo $name sign] * $local} }
+
+# M1 from each stripe down to the ring's bottom side, which lies on the row rail.
+proc tie {name stripes} {
+    foreach k $stripes {
+        set x [stripe $name $k]
+        rect metal1 [expr {$x - 0.115}] [ay $name [geo $name bottom]] \
+            [expr {$x + 0.115}] [ay $name [expr {[geo $name diff] + 0.2}]]
+    }
+}
+
+# A via on one stripe at a fraction of the finger height.
+proc pin {name k {fraction 0.5}} {
+    set x [stripe $name $k]
+    set y [ay $name [expr {[geo $name diff] + $fraction * [geo $name finger]}]]
+    via1 $x $y
+    list $x $y
+}
+
+# An M2 strap across stripes, with a via on each; the pin is on the first.
+proc strap {name stripes fraction} {
+    set y [ay $name [expr {[geo $name diff] + $fraction * [geo $name finger]}]]
+    set xs {}
+    foreach k $stripes {
+        lappend xs [stripe $name $k]
+        via1 [lindex $xs end] $y
+    }
+    hwire metal2 $y [lindex $xs 0] [lindex $xs end]
+    list [lindex $xs 0] $y
+}
+
+# M1 across the gate contacts. The pin sits right of the last stripe, or over finger k.
+proc gate {name {where right}} {
+    set nf [geo $name nf]
+    set pitch [geo $name pitch]
+    set left [expr {-$nf * $pitch / 2.0 + 0.165}]
+    set right [expr {$nf * $pitch / 2.0 - 0.165}]
+    if {$where eq "right"} {
+        set px [expr {$nf * $pitch / 2.0 + 0.75}]
+        set right [expr {$px + 0.16}]
+    } else {
+        set px [expr {($where + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    set cx [geo $name cx]
+    set gy [geo $name gate]
+    rect metal1 [expr {$cx + $left}] [ay $name [expr {$gy - 0.115}]] \
+        [expr {$cx + $right}] [ay $name [expr {$gy + 0.115}]]
+    set x [expr {$cx + $px}]
+    set y [ay $name [expr {$gy + 0.045}]]
+    via1 $x $y
+    list $x $y
+}
+
+# A device with its source stripes on the rail.
+proc tied {name model width length nf x y flip sources} {
+    set right [mos $name $model $width $length $nf $x $y $flip]
+    tie $name $sources
+    return $right
+}
+
+# UNITS WITHOUT A RING
+# Matched pairs are built from guard-less pfet_01v8_lvt units in one hand-drawn ring.
+
+proc unit {name width length nf cx ring_y} {
+    global dev
+    set finger [expr {$width / double($nf)}]
+    set pitch [expr {$length + 0.29}]
+    set cy [expr {$ring_y + $finger / 2.0 + 0.655}]
+    set params [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]
+    foreach {key value} [list w $finger l $length nf $nf botc 0 guard 0] {
+        dict set params $key $value
+    }
+    set x [expr {$cx - $nf * $pitch / 2.0 - 0.325}]
+    set y [expr {$cy - $finger / 2.0 - 0.49}]
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name {*}$params
+    select clear
+    set dev($name) [dict create nf $nf pitch $pitch finger $finger cx $cx cy $cy sign 1 \
+        bottom [expr {$ring_y - $cy}] top [expr {$cy - $ring_y}] \
+        diff [expr {-0.18 - $finger / 2.0}] gate [expr {$finger / 2.0 + 0.14}]]
+}
+
+# A dummy unit: stripes to the ring's bottom side, gate to its top side.
+proc dummy {name} {
+    tie $name [lsort -integer [concat [evens $name] [odds $name]]]
+    set gy [geo $name gate]
+    set cx [geo $name cx]
+    set half [expr {[geo $name nf] * [geo $name pitch] / 2.0 - 0.165}]
+    rect metal1 [expr {$cx - $half}] [ay $name [expr {$gy - 0.115}]] [expr {$cx + $half}] [ay $name [expr {$gy + 0.115}]]
+    rect metal1 [expr {$cx - 0.15}] [ay $name $gy] [expr {$cx + 0.15}] [ay $name [geo $name top]]
+}
+
+proc evens {name} { set list {}; for {set k 0} {$k <= [geo $name nf]} {incr k 2} { lappend list $k }; return $list }
+proc odds {name} { set list {}; for {set k 1} {$k <= [geo $name nf]} {incr k 2} { lappend list $k }; return $list }
+
+# N-tap ring on its centre line, with M1 on the bottom and top sides and n-well around it.
+proc ntap_ring {x1 y1 x2 y2} {
+    set h 0.085
+    set c 0.395
+    foreach {xc yc dx dy} [list $x1 $y1 1 1 $x2 $y1 -1 1 $x1 $y2 1 -1 $x2 $y2 -1 -1] {
+        rect nsubdiff [expr {$xc - $dx * $h}] [expr {$yc - $h}] [expr {$xc + $dx * $c}] [expr {$yc + $h}]
+        rect nsubdiff [expr {$xc - $h}] [expr {$yc - $dy * $h}] [expr {$xc + $h}] [expr {$yc + $dy * $c}]
+        rect locali [expr {$xc - $h}] [expr {$yc - $c}] [expr {$xc + $h}] [expr {$yc + $c}]
+        rect locali [expr {$xc - $c}] [expr {$yc - $h}] [expr {$xc + $c}] [expr {$yc + $h}]
+    }
+    rect nsubdiffcont [expr {$x1 + $c}] [expr {$y1 - $h}] [expr {$x2 - $c}] [expr {$y1 + $h}]
+    rect nsubdiffcont [expr {$x1 + $c}] [expr {$y2 - $h}] [expr {$x2 - $c}] [expr {$y2 + $h}]
+    rect nsubdiffcont [expr {$x1 - $h}] [expr {$y1 + $c}] [expr {$x1 + $h}] [expr {$y2 - $c}]
+    rect nsubdiffcont [expr {$x2 - $h}] [expr {$y1 + $c}] [expr {$x2 + $h}] [expr {$y2 - $c}]
+    foreach y [list $y1 $y2] {
+        rect viali [expr {$x1 + $h}] [expr {$y - $h}] [expr {$x2 - $h}] [expr {$y + $h}]
+        rect metal1 [expr {$x1 + 0.025}] [expr {$y - 0.115}] [expr {$x2 - 0.025}] [expr {$y + 0.115}]
+    }
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+}
+
+# RESISTORS AND CAPACITORS
+# res_high_po strips stand upright with their contacts at both ends. The kit generator
+# stops at 0.69 um for its nearest width, so a 1 um strip is drawn by that generator with
+# its upper width limit lifted; it extracts as the plain res_high_po of the schematic.
+
+proc res {name width length x y} {
+    global dev
+    if {$width == 0.35} {
+        set model res_high_po_0p35
+        set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    } else {
+        set model res_high_po_0p69
+        set params [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
+        dict set params wmax 0
+    }
+    foreach {key value} [list w $width l $length viagb 100] {
+        dict set params $key $value
+    }
+    set ring_w [expr {$width + 1.13}]
+    set ring_h [expr {$length + 5.29}]
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
+    select clear
+    set dev($name) [dict create cx [expr {$x + $ring_w / 2.0}] cy [expr {$y + $ring_h / 2.0}] \
+        length $length ring $y pad [expr {$width == 0.35 ? 0.125 : 0.45}]]
+    return [expr {$x + $ring_w}]
+}
+
+proc end_y {name end} {
+    expr {[geo $name cy] + ($end eq "top" ? 1 : -1) * ([geo $name length] / 2.0 + 1.0)}
+}
+
+proc rpin {name end} {
+    set x [geo $name cx]
+    set y [end_y $name $end]
+    via1 $x $y
+    list $x $y
+}
+
+# The lower contact to the ring's bottom side, which is on vss.
+proc rtie {name} {
+    set x [geo $name cx]
+    set half [geo $name pad]
+    rect metal1 [expr {$x - $half}] [geo $name ring] [expr {$x + $half}] [end_y $name bottom]
+}
+
+# Two strips in series, joined at one end.
+proc rlink {first second end} {
+    hwire metal1 [end_y $first $end] [geo $first cx] [geo $second cx] 0.6
+}
+
+# cap_mim_m3_1, placed by its lower left corner. The top plate leaves on M4 to the left,
+# the bottom plate on M3 from its upper edge far enough from the MIM edge.
+proc mim {name width length x y} {
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $width
+    dict set params l $length
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    select clear
+    set mid [expr {$y + $length / 2.0 + 0.2}]
+    rect metal4 [expr {$x - 2.2}] [expr {$mid - 0.5}] [expr {$x + 0.6}] [expr {$mid + 0.5}]
+    via3 [expr {$x - 1.9}] $mid
+    set right [expr {$x + $width + 1.7}]
+    list [list [expr {$x - 1.9}] $mid] [list $right [expr {$y + $length + 0.3}]] [expr {$x + $width + 1.86}]
+}
+
+# ROWS
+
+proc place {row name model width length nf {sources {}}} {
+    global cursor row_y row_flip row_high gap
+    set finger [expr {$width / double($nf)}]
+    set ring_h [expr {$finger + ([string index $model 0] eq "n" ? 1.26 : 1.31)}]
+    set y [expr {$row_flip($row) ? $row_y($row) - $ring_h : $row_y($row)}]
+    set right [mos $name $model $width $length $nf $cursor($row) $y $row_flip($row)]
+    if {[string index $model 0] eq "p"} { well $row $cursor($row) $right $ring_h }
+    if {$sources ne ""} { tie $name $sources }
+    set cursor($row) [expr {$right + $gap}]
+    set row_high($row) [expr {max($row_high($row), $ring_h)}]
+    return $right
+}
+
+# One n-well along a PMOS row, following the ring heights: Magic's tap check (nwell.4)
+# fails a large well with empty stretches far from any tap.
+proc well {row x1 x2 height} {
+    global row_y last_well
+    set y [expr {$row_y($row) - 0.4}]
+    rect nwell [expr {$x1 - 0.4}] $y [expr {$x2 + 0.4}] [expr {$row_y($row) + $height + 0.4}]
+    if {[info exists last_well($row)]} {
+        lassign $last_well($row) right low
+        rect nwell $right $y $x1 [expr {$row_y($row) + min($low, $height) + 0.4}]
+    }
+    set last_well($row) [list $x2 $height]
+}
+
+proc bank_res {name width length count} {
+    global cursor gap bank_y
+    set parts {}
+    for {set k 0} {$k < $count} {incr k} {
+        set cursor(bank) [expr {[res ${name}_$k $width $length $cursor(bank) $bank_y] + $gap}]
+        lappend parts ${name}_$k
+    }
+    if {$count > 1} { rtie [lindex $parts 0] }
+    for {set k 1} {$k < $count} {incr k} {
+        rlink [lindex $parts [expr {$k - 1}]] [lindex $parts $k] [expr {$k % 2 ? "top" : "bottom"}]
+    }
+    return [lindex $parts end]
+}
+
+# FLOORPLAN
+# From the bottom: bottom channel, the NMOS row of ptat_gen hanging from its rail, the NMOS
+# row of error_amp, ctat_gen and startup, channel 2, the PMOS row, channel 3, the PTAT pair,
+# channel 4, the start-up PMOS stacks, channel 5. The resistor bank stands on the left,
+# then the spines.
+
+set gap 1.2
+set bottom_top [channel bottom 1.0 {sr s1 s2 s3 sb sq ssense d1 d3 vcnm vcnm2 pg vcn iamp vcp vcq start x}]
+set bank_y [expr {$bottom_top + 1.4}]
+set row_y(1) [expr {$bank_y + 11.26 + 0.6}]
+set row_y(2) [expr {$row_y(1) + 1.2}]
+set c2_top [channel c2 [expr {$row_y(2) + 8.3}] {nc1 nc2 mid casc mc3 x1 x2 apg vg avcn u pgu ictat vctat vdd x y}]
+set row_y(3) [expr {$c2_top + 1.2}]
+set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 tail fb_sense idac iamp avcn pgu apg vg u x1 x2 vctat vcp vcn vcq pg ictat d2 start vdd}]
+set row_y(4) [expr {$c3_top + 1.2}]
+set c4_top [channel c4 [expr {$row_y(4) + 12.3}] {pg sr d2}]
+set row_y(5) [expr {$c4_top + 1.2}]
+set c5_top [channel c5 [expr {$row_y(5) + 39.6}] {x y start vss vdd_start}]
+array set row_flip {1 1 2 0 3 0 4 0 5 0}
+
+set bank_right 58.0
+set spine_x(vss) [expr {$bank_right + 1.0}]
+set spine_x(vdd) [expr {$bank_right + 2.6}]
+set x [expr {$bank_right + 4.0}]
+foreach net {vdd_start sr start pg vcn vcp vcq iamp x y d2 ictat vctat x1 x2 apg vg avcn u pgu} {
+    set spine_x($net) $x
+    set x [expr {$x + 0.9}]
+}
+set x0 [expr {$x + 1.5}]
+set cursor(bank) 1.0
+foreach row {1 2 3 4 5} {
+    set cursor($row) $x0
+    set row_high($row) 0
+}
+
+# PTAT_GEN
+
+proc ptat_gen {} {
+    global cursor row_y spine_x dev
+
+    # degeneration resistors, R3 with vdd on top
+    drop [rpin [bank_res ptat_RSQ 0.35 150 4] bottom] sq bottom
+    drop [rpin [bank_res ptat_RSB 0.35 150 2] bottom] sb bottom
+    foreach net {s1 s2 s3} {
+        drop [rpin [bank_res ptat_R[string toupper $net] 1 147 2] bottom] $net bottom
+    }
+    bank_res ptat_R3 1 147 1
+    drop [rpin ptat_R3_0 bottom] sr bottom
+    rpin ptat_R3_0 top
+    hwire metal1 [end_y ptat_R3_0 top] [geo ptat_R3_0 cx] $spine_x(vdd) 0.6
+
+    # NMOS mirrors and cascodes, hanging over the bottom channel
+    place 1 ptat_XMN1C nfet_01v8_lvt 10 1 2
+    drop [strap ptat_XMN1C {0 2} 0.3] d1 bottom
+    drop [pin ptat_XMN1C 1 0.7] pg bottom
+    drop [gate ptat_XMN1C] vcn bottom
+    foreach {name source drain} {XMN1 s1 d1 XMN2 s2 start XMN3 s3 d3} {
+        place 1 ptat_$name nfet_01v8 10 10 2
+        drop [strap ptat_$name {0 2} 0.3] $source bottom
+        drop [pin ptat_$name 1 0.7] $drain bottom
+        drop [gate ptat_$name] start bottom
+    }
+    place 1 ptat_XMN3C nfet_01v8_lvt 10 1 2
+    drop [strap ptat_XMN3C {0 2} 0.3] d3 bottom
+    drop [pin ptat_XMN3C 1 0.7] iamp bottom
+    drop [gate ptat_XMN3C] vcn bottom
+    foreach {name width source drain} {XMNB 10 sb vcp XMNQ 5 sq vcq} {
+        place 1 ptat_$name nfet_01v8 $width 20 1
+        drop [pin ptat_$name 0] $source bottom
+        drop [pin ptat_$name 1] $drain bottom
+        drop [gate ptat_$name] start bottom
+    }
+    foreach {name source drain} {XMNN vcnm vcn XMNN2 vcnm2 vcnm} {
+        place 1 ptat_$name nfet_01v8 0.5 20 1
+        drop [pin ptat_$name 0] $source bottom
+        drop [pin ptat_$name 1] $drain bottom
+        drop [gate ptat_$name] vcn bottom
+    }
+    place 1 ptat_XMNN3 nfet_01v8 0.5 20 1 {0}
+    drop [pin ptat_XMNN3 1] vcnm2 bottom
+    drop [gate ptat_XMNN3] vcn bottom
+
+    # PMOS mirror outputs, cascodes and bias
+    foreach {name width length drain gate} {XMPB 2 10 vcp vcp XMPN 1 20 vcn vcp XMPQ 3 6 vcq vcq} {
+        place 3 ptat_$name pfet_01v8_lvt $width $length 1 {0}
+        drop [pin ptat_$name 1] $drain c3
+        drop [gate ptat_$name] $gate c3
+    }
+    place 3 ptat_XMP3 pfet_01v8_lvt 20 4 2 {0 2}
+    drop [pin ptat_XMP3 1 0.7] d3p c3
+    drop [gate ptat_XMP3] pg c3
+    place 3 ptat_XMP3C pfet_01v8_lvt 40 1 2
+    drop [strap ptat_XMP3C {0 2} 0.3] d3p c3
+    drop [pin ptat_XMP3C 1 0.7] ictat c3
+    drop [gate ptat_XMP3C] vcq c3
+    place 3 ptat_XMP4 pfet_01v8_lvt 90 4 8 {0 2 4 6 8}
+    drop [strap ptat_XMP4 {1 3 5 7} 0.7] d4 c3
+    drop [gate ptat_XMP4] pg c3
+    place 3 ptat_XMP4C pfet_01v8_lvt 45 1 4
+    drop [strap ptat_XMP4C {0 2 4} 0.3] d4 c3
+    drop [strap ptat_XMP4C {1 3} 0.7] idac c3
+    drop [gate ptat_XMP4C] vcp c3
+    place 3 ptat_XMP2C pfet_01v8_lvt 20 1 2
+    drop [strap ptat_XMP2C {0 2} 0.3] d2 c3
+    drop [pin ptat_XMP2C 1 0.7] start c3
+    drop [gate ptat_XMP2C] vcp c3
+
+    # PTAT pair: XMP1 (A) and XMP2 (B) in units of two fingers, dummies at both ends
+    set pattern {D B B B B A B B B B B B B B A B B B B D}
+    set pitch 9.47
+    set left $cursor(4)
+    set first [expr {$left + 0.57 + 4.29}]
+    set index 0
+    foreach kind $pattern {
+        set name ptat_U$index
+        unit $name 20 4 2 [expr {$first + $index * $pitch}] $row_y(4)
+        switch $kind {
+            D { dummy $name }
+            A {
+                tie $name {0 2}
+                drop [pin $name 1 0.5] pg c4
+            }
+            B {
+                strap $name {0 2} 0.3
+                strap $name {1} 0.7
+            }
+        }
+        incr index
+    }
+    set last ptat_U[expr {$index - 1}]
+    set right [expr {[stripe $last 2] + 0.57}]
+    ntap_ring $left $row_y(4) $right [expr {$row_y(4) + 11.31}]
+    set reals [list ptat_U1 ptat_U[expr {$index - 2}]]
+    foreach {fraction net} {0.3 sr 0.7 d2} {
+        set y [ay ptat_U1 [expr {[geo ptat_U1 diff] + $fraction * 10}]]
+        hwire metal2 $y [stripe ptat_U1 0] [stripe [lindex $reals 1] 2]
+    }
+    drop [pin ptat_U1 0 0.3] sr c4
+    drop [pin ptat_U1 1 0.7] d2 c4
+    set gy [geo ptat_U1 gate]
+    rect metal1 [expr {[stripe ptat_U1 0] + 0.165}] [ay ptat_U1 [expr {$gy - 0.115}]] \
+        [expr {[stripe [lindex $reals 1] 2] - 0.165}] [ay ptat_U1 [expr {$gy + 0.115}]]
+    set x [expr {[stripe ptat_U2 0] + 2.145}]
+    set y [ay ptat_U2 [expr {$gy + 0.045}]]
+    via1 $x $y
+    drop [list $x $y] pg c4
+    hwire metal1 $row_y(4) $spine_x(vdd) [expr {$left + 0.1}] 0.23
+    set cursor(4) [expr {$right + 1.2}]
+}
+
+# ERROR_AMP
+
+proc error_amp {} {
+    global cursor row_y row_high pmos_end
+
+    # NMOS loads, cross-coupled pair, output stage and pull-up control
+    place 2 amp_XMC1 nfet_01v8 6 0.5 1
+    drop [pin amp_XMC1 0] nc1 c2
+    drop [pin amp_XMC1 1] apg c2
+    drop [gate amp_XMC1] avcn c2
+    foreach {name width drain gate} {XMN1 5.4 nc1 x1 XML1 3 x1 x1 XMX1 1.65 x1 x2 XMX2 1.65 x2 x1 XML2 3 x2 x2 XMN2 5.4 nc2 x2} {
+        place 2 amp_$name nfet_01v8_lvt $width 0.5 1 {0}
+        drop [pin amp_$name 1] $drain c2
+        drop [gate amp_$name] $gate c2
+    }
+    place 2 amp_XMC2 nfet_01v8 6 0.5 1
+    drop [pin amp_XMC2 0] nc2 c2
+    drop [pin amp_XMC2 1] vg c2
+    drop [gate amp_XMC2] avcn c2
+    foreach {name model length drain gate} {XMD nfet_01v8 8 avcn avcn XMU1 nfet_01v8 1 u avcn
+                                           XMR nfet_01v8 1 apg u XMR2 nfet_01v8_lvt 0.5 pgu u} {
+        place 2 amp_$name $model 0.42 $length 1 {0}
+        drop [pin amp_$name 1] $drain c2
+        drop [gate amp_$name] $gate c2
+    }
+
+    # PMOS bias, mirror and pull-up
+    foreach {name model width length drain gate} {
+        XMB pfet_01v8_lvt 8 4 iamp iamp
+        XMT pfet_01v8_lvt 13 4 tail iamp
+        XMS pfet_01v8_lvt 0.42 2 avcn iamp
+        XMSU pfet_01v8_lvt 0.42 2 pgu iamp
+        XMP1 pfet_01v8 4 1 apg apg
+        XMP2 pfet_01v8 4 1 vg apg
+        XMU2 pfet_01v8 0.42 8 u avcn
+        XMPU pfet_01v8_lvt 1 1 vg pgu
+    } {
+        set pmos_end [place 3 amp_$name $model $width $length 1 {0}]
+        drop [pin amp_$name 1] $drain c3
+        drop [gate amp_$name] $gate c3
+    }
+
+    # input pair: XMIN (A) and XMIP (B), one finger each, common centroid, own n-well on tail
+    set left [expr {$pmos_end + 2.6}]
+    set first [expr {$left + 0.57 + 0.645}]
+    set index 0
+    foreach kind {D A B B A D} {
+        set name amp_U$index
+        unit $name 10 1 1 [expr {$first + $index * 2.18}] $row_y(3)
+        switch $kind {
+            D { dummy $name }
+            A {
+                tie $name {0}
+                drop [pin $name 1] x1 c3
+                drop [gate $name 0] vctat c3
+            }
+            B {
+                tie $name {0}
+                drop [pin $name 1] x2 c3
+                drop [gate $name 0] fb_sense c3
+            }
+        }
+        incr index
+    }
+    set right [expr {[stripe amp_U[expr {$index - 1}] 1] + 0.57}]
+    set top [expr {$row_y(3) + 11.31}]
+    ntap_ring $left $row_y(3) $right $top
+    via1 [expr {$left + 0.4}] $top
+    drop [list [expr {$left + 0.4}] $top] tail c3
+
+    # compensation capacitor XCU: vdd on the top plate, u on the bottom plate
+    lassign [mim amp_XCU 5 5 [expr {$right + 3.5}] [expr {$row_y(3) + 1.0}]] top_plate bottom_plate edge
+    drop3 $top_plate vdd c3
+    drop3 $bottom_plate u c3
+    set cursor(3) [expr {$edge + 1.2}]
+}
+
+# CTAT_GEN
+
+proc ctat_gen {} {
+    place 2 ctat_XMC2 nfet_01v8_lvt 4 8 1
+    drop [pin ctat_XMC2 0] mid c2
+    drop [pin ctat_XMC2 1] ictat c2
+    drop [gate ctat_XMC2] ictat c2
+    place 2 ctat_XMC1 nfet_01v8_lvt 4 8 1 {0}
+    drop [pin ctat_XMC1 1] mid c2
+    drop [gate ctat_XMC1] mid c2
+    place 2 ctat_XMC5 nfet_01v8_lvt 40 1 4
+    drop [strap ctat_XMC5 {0 2 4} 0.3] casc c2
+    drop [strap ctat_XMC5 {1 3} 0.7] vdd c2
+    drop [gate ctat_XMC5] ictat c2
+    foreach {name source drain} {XMC3A mc3 casc XMC3B vctat mc3} {
+        place 2 ctat_$name nfet_01v8_lvt 2.9 20 1
+        drop [pin ctat_$name 0] $source c2
+        drop [pin ctat_$name 1] $drain c2
+        drop [gate ctat_$name] ictat c2
+    }
+    place 2 ctat_XMC4 nfet_01v8_lvt 5.4 16 1 {0}
+    drop [pin ctat_XMC4 1] vctat c2
+    drop [gate ctat_XMC4] mid c2
+}
+
+# STARTUP
+
+# A column of equal long PMOS in series, bottom one first: the source of each sits over
+# the drain of the one below, and the gates share an M2 bus on the right.
+proc stack {prefix names x} {
+    global row_y
+    set count 0
+    foreach name $names {
+        mos $prefix$name pfet_01v8_lvt 0.6 20 1 $x [expr {$row_y(5) + $count * 2.41}]
+        set bus [gate $prefix$name]
+        if {$count == 0} {
+            tie $prefix$name {0}
+            set bus_low $bus
+        } else {
+            set stripe [expr {$count % 2}]
+            lassign [pin $prefix$below [expr {1 - ($count - 1) % 2}]] x1 y1
+            lassign [pin $prefix$name $stripe] x2 y2
+            vwire metal2 $x1 $y1 $y2
+        }
+        set below $name
+        incr count
+    }
+    vwire metal2 [lindex $bus 0] [lindex $bus_low 1] [lindex $bus 1]
+    well 5 $x [expr {$x + 21.43}] [expr {($count - 1) * 2.41 + 1.91}]
+    list $bus [pin $prefix$below [expr {1 - ($count - 1) % 2}]] [expr {$x + 21.43}]
+}
+
+proc startup {} {
+    global cursor row_y spine_x x0 row_high
+
+    # sense resistor and sense device
+    drop [rpin [bank_res startup_RSS 0.35 150 2] bottom] ssense bottom
+    place 1 startup_XMS1 nfet_01v8 2.5 10 1
+    drop [pin startup_XMS1 0] ssense bottom
+    drop [pin startup_XMS1 1] x bottom
+    drop [gate startup_XMS1] start bottom
+    place 2 startup_XMIN nfet_01v8 1 1 1 {0}
+    drop [pin startup_XMIN 1] y c2
+    drop [gate startup_XMIN] x c2
+
+    # pull-up, hysteresis and injection stacks on vdd_start
+    set pull {}
+    for {set k 0} {$k < 16} {incr k} { lappend pull XMU$k }
+    lassign [stack startup_ $pull $x0] bus out right
+    drop $bus vss c5
+    drop $out x c5
+    lassign [stack startup_ {XMH0 XMH1 XMH2 XMH3 XMH4 XMH5 XMH6 XMH7} [expr {$right + 2.0}]] bus out right
+    drop $bus y c5
+    drop $out x c5
+    lassign [stack startup_ {XMJ0 XMJ1} [expr {$right + 2.0}]] bus out right
+    drop $bus y c5
+    drop $out start c5
+    set cursor(5) [expr {$right + 2.0}]
+    set right [place 5 startup_XMIP pfet_01v8_lvt 1 1 1 {0}]
+    drop [pin startup_XMIP 1] y c5
+    drop [gate startup_XMIP] x c5
+    hwire metal1 $row_y(5) $spine_x(vdd_start) $right 0.4
+
+    # start-up capacitor XCX: vdd_start on the top plate, x on the bottom plate
+    lassign [mim startup_XCX 5 5 [expr {$right + 3.5}] [expr {$row_y(5) + 0.5}]] top_plate bottom_plate edge
+    drop3 $top_plate vdd_start c5
+    drop3 $bottom_plate x c5
+}
+
+# BUILD
+
+ptat_gen
+error_amp
+ctat_gen
+startup
+if {$cursor(bank) > $bank_right} { error "the resistor bank runs into the spines" }
+
+# RAILS AND WELLS
+
+set far [expr {max($cursor(1), $cursor(2)) - $gap}]
+rect metal1 [expr {$spine_x(vss) - 0.5}] [expr {$row_y(1) - 0.2}] $far [expr {$row_y(2) + 0.2}]
+hwire metal1 $bank_y 0.6 [expr {$spine_x(vss) + 0.5}] 0.4
+hwire metal1 $row_y(3) [expr {$spine_x(vdd) - 0.5}] $pmos_end 0.4
+
+# SPINES AND TRUNKS
+
+set rails [expr {($row_y(1) + $row_y(2)) / 2.0}]
+spine vss $spine_x(vss) 1.0 {c5} [list $bank_y $rails]
+spine vdd $spine_x(vdd) 1.0 {c2 c3} [list $row_y(3) $row_y(4) [end_y ptat_R3_0 top]]
+spine vdd_start $spine_x(vdd_start) 0.4 {c5} [list $row_y(5)]
+foreach {net channels} {
+    sr {bottom c4}  start {bottom c3 c5}  pg {bottom c3 c4}  vcn {bottom c3}  vcp {bottom c3}
+    vcq {bottom c3}  iamp {bottom c3}  x {bottom c2 c5}  y {c2 c5}  d2 {c3 c4}  ictat {c2 c3}
+    vctat {c2 c3}  x1 {c2 c3}  x2 {c2 c3}  apg {c2 c3}  vg {c2 c3}  avcn {c2 c3}  u {c2 c3}  pgu {c2 c3}
+} {
+    spine $net $spine_x($net) 0.4 $channels {}
+}
+trunks
+
+# LABELS
+# Ports, and the inner nets that testbenches probe, named as signoff names them.
+
+foreach {net text chan} {vdd vdd c3 vss vss c5 vdd_start vdd_start c5 vg vg c3 vctat vctat c3 start start c3 pg xptat_pg c3} {
+    label_at $text metal3 $spine_x($net) [expr {$track($chan,$net) - 0.4}]
+}
+foreach {net text} {fb_sense fb_sense idac idac tail xamp_tail} {
+    label_at $text metal4 [lindex [lsort -real $reach(c3,$net)] 0] $track(c3,$net)
+}
+
+select top cell
+gds write build/layout/ref_core.gds
+quit -noprompt
