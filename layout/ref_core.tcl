@@ -1,16 +1,15 @@
-# ref_core drawn flat from Magic's sky130 device generators, with every wire painted here.
-#
+drc off
+cellname create ref_core
+load ref_core
+
+# DRAWING
 # Units are um. Devices sit in rows, each on an M1 rail over the bottom side of its guard
 # rings. Terminals rise on M3 to M4 tracks in the channel beside their row, and a net that
 # uses several channels is joined by an M3 spine left of the rows. M2 carries the straps
 # across fingers. The first row hangs upside down under its rail, so that it and the
 # resistor bank share the bottom channel.
 
-drc off
-cellname create ref_core
-load ref_core
-
-# DRAWING
+# Magic has its own snap command, which the device generators call.
 
 proc ongrid {value} { expr {round($value * 200) / 200.0} }
 
@@ -106,10 +105,8 @@ proc label_at {text layer x y} {
 # A device is placed by the lower left corner of its guard ring centre line. The local
 # geometry below is that of the kit generator with its gate contacts on top only.
 
-set row_top 0
-
 proc mos {name model width length nf x y {flip 0}} {
-    global dev row_top
+    global dev
     set type [string index $model 0]
     set finger [expr {$width / double($nf)}]
     set pitch [expr {$length + 0.29}]
@@ -128,7 +125,6 @@ proc mos {name model width length nf x y {flip 0}} {
         cx [expr {$x + $ring_w / 2.0}] cy [expr {$y + $ring_h / 2.0}] sign [expr {$flip ? -1 : 1}] \
         bottom [expr {-$ring_h / 2.0}] top [expr {$ring_h / 2.0}] \
         diff [expr {$center - $finger / 2.0}] gate [expr {$finger / 2.0 + ($type eq "n" ? 0.12 : 0.14)}]]
-    set row_top [expr {max($row_top, $y + $ring_h)}]
     return [expr {$x + $ring_w}]
 }
 
@@ -335,7 +331,8 @@ proc place {row name model width length nf {sources {}}} {
 # One n-well along a PMOS row, following the ring heights: Magic's tap check (nwell.4)
 # fails a large well with empty stretches far from any tap.
 proc well {row x1 x2 height} {
-    global row_y last_well
+    global row_y last_well row_high
+    set row_high($row) [expr {max($row_high($row), $height)}]
     set y [expr {$row_y($row) - 0.4}]
     rect nwell [expr {$x1 - 0.4}] $y [expr {$x2 + 0.4}] [expr {$row_y($row) + $height + 0.4}]
     if {[info exists last_well($row)]} {
@@ -370,13 +367,13 @@ set bottom_top [channel bottom 1.0 {sr s1 s2 s3 sb sq ssense d1 d3 vcnm vcnm2 pg
 set bank_y [expr {$bottom_top + 1.4}]
 set row_y(1) [expr {$bank_y + 11.26 + 0.6}]
 set row_y(2) [expr {$row_y(1) + 1.2}]
-set c2_top [channel c2 [expr {$row_y(2) + 8.3}] {nc1 nc2 mid casc mc3 x1 x2 apg vg avcn u pgu ictat vctat vdd x y}]
+set c2_top [channel c2 [expr {$row_y(2) + 12.3}] {nc1 nc2 mid casc mc3 x1 x2 apg vg avcn u pgu ictat vctat vdd x y}]
 set row_y(3) [expr {$c2_top + 1.2}]
 set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 tail fb_sense idac iamp avcn pgu apg vg u x1 x2 vctat vcp vcn vcq pg ictat d2 start vdd}]
 set row_y(4) [expr {$c3_top + 1.2}]
 set c4_top [channel c4 [expr {$row_y(4) + 12.3}] {pg sr d2}]
 set row_y(5) [expr {$c4_top + 1.2}]
-set c5_top [channel c5 [expr {$row_y(5) + 39.6}] {x y start vss vdd_start}]
+channel c5 [expr {$row_y(5) + 39.6}] {x y start vss vdd_start}
 array set row_flip {1 1 2 0 3 0 4 0 5 0}
 
 set bank_right 58.0
@@ -682,6 +679,10 @@ error_amp
 ctat_gen
 startup
 if {$cursor(bank) > $bank_right} { error "the resistor bank runs into the spines" }
+if {$row_y(1) - $row_high(1) < $bottom_top + 1.0} { error "row 1 runs into the bottom channel" }
+foreach {row chan first} {2 c2 nc1 3 c3 d3p 5 c5 x} {
+    if {$row_y($row) + $row_high($row) > $track($chan,$first) - 0.8} { error "row $row runs into channel $chan" }
+}
 
 # RAILS AND WELLS
 
@@ -716,5 +717,6 @@ foreach {net text} {fb_sense fb_sense idac idac tail xamp_tail} {
 }
 
 select top cell
+file mkdir build/layout
 gds write build/layout/ref_core.gds
 quit -noprompt
