@@ -328,8 +328,8 @@ proc place {row name model width length nf {sources {}}} {
     return $right
 }
 
-# One n-well along a PMOS row, following the ring heights: Magic's tap check (nwell.4)
-# fails a large well with empty stretches far from any tap.
+# One n-well along a PMOS row, following the ring heights, so that neighbouring wells
+# never stand closer than the well spacing.
 proc well {row x1 x2 height} {
     global row_y last_well row_high
     set row_high($row) [expr {max($row_high($row), $height)}]

@@ -109,9 +109,36 @@ tool failures that could have hidden a design fault are kept here too.
   0.5 µs (doc/startup.png). The cause has not been traced in simulation yet. No
   row bounds this, and it is not fixed in this cut.
 
+## Reference core layout
+
+- **Every device cell came out empty.** The layout script defined its own
+  `snap` procedure, which replaced Magic's command of that name, and the kit's
+  device generators call it. The GDS held only the wiring. Magic's DRC found
+  nothing but n-wells without taps (nwell.4), and LVS found no device. The
+  procedure was renamed.
+- **No generator for a 1 um res_high_po.** R3 and RS1 to RS3 are 1 um wide,
+  and the kit generator's nearest width, 0.69 um, refuses anything wider. The
+  strips are drawn by that generator with its upper width limit lifted. They
+  extract as the plain res_high_po of the schematic and pass both DRC decks,
+  but 1 um is not one of the kit's characterised widths, so the cells should
+  move to 0.69 or 1.41 um.
+- **Channel 2 overlapped XMC5.** The channel sat 8.3 um above its row, under
+  the top of the 10 um fingers of XMC5. No via landed there, so LVS still
+  matched. The channel was raised to 12.3 um, and the script now stops when a
+  row reaches into its channel.
+
 ## Testbenches
 
 - **PTAT reference current read as zero.** The ptat_start testbench took its
   running reference from an operating point while the supply source, a PWL,
   was still at 0 V. The source now has a DC value equal to the supply, so the
   reference is the running generator's current.
+- **Inner-net probes lost on the extracted core.** With ref_core drawn, main's
+  `v(xdut.xloop.xcore.xamp.tail)` is no vector, and ptat_start's `.nodeset` on
+  `xdut.xcore.xptat.pg` is a syntax error, so both benches give no figure. The
+  extracted core is one flat cell whose nets are named `xamp_tail` and
+  `xptat_pg`, and signoff renames a probe to that form only where the path
+  starts at the extracted cell's own instance, not inside xdut. The same decks
+  with `xcore.xamp_tail` and `xcore.xptat_pg` run on the extracted core. Not
+  fixed: the whole-circuit benches stay on the schematic core until the decks
+  or signoff name these nets so that both netlists resolve them.
