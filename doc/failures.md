@@ -121,8 +121,7 @@ tool failures that could have hidden a design fault are kept here too.
   strips are drawn by that generator with its upper width limit lifted. They
   extract as the plain res_high_po of the schematic and pass both DRC decks,
   but 1 um is none of the widths the kit draws (0.35, 0.69, 1.41, 2.85 and
-  5.73 um), so the cells should
-  move to 0.69 or 1.41 um.
+  5.73 um), so the cells should move to 0.69 or 1.41 um.
 - **Channel 2 overlapped XMC5.** The channel sat 8.3 um above its row, under
   the top of the 10 um fingers of XMC5. No via landed there, so LVS still
   matched. The channel was raised to 12.3 um, and the script now stops when a
