@@ -25,7 +25,7 @@ vlevel plevel 0 {vdd}
 
 * The reference operating point is steered to the running state, so that it
 * does not depend on the start-up branch under test.
-.nodeset v(xdut.xcore.start)=0.6 v(xdut.xcore.xptat.pg)={vdd - 0.7}
+.nodeset v(xdut.xcore.start)=0.6
 
 .tran 20n {ramp + 100u}
 
