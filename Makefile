@@ -66,7 +66,7 @@ plots:
 # corner crossings, kept out of CI
 # The table is written before the status of the run is passed on, so that a failing
 # run still leaves its misses in doc/crossings.md.
-crossings: netlists
+crossings: netlists layout build/lvs/ref_core.spice
 	rm -rf $(CROSSINGS_OUT)
 	$(CROSSINGS_RUN); status=$$?; \
 	python3 crossings/table.py $(CROSSINGS_OUT) doc/crossings.md --command "$(CROSSINGS_RUN)" || exit 1; \
