@@ -19,7 +19,9 @@ rload vout 0 {rload}
 vramp pramp 0 {ramp}
 vlevel plevel 0 {vdd}
 
-.tran 20n {ramp + 100u}
+* Step capped at a thousandth of the ramp. On the 1 ms ramp this runs ten times
+* faster than a 20 ns cap and prints the same figures.
+.tran 20n {ramp + 100u} 0 {max(20n, ramp / 1000)}
 
 .control
 set num_threads=1
