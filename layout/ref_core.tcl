@@ -247,20 +247,13 @@ proc ntap_ring {x1 y1 x2 y2} {
 }
 
 # RESISTORS AND CAPACITORS
-# res_high_po strips stand upright with their contacts at both ends. The kit generator
-# stops at 0.69 um for its nearest width, so a 1 um strip is drawn by that generator with
-# its upper width limit lifted; it extracts as the plain res_high_po of the schematic.
+# res_high_po strips stand upright with their contacts at both ends, each drawn by the kit
+# generator of its width (0.35 or 0.69 um).
 
 proc res {name width length x y} {
     global dev
-    if {$width == 0.35} {
-        set model res_high_po_0p35
-        set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-    } else {
-        set model res_high_po_0p69
-        set params [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
-        dict set params wmax 0
-    }
+    set model res_high_po_[string map {. p} [format %.2f $width]]
+    set params [sky130::sky130_fd_pr__${model}_defaults]
     foreach {key value} [list w $width l $length viagb 100] {
         dict set params $key $value
     }
@@ -270,7 +263,7 @@ proc res {name width length x y} {
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
     select clear
     set dev($name) [dict create cx [expr {$x + $ring_w / 2.0}] cy [expr {$y + $ring_h / 2.0}] \
-        length $length ring $y pad [expr {$width == 0.35 ? 0.125 : 0.45}]]
+        length $length ring $y pad [expr {($width - 0.1) / 2.0}]]
     return [expr {$x + $ring_w}]
 }
 
@@ -297,15 +290,21 @@ proc rlink {first second end} {
     hwire metal1 [end_y $first $end] [geo $first cx] [geo $second cx] 0.6
 }
 
-# cap_mim_m3_1, placed by its lower left corner. The top plate leaves on M4 to the left,
-# the bottom plate on M3 from its upper edge far enough from the MIM edge.
-proc mim {name width length x y} {
+# cap_mim_m3_1, placed by the lower left corner of its M3 plate. The generator puts an M4
+# strap on the bottom plate along the right edge, so the top plate never leaves to the right.
+proc mim_cell {name width length x y} {
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set params w $width
     dict set params l $length
     box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
     select clear
+}
+
+# The top plate leaves on M4 to the left, the bottom plate on M3 from its upper edge far
+# enough from the MIM edge.
+proc mim {name width length x y} {
+    mim_cell $name $width $length $x $y
     set mid [expr {$y + $length / 2.0 + 0.2}]
     rect metal4 [expr {$x - 2.2}] [expr {$mid - 0.5}] [expr {$x + 0.6}] [expr {$mid + 0.5}]
     via3 [expr {$x - 1.9}] $mid
@@ -360,7 +359,7 @@ proc bank_res {name width length count} {
 # From the bottom: bottom channel, the NMOS row of ptat_gen hanging from its rail, the NMOS
 # row of error_amp, ctat_gen and startup, channel 2, the PMOS row, channel 3, the PTAT pair,
 # channel 4, the start-up PMOS stacks, channel 5. The resistor bank stands on the left,
-# then the spines.
+# with CH over it, then the spines.
 
 set gap 1.2
 set bottom_top [channel bottom 1.0 {sr s1 s2 s3 sb sq ssense d1 d3 vcnm vcnm2 pg vcn iamp vcp vcq start x}]
@@ -400,9 +399,9 @@ proc ptat_gen {} {
     drop [rpin [bank_res ptat_RSQ 0.35 150 4] bottom] sq bottom
     drop [rpin [bank_res ptat_RSB 0.35 150 2] bottom] sb bottom
     foreach net {s1 s2 s3} {
-        drop [rpin [bank_res ptat_R[string toupper $net] 1 147 2] bottom] $net bottom
+        drop [rpin [bank_res ptat_R[string toupper $net] 0.69 101.25 2] bottom] $net bottom
     }
-    bank_res ptat_R3 1 147 1
+    bank_res ptat_R3 0.69 101.1 1
     drop [rpin ptat_R3_0 bottom] sr bottom
     rpin ptat_R3_0 top
     hwire metal1 [end_y ptat_R3_0 top] [geo ptat_R3_0 cx] $spine_x(vdd) 0.6
@@ -586,6 +585,8 @@ proc error_amp {} {
 # CTAT_GEN
 
 proc ctat_gen {} {
+    global row_y spine_x
+
     place 2 ctat_XMC2 nfet_01v8_lvt 4 8 1
     drop [pin ctat_XMC2 0] mid c2
     drop [pin ctat_XMC2 1] ictat c2
@@ -606,6 +607,19 @@ proc ctat_gen {} {
     place 2 ctat_XMC4 nfet_01v8_lvt 5.4 16 1 {0}
     drop [pin ctat_XMC4 1] vctat c2
     drop [gate ctat_XMC4] mid c2
+
+    # hold capacitor CH over RS1 to RS3: vctat on the top plate, vss on the bottom plate
+    # The top plate leaves upwards and crosses the spines on M4 at the height of row 3,
+    # where no channel track runs.
+    set center [expr {([geo ptat_RS1_0 cx] + [geo ptat_RS3_1 cx]) / 2.0}]
+    set x [expr {$center - 11.2}]
+    set exit [expr {$row_y(3) + 10.0}]
+    set y [expr {$exit - 23.5}]
+    mim_cell ctat_XCH 22 22 $x $y
+    vwire metal4 [expr {$x + 21.5}] [expr {$y + 21.5}] [expr {$exit + 0.2}] 0.6
+    hwire metal4 $exit [expr {$x + 21.2}] [expr {$spine_x(vctat) + 0.2}] 0.4
+    via3 $spine_x(vctat) $exit
+    hwire metal3 [expr {$y + 11.2}] [expr {$x + 23.5}] $spine_x(vss) 1.0
 }
 
 # STARTUP

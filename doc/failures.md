@@ -146,12 +146,13 @@ tool failures that could have hidden a design fault are kept here too.
   device generators call it. The GDS held only the wiring. Magic's DRC found
   nothing but n-wells without taps (nwell.4), and LVS found no device. The
   procedure was renamed.
-- **No generator for a 1 um res_high_po.** R3 and RS1 to RS3 are 1 um wide,
-  and the kit generator's nearest width, 0.69 um, refuses anything wider. The
-  strips are drawn by that generator with its upper width limit lifted. They
-  extract as the plain res_high_po of the schematic and pass both DRC decks,
-  but 1 um is none of the widths the kit draws (0.35, 0.69, 1.41, 2.85 and
-  5.73 um), so the cells should move to 0.69 or 1.41 um.
+- **No generator for a 1 um res_high_po.** R3 and RS1 to RS3 were first 1 um
+  wide, and the kit generator's nearest width, 0.69 um, refuses anything wider.
+  The strips were drawn by that generator with its upper width limit lifted,
+  which passed both DRC decks and LVS, although 1 um is none of the widths the
+  kit draws (0.35, 0.69, 1.41, 2.85 and 5.73 um). The cells moved to 0.69 um
+  (R3 101.1 um, RS1 to RS3 202.5 um long), and every strip is now drawn by the
+  kit generator with its own limits.
 - **Channel 2 overlapped XMC5.** The channel sat 8.3 um above its row, under
   the top of the 10 um fingers of XMC5. No via landed there, so LVS still
   matched. The channel was raised to 12.3 um, and the script now stops when a
