@@ -182,7 +182,8 @@ tool failures that could have hidden a design fault are kept here too.
   `xdut.xcore.xptat.pg` is a syntax error, so both benches give no figure. The
   extracted core is one flat cell whose nets are named `xamp_tail` and
   `xptat_pg`, and signoff renames a probe to that form only where the path
-  starts at the extracted cell's own instance, not inside xdut. The same decks
-  with `xcore.xamp_tail` and `xcore.xptat_pg` run on the extracted core. Not
-  fixed: the whole-circuit benches stay on the schematic core until the decks
-  or signoff name these nets so that both netlists resolve them.
+  starts at the extracted cell's own instance, not inside xdut. main now probes
+  the labelled net `xamp_tail`, so it runs on the extracted core only (a
+  `--schematic` run of main gives no tail figure). ptat_start sets only
+  `start`, a net of ref_core itself, which alone steers the reference operating
+  point to the running generator at every corner.
