@@ -30,8 +30,8 @@ layout: build/layout/ref_core.gds
 build/layout/ref_core.gds: layout/ref_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ref_core.tcl </dev/null
-	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ref_core.tcl </dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
 
 # The LVS schematic is ref_core with its four leaves, without the estimated wire loads
 # (Cw*, cw_*), which the extracted netlist replaces.
