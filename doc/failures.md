@@ -98,6 +98,35 @@ tool failures that could have hidden a design fault are kept here too.
   threshold falls to about 0.2 V, so the tail sits at 0.54 V against 0.43 V on
   the load diodes, and the DC gain at fast_hot is 46 dB instead of 60. Not fixed
   in this cut. A folded first stage is the candidate.
+- **The 46 dB at fast_hot comes from the output pull-up.** With a 0.42 V input
+  the pair keeps 0.21 V across it, and the first stage gains 1 dB from tt to
+  fast_hot. The loss is in MP2. The pass device holds vg only 0.25 V below vdd
+  in the amplifier testbench (0.17 to 0.22 V in the whole circuit with no
+  load), and MP2 (4/1, 0.15 V saturation voltage) then has an output
+  conductance of 0.42 µS against 0.08 µS at tt. That alone costs 14.6 dB. The
+  input pair limits the gain and Gm only near the 0.3 V input, which is where
+  the whole circuit runs at fast_hot (Vctat 0.31 V).
+- **No resizing reached 60 dB at fast_hot without losing a row.** We tried the
+  changes below on the schematic and kept none of them.
+
+  | change | gain tt, slow_cold, fast_hot | what was lost |
+  |---|---|---|
+  | MP1, MP2 8/1 | 59.9, 61.1, 49.2 dB | 60 dB and the 40 MHz Gm roll-off at tt (38.8 MHz) |
+  | MP1, MP2 8/2 | 65.8, 66.6, 49.1 dB | Gm roll-off 26.7 MHz at tt |
+  | tail 5.4 µA, second stage 0.9 µA a branch, cross-coupled ratio 0.84, loads at L = 0.4 µm | 67.1, 68.7, 54.3 dB | Gm 31 µS at a 0.3 V input, psrr_100k 19.7 dB at fast_hot |
+  | loads, cross-coupled pair and MN1, MN2 at L = 0.25 µm and twice as wide | 58.7, 60.7, 44.9 dB | Gm 63 to 67 µS, psrr_100k 19.8 dB at slow_cold |
+
+  The second stage gives about 43 dB at fast_hot at best. MP2 needs a long,
+  wide channel for output resistance at 0.25 V, and its gate area then pulls
+  the mirror pole at pg and the Gm roll-off below 40 MHz. The first stage would
+  have to give the remaining 17 dB with its pole above 40 MHz. A first stage
+  with that much positive feedback loses most of its gain once the pair nears
+  triode at the 0.3 V input, so the rejection at fast_hot falls below 20 dB.
+  Holding Gm at the 0.3 V input (50 µS) and at slow_cold (88 µS) and the
+  40 MHz roll-off at tt, a search over the device sizes found no more than
+  47 dB at fast_hot, and none of those points kept 60 dB at tt. A folded first
+  stage would keep the pair saturated at 0.3 V, but it would still have to
+  carry those 17 dB. It is a new topology and has not been tried.
 - **A wider pass device does not buy rejection.** 200 to 250 µm lowered the
   2 mA gain margin to 8 to 10 dB and gained 0.1 dB of rejection at fast_hot, so
   W stays at 150 µm.
