@@ -1,8 +1,10 @@
 """Trim testbench: trims one part (corner and mismatch sample) on transistors, then sweeps it.
 
-Run by the sign-off as a command bench. One ngspice process holds the part from
-the first reading to the last sweep, and the codes reach it through alterparam,
-so every reading sees the same mismatch draws.
+Run by the sign-off as a command bench. The part is solved from scratch at 27 C,
+first at mid-scale and later at its trimmed codes, and every node voltage of that
+point seeds the process that reads or sweeps at those codes. Every process includes
+the same header and netlist, so all see the same mismatch draws, and the seeded
+process must repeat the seed's vout at 27 C.
 """
 
 import os
@@ -21,18 +23,23 @@ SUPPLIES = (1.5, 1.8, 1.98)
 READ_SUPPLY = 1.8
 SWEEP = (-40, 125, 5)
 
-# Every operating point of the macro needs gmin stepping (the start-up latch), so
-# direct Newton iterations are skipped. KLU is safe here because no .noise runs.
+SAME_PART_V = 0.5e-3
+
+# From scratch every operating point of the macro needs gmin stepping, about 1.5 s
+# each on the extracted core. Started from nodesets of a solved point, Newton
+# converges directly. The tighter reltol keeps the sweeps within a few uV of a
+# from-scratch solution. KLU is safe here because no .noise runs.
 DECK = """\
 nukta_rail trim
 .include {header}
 .include {netlist}
 .include {root}/netlist/nukta_rail.spice
 .include {root}/benches/lib/trim_pins.spice
+{nodeset}
 .param vsup={supply}
-.param dcode={mid}
-.param pcode={mid}
-.option klu noopiter
+.param dcode={dtrim}
+.param pcode={ptrim}
+.option klu reltol=1e-4
 vsrc vsrc 0 dc {{vsup}}
 rsup vsrc vdd 1
 xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={{dcode}} pcode={{pcode}}
@@ -41,6 +48,7 @@ xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 .end
 """
 
+NODE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 FAILURE = re.compile(r"^\s*(error\b|.*\bno such command\b|.*\baborted\b|.*\btoo small\b)", re.IGNORECASE)
 
@@ -52,19 +60,45 @@ def check_netlist(text):
         raise MeasurementError(f"the netlist defines ref_core {count} times, expected once")
 
 
-def write_deck(folder, header, netlist, root):
+def write_deck(folder, header, netlist, root, name="trim", codes=(16, 16), nodeset=None):
     check_netlist(Path(netlist).read_text())
-    deck = Path(folder) / "trim.sp"
+    deck = Path(folder) / f"{name}.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=root,
-                                supply=READ_SUPPLY, mid=trim.MID_CODE))
+                                nodeset=f".include {nodeset}" if nodeset else "",
+                                supply=READ_SUPPLY, dtrim=trim.check_code(codes[0]),
+                                ptrim=trim.check_code(codes[1])))
     return deck
+
+
+def nodesets(path):
+    """Turn the .ic lines that wrnodev writes into .nodeset lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number {match.group(2)!r}")
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: non-finite value")
+        lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not lines:
+        raise MeasurementError(f"{path}: no node voltages")
+    return "\n".join(lines) + "\n"
 
 
 class Session:
     """One ngspice process in pipe mode, fed a block of commands at a time."""
 
     def __init__(self, deck):
-        self.log = (deck.parent / "trim.log").open("w")
+        self.log = deck.with_suffix(".log").open("w")
         self.count = 0
         self.process = subprocess.Popen(
             ["ngspice", "-p", deck.name], cwd=deck.parent, text=True,
@@ -80,7 +114,7 @@ class Session:
         while True:
             line = self.process.stdout.readline()
             if not line:
-                raise MeasurementError("ngspice ended before the block finished, see trim.log")
+                raise MeasurementError(f"ngspice ended before the block finished, see {self.log.name}")
             self.log.write(line)
             if line.strip() == marker:
                 break
@@ -144,15 +178,53 @@ def trim_part(session, folder):
     return readings, ptrim, dtrim
 
 
-def run(folder, header, netlist, root):
-    deck = write_deck(folder, header, netlist, root)
+def solve(folder, setup, name, dtrim, ptrim):
+    """One point at 27 C and the reading supply from scratch, in its own process.
+
+    Writes NAME_nodeset.spice for the processes that follow and returns vout.
+    """
+    deck = write_deck(folder, *setup, name=name, codes=(dtrim, ptrim))
     session = Session(deck)
     try:
+        session.run(f"dc temp {trim.READ_TEMPS[0]} {trim.READ_TEMPS[0]} 1\n"
+                    f"wrdata {name}.txt v(vout)\nwrnodev {name}_nodes.txt")
+    finally:
+        session.close()
+    (folder / f"{name}_nodeset.spice").write_text(nodesets(folder / f"{name}_nodes.txt"))
+    return measure.read_point(folder / f"{name}.txt")
+
+
+def same_part(vout, solved, what):
+    if abs(vout - solved) > SAME_PART_V:
+        raise MeasurementError(f"{what}: {vout:.6f} V against {solved:.6f} V from scratch, "
+                               "so the ngspice processes do not see the same part")
+
+
+def run(folder, header, netlist, root):
+    setup = (header, netlist, root)
+    mid = trim.MID_CODE
+
+    # readings, fresh reading and untrimmed sweeps, started from the mid-scale point
+    solved = solve(folder, setup, "start", mid, mid)
+    session = Session(write_deck(folder, *setup, name="readings", codes=(mid, mid),
+                                 nodeset=folder / "start_nodeset.spice"))
+    try:
         readings, ptrim, dtrim = trim_part(session, folder)
-        set_codes(session, dtrim, ptrim)
-        sweep(session, "trimmed")
-        set_codes(session, trim.MID_CODE, trim.MID_CODE)
+        same_part(readings[0][1], solved, "27 C reading")
+        set_codes(session, mid, mid)
         sweep(session, "untrimmed")
+    finally:
+        session.close()
+
+    # trimmed sweeps, started from the trimmed point
+    solved = solve(folder, setup, "trimmed_start", dtrim, ptrim)
+    session = Session(write_deck(folder, *setup, name="trimmed", codes=(dtrim, ptrim),
+                                 nodeset=folder / "trimmed_start_nodeset.spice"))
+    try:
+        session.run(f"dc temp {trim.READ_TEMPS[0]} {trim.READ_TEMPS[0]} 1\n"
+                    "wrdata trimmed_check.txt v(vout)")
+        same_part(measure.read_point(folder / "trimmed_check.txt"), solved, "trimmed 27 C point")
+        sweep(session, "trimmed")
     finally:
         session.close()
 

@@ -69,3 +69,59 @@ def test_failure_lines_are_caught(line):
 ])
 def test_ordinary_lines_pass(line):
     assert not trim_bench.FAILURE.match(line.split("->", 1)[-1])
+
+
+# NODESETS
+
+def test_nodesets_from_wrnodev(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: t\n"
+                    ".ic v(vdd) = 1.79994\n.ic v(xdut.xloop.xcore.xamp_tail) = 0.8561\n")
+    text = trim_bench.nodesets(path)
+    assert text.splitlines() == [".nodeset v(vdd)=1.79994",
+                                 ".nodeset v(xdut.xloop.xcore.xamp_tail)=0.8561"]
+
+
+def test_nodesets_garbled_line_fails(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(".ic v(vdd) = 1.8\n.ic i(vsrc) = 2e-5\n")
+    with pytest.raises(MeasurementError):
+        trim_bench.nodesets(path)
+
+
+def test_nodesets_not_a_number_fails(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(".ic v(vdd) = nan\n")
+    with pytest.raises(MeasurementError):
+        trim_bench.nodesets(path)
+
+
+def test_nodesets_missing_or_empty_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        trim_bench.nodesets(tmp_path / "none.txt")
+    (tmp_path / "nodes.txt").write_text("* Circuit: t\n")
+    with pytest.raises(MeasurementError):
+        trim_bench.nodesets(tmp_path / "nodes.txt")
+
+
+def test_deck_carries_codes_and_nodesets(tmp_path):
+    netlist = write_netlist(tmp_path, CORE)
+    deck = trim_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, "/project",
+                                 name="trimmed", codes=(3, 29), nodeset=tmp_path / "seed.spice")
+    text = deck.read_text()
+    assert deck.name == "trimmed.sp"
+    assert ".param dcode=3\n.param pcode=29\n" in text
+    assert f".include {tmp_path / 'seed.spice'}\n" in text
+
+
+# SAME PART
+
+def test_same_part_within_half_a_millivolt():
+    trim_bench.same_part(1.2003, 1.2000, "reading")
+    trim_bench.same_part(1.2000, 1.2003, "reading")
+
+
+@pytest.mark.parametrize("vout, solved", [(1.2010, 1.2000), (1.2000, 1.2010)])
+def test_different_parts_fail(vout, solved):
+    with pytest.raises(MeasurementError):
+        trim_bench.same_part(vout, solved, "reading")
