@@ -194,13 +194,19 @@ tool failures that could have hidden a design fault are kept here too.
   fb_sense removes, so the echoed error voided the tap-fraction figures too. The
   measure was dropped. The tree is judged by the whole loop at both dtrim ends and
   its resistance by the divider tree testbench.
-- **Trim testbench at 80 s a sample.** Every operating point of the whole macro
-  needs gmin stepping, even 50 mV away from a solved point, so each of the 207
-  points in a sample starts from scratch (about 0.4 s each at tt). One ngspice
-  process per sample, only vout saved, KLU and no direct Newton attempt took off
-  little, because the points themselves dominate. The point count is what the
-  trim needs (two readings, one fresh reading, two sweeps of 34 temperatures at
-  three supplies), so it stays.
+- **Trim testbench at 80 s a sample on the schematic, 320 s on the extracted
+  core.** Every operating point of the whole macro needs gmin stepping from
+  scratch, even 50 mV from a solved point, and a temperature sweep solves each
+  point afresh, so the 207 points of a sample cost about 0.4 s each on the
+  schematic and 1.5 s on the extracted core (93 samples would have taken CI past
+  an hour). One ngspice process, only vout saved, KLU and no direct Newton
+  attempt took off little. Seeded with nodesets of every node from a solved
+  point at the same codes, Newton converges directly and a sweep of 34 points
+  takes 3 to 4 s. The testbench now solves the part from scratch at mid-scale
+  and again at its trimmed codes, each in its own process, and seeds the
+  process that reads or sweeps at those codes. reltol is 1e-4 there, because at
+  the default the seeded and unseeded sweeps differed by up to 0.5 mV; at 1e-4
+  they agree within 7 µV. A sample now takes about 33 s at tt.
 
 - **PTAT reference current read as zero.** The ptat_start testbench took its
   running reference from an operating point while the supply source, a PWL,
