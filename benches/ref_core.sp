@@ -14,7 +14,7 @@ cvg vg 0 20f
 * ptat_dac input diode, nfet_01v8 21.3/16 in 27 fingers
 vdac idac diode 0
 xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 W=21.3 L=16 nf=27
-+ ad=0.229 as=0.229 pd=3.46 ps=3.46 nrd=0.0136 nrs=0.0136 sa=0 sb=0 sd=0
++ ad=3.2 as=3.2 pd=30.2 ps=30.2 nrd=0.0136 nrs=0.0136 sa=0 sb=0 sd=0
 
 .control
 set num_threads=1

@@ -113,8 +113,12 @@ def results(config, report, values, finished, command):
         "",
         f"    {command}",
         "",
-        f"It ended in SIGNOFF {report['verdict']}. Every value comes from the "
-        f"{' and '.join(netlists)} netlists.",
+        f"It ended in SIGNOFF {report['verdict']}. The values come from the "
+        f"{' and '.join(netlists)} netlists of the leaf cells, and from the extracted core "
+        "wherever a testbench reaches ref_core. The run's notes on netlists:",
+        "",
+        *[f"- {note}" for note in report["checks"]["spec"]["notes"]
+          if "simulated from the SPICE netlist" in note],
         "",
         "### Crossings",
         "",
