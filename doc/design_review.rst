@@ -121,8 +121,10 @@ three corners found the cases below, which no row showed.
    * - With dtrim at 0 and no load the phase margin was 45.1 deg at tt, 0.1 deg from the
        limit before mismatch or extraction.
      - serious
-     - Cc raised from 2.6 to 3.2 pF and Rz trimmed to 12.8 kΩ. dtrim 0 keeps more than
-       50 deg at every corner, and the gain margin at 2 mA stays above 12 dB.
+     - Cc raised from 2.6 to 3.2 pF and Rz trimmed to 12.8 kΩ. On the schematic dtrim 0
+       keeps 52.0 deg at tt and more elsewhere, with at least 12.4 dB at 2 mA. With the
+       core extracted it keeps 46.2 deg at tt (the whole sign-off run of commit ba329fa),
+       which meets the row but not the 50 deg aim.
      - The own rows phase_margin_dtrim0, phase_margin_dtrim31, gain_margin_dtrim0 and
        gain_margin_dtrim31 at every corner, 0 and 2 mA, each dtrim end paired with the
        opposite ptrim end.
@@ -134,11 +136,13 @@ three corners found the cases below, which no row showed.
    * - The error amplifier's DC gain is 46 dB at fast_hot against 60 dB planned, and the
        no-load UGF at slow_cold is 1.28 MHz against 2 MHz planned.
      - minor
-     - Neither was restored. The gain target came from the line budget, and
-       line_regulation is met with most of its margin left (the finite-gain term is a few
-       tenths of a %/V at fast_hot, and the trim absorbs the static part at each corner).
-       A higher UGF would cost the dtrim 0 margin, and psrr_100k is met at slow_cold with
-       the lower UGF. The crossings run lists the gain as a missed block target.
+     - Neither was restored. At ff and 125 C the output pull-up MP2 has about 0.25 V
+       across it, and three resizing attempts lost psrr_100k or the 40 MHz roll-off (design
+       failures). The gain target came from the line budget, and line_regulation is met at
+       0.32 %/V worst. A higher UGF would cost the dtrim 0 margin. psrr_100k was met at
+       slow_cold with the lower UGF on the schematic (22.4 dB), but with the core extracted
+       it reads 19.5 dB and is open in signoff/pending. The crossings run lists the gain as
+       a missed block target, also open.
      - line_regulation, output_error_trimmed and psrr_100k at every corner, and the
        crossings run.
    * - miller_comp tied the nulling resistor's body to vout, while the drawn poly sits over

@@ -46,44 +46,75 @@ The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
 
 ## Results
 
-All figures below come from one `signoff run signoff/nukta_rail.toml` on the schematic
-netlists, with every block as transistors and estimated wire loads. No block is drawn
-yet, so no figure comes from an extracted layout, and the model is not built yet. Each is
-the worst over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and fast_hot
-(ff, 1.98 V, 125 °C), and over 30 mismatch samples at tt where the row has them. The trimmed
-error and the PTAT start-up at slow_cold and fast_hot come from the same run, read by
-`make corner-check`.
+The figures below come from one whole `signoff run signoff/nukta_rail.toml` of
+2026-12-24 (design of commit ba329fa, 9 min 15 s on 8 cores). The reference core is
+simulated as its extracted layout (capacitance only) in every testbench, and the pass
+device, divider, DAC and capacitors as schematics with estimated wire loads. No figure
+comes from the model, which is not built yet. Each is the worst over the corners tt
+(1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and fast_hot (ff, 1.98 V, 125 °C). The
+trimmed error is also the worst over 30 mismatch samples at each corner, and the PTAT
+start-up over 10.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| output error after trim, -40 to 125 °C, 1.5 to 1.98 V, no load | ±2 % | 1.27 % | fast_hot |
+| output error after trim, -40 to 125 °C, 1.5 to 1.98 V, no load | ±2 % | 1.52 % | slow_cold, sample 22 |
 | output error before trim, same sweep (reported) | | 2.11 % | tt |
-| output error at mid-scale codes, tt (design centre) | 2 % | 0.05 % | tt |
+| output error at mid-scale codes, tt (design centre) | 2 % | 0.04 % | tt |
 | output error at mid-scale codes, every corner at -40 and 125 °C | 10 % | 2.11 % | tt, 125 °C |
 | line regulation, 1.5 to 1.98 V, 2 mA | 1 %/V | 0.32 %/V | slow_cold |
-| supply rejection at 100 kHz, 2 mA, 1.5 V | 20 dB | 23.9 dB | slow_cold |
-| phase margin, 0 and 2 mA, 100 pF | 45° | 52.9° | tt, 0 mA |
-| gain margin, 0 and 2 mA, 100 pF | 10 dB | 12.8 dB | tt, 2 mA |
-| start-up after 1 µs and 1 ms ramps, to 1 % | 30 µs | 15.3 µs | slow_cold, 1 µs |
-| PTAT generator start-up, to 2 % | 30 µs | 13.3 µs | slow_cold, 1 µs |
+| supply rejection at 100 kHz, 2 mA, 1.5 V | 20 dB | **19.5 dB, not met** | slow_cold |
+| phase margin, 0 and 2 mA, 100 pF | 45° | 52.5° | tt, 0 mA |
+| gain margin, 0 and 2 mA, 100 pF | 10 dB | 13.1 dB | tt, 2 mA |
+| start-up after 1 µs and 1 ms ramps, to 1 % | 30 µs | 15.6 µs | slow_cold, 1 µs |
+| PTAT generator start-up, to 2 % | 30 µs | 14.3 µs | slow_cold, 1 µs, sample 8 |
 | start-up branch current once running | 200 nA | 133 nA | fast_hot |
 | output noise, 0.1 to 10 kHz, 2 mA (.noise) | 150 µVrms | 84 µVrms | fast_hot |
-| quiescent current, 1.8 V, 27 °C, no load | 80 µA | 68.5 µA | ff process |
-| box temperature coefficient after trim, tt (stretch) | 100 ppm/°C | 86 ppm/°C | tt |
-| undershoot, 0.1 to 2 mA in 1 µs (stretch) | 150 mV | 36 mV | fast_hot |
+| quiescent current, 1.8 V, 27 °C, no load | 80 µA | 68.2 µA | ff process |
+| box temperature coefficient after trim, tt (stretch) | 100 ppm/°C | 84.5 ppm/°C | tt |
+| undershoot, 0.1 to 2 mA in 1 µs (stretch) | 150 mV | 42 mV | fast_hot |
 | model against transistors after trim | 3 mV | not built | |
+
+Our own rows in the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| peak output during start-up, both ramps, 0 and 2 mA | 1.26 V | 1.208 V | slow_cold, 1 ms |
+| phase margin at dtrim 0 and ptrim 31, 0 and 2 mA | 45° | 46.2° | tt, 0 mA |
+| phase margin at dtrim 31 and ptrim 0, 0 and 2 mA | 45° | 56.2° | tt, 0 mA |
+| gain margin at dtrim 0 and ptrim 31, 0 and 2 mA | 10 dB | 13.0 dB | tt, 2 mA |
+| gain margin at dtrim 31 and ptrim 0, 0 and 2 mA | 10 dB | 13.1 dB | tt, 2 mA |
+
+Extraction costs the loop about 5° of phase margin at no load (52.0° on the schematic at
+dtrim 0 and tt, 46.2° extracted) and the supply rejection about 2.8 dB at slow_cold
+(22.4 dB on the schematic). The rejection row is open in `signoff/pending` with its cause.
+
+`signoff run signoff/ref_core.toml` ends SIGNOFF PASS: zero DRC errors in the KLayout and
+Magic decks, an LVS match, the core's own idac row at every corner (4.51 µA at tt, at least
+3.2 µA) and the planted layout fault caught by LVS.
 
 The plots come from the same run: the output over temperature before and after trim at
 1.8 V (doc/trim_vout.png), the loop gain at 0 and 2 mA (doc/loop_gain.png) and the
 start-up on the 1 µs ramp with 2 mA (doc/startup.png). `make plots` draws them again
-from the last run.
+from the last run. doc/crossings.md holds the crossings run, made outside CI by
+`make crossings`.
 
-Open items stand in `signoff/pending`, which CI prints. The start-up on a 1 µs ramp
-overshoots to 1.58 V at tt for about 0.5 µs, which no row bounds (doc/failures.md).
+## Layout
+
+The reference core (ptat_gen, startup, ctat_gen and error_amp) is drawn as one flat cell,
+ref_core, of 285 × 171 µm (48,557 µm²). layout/ref_core.tcl places every device with
+Magic's kit generators and draws every wire, and `make layout` writes
+build/layout/ref_core.gds. The PTAT pair is interdigitated with dummies in its own guard
+ring, the input pair is a one-row common centroid (D A B B A D), and the NMOS mirrors and
+their degeneration resistors sit side by side in one orientation. The start-up branch has
+its own supply pin, vdd_start, which the macro ties to vdd. The pass device, divider, DAC
+and capacitors stay schematic.
+
+![ref_core layout](doc/ref_core_layout.png)
 
 ## Working with it
 
-The project needs these tools on PATH: ngspice 45, xschem, GNU make, Python 3.11 with
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayout (with
+its Python module in `$PYTHON_EXE` for the layout picture), GNU make, Python 3.11 with
 numpy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 sign-off tool that judges every figure against the locked limits. Only a run that ends
 in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
@@ -94,8 +125,9 @@ On a fresh machine two commands do all the set-up and the work:
     make            # netlists every schematic and runs the main testbench at tt
     bash .ci/run    # installs the Python packages, runs the tests and the whole sign-off
 
-`.ci/run` ends in `make test`, which runs pytest, `signoff run` on every configuration in
-`signoff/` and `make corner-check`. While designing, `signoff sim signoff/nukta_rail.toml
+`.ci/run` ends in `make test`, which runs pytest, draws the core's layout and runs
+`signoff run` on every configuration in `signoff/`. Open items stand in `signoff/pending`,
+which CI prints. While designing, `signoff sim signoff/nukta_rail.toml
 BENCH --corner tt` runs one testbench at one corner. A deck run by hand in plain ngspice
 needs the kit's `.spiceinit` settings (`set ngbehavior=hsa`), which `signoff` supplies.
 
@@ -103,11 +135,13 @@ needs the kit's `.spiceinit` settings (`set ngbehavior=hsa`), which `signoff` su
 |---|---|
 | cells/ | xschem schematics and symbols of the leaf blocks (cells/divider.py types out the divider) |
 | netlist/ | hand-written SPICE of ref_core and the macro |
+| layout/ | the core's layout script and its picture script |
+| crossings/ | the crossings configuration and its table script, run by `make crossings` |
 | benches/ | ngspice testbenches of the whole macro, and block testbenches in benches/blocks/ |
 | nukta_rail/ | trim procedure, trim testbench, measurements and post-processing |
-| tests/ | pytest, with test inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design failures, plots |
+| tests/ | pytest, with test inputs in tests/cases/ and the planted layout fault in tests/faults/ |
+| signoff/ | sign-off configurations (the macro, and the drawn core), the copy of the locked limits, and the pending list |
+| doc/ | design review, design failures, crossings, plots |
 
 ## Trim
 

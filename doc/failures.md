@@ -187,6 +187,20 @@ tool failures that could have hidden a design fault are kept here too.
   matched. The channel was raised to 12.3 um, and the script now stops when a
   row reaches into its channel.
 
+## Extraction
+
+- **Supply rejection 19.5 dB at slow_cold with the core extracted** (22.4 dB on
+  the schematic, 20 dB limit). Removing the extracted capacitors from a copy of
+  the netlist one net at a time showed the loss spread over the wiring capacitance
+  of start and pg, about 100 fF to many neighbours, with no single coupling worth
+  more than 0.5 dB. Without those capacitors the extracted core gives 22.1 dB,
+  and the ripple on the amplifier's bias (iamp) falls from -44 to -53 dB. Extra
+  capacitors on pg, start, iamp or idac in the same copy gave at most 20.2 dB.
+  Not fixed: the row is open in signoff/pending.
+- **Phase margin at dtrim 0 fell from 52.0 to 46.2 deg at tt with the core
+  extracted**, and the no-load gain margin from 40 to 34 dB at slow_cold. The row
+  is met, but not the 50 deg aim.
+
 ## Testbenches
 
 - **Divider block testbench voided.** Its feedback-pole measure looked for a
