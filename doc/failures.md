@@ -3,6 +3,10 @@
 Each entry is a failure met while designing, with its cause and the fix. Bench and
 tool failures that could have hidden a design fault are kept here too.
 
+The figures in these notes come from `signoff sim signoff/nukta_rail.toml BENCH --corner
+CORNER` runs made while designing, on the schematic netlists unless a note says the core
+was extracted. They are not sign-off figures, which are in the README.
+
 ## Reference generators
 
 - **Start-up stalled at slow_cold.** The first branch injected through a weak
