@@ -140,9 +140,9 @@ three corners found the cases below, which no row showed.
        across it, and three resizing attempts lost psrr_100k or the 40 MHz roll-off (design
        failures). The gain target came from the line budget, and line_regulation is met at
        0.32 %/V worst. A higher UGF would cost the dtrim 0 margin. psrr_100k was met at
-       slow_cold with the lower UGF on the schematic (22.4 dB), but with the core extracted
-       it reads 19.5 dB and is open in signoff/pending. The crossings run lists the gain as
-       a missed block target, also open.
+       slow_cold with the lower UGF on the schematic (22.4 dB). With the core extracted it
+       first read 19.5 dB, and after the core's routing order was changed for it (design
+       failures) 20.7 dB. The crossings run lists the gain as a missed block target, open.
      - line_regulation, output_error_trimmed and psrr_100k at every corner, and the
        crossings run.
    * - miller_comp tied the nulling resistor's body to vout, while the drawn poly sits over

@@ -360,15 +360,21 @@ proc bank_res {name width length count} {
 # row of error_amp, ctat_gen and startup, channel 2, the PMOS row, channel 3, the PTAT pair,
 # channel 4, the start-up PMOS stacks, channel 5. The resistor bank stands on the left,
 # with CH over it, then the spines.
+#
+# Track and spine order keeps the PTAT loop's two gate nets apart and each beside nets that
+# move with its own rail at 100 kHz: pg (PMOS gates, follows vdd) between sr, vcp, d2 and
+# vdd; start (NMOS gates, follows vss) between the source nets, ictat, vcn and y. Each fF
+# from pg to a vss-like net, or from start to a vdd-like one, adds about 3 nA/V of supply
+# ripple to the PTAT current at 100 kHz (psrr_100k, slow_cold).
 
 set gap 1.2
-set bottom_top [channel bottom 1.0 {sr s1 s2 s3 sb sq ssense d1 d3 vcnm vcnm2 pg vcn iamp vcp vcq start x}]
+set bottom_top [channel bottom 1.0 {start s1 s2 s3 sb sq ssense d1 d3 vcnm vcnm2 vcn x iamp vcq vcp sr pg}]
 set bank_y [expr {$bottom_top + 1.4}]
 set row_y(1) [expr {$bank_y + 11.26 + 0.6}]
 set row_y(2) [expr {$row_y(1) + 1.2}]
 set c2_top [channel c2 [expr {$row_y(2) + 12.3}] {nc1 nc2 mid casc mc3 x1 x2 apg vg avcn u pgu ictat vctat vdd x y}]
 set row_y(3) [expr {$c2_top + 1.2}]
-set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 tail fb_sense idac iamp avcn pgu apg vg u x1 x2 vctat vcp vcn vcq pg ictat d2 start vdd}]
+set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 tail fb_sense idac iamp avcn pgu apg vg u x1 x2 vctat ictat start vcn vcq vcp d2 pg vdd}]
 set row_y(4) [expr {$c3_top + 1.2}]
 set c4_top [channel c4 [expr {$row_y(4) + 12.3}] {pg sr d2}]
 set row_y(5) [expr {$c4_top + 1.2}]
@@ -379,7 +385,7 @@ set bank_right 58.0
 set spine_x(vss) [expr {$bank_right + 1.0}]
 set spine_x(vdd) [expr {$bank_right + 2.6}]
 set x [expr {$bank_right + 4.0}]
-foreach net {vdd_start sr start pg vcn vcp vcq iamp x y d2 ictat vctat x1 x2 apg vg avcn u pgu} {
+foreach net {vdd_start sr pg vcp vcq iamp x d2 apg pgu vg u avcn x1 x2 vctat ictat vcn start y} {
     set spine_x($net) $x
     set x [expr {$x + 0.9}]
 }

@@ -195,12 +195,24 @@ was extracted. They are not sign-off figures, which are in the README.
 
 - **Supply rejection 19.5 dB at slow_cold with the core extracted** (22.4 dB on
   the schematic, 20 dB limit). Removing the extracted capacitors from a copy of
-  the netlist one net at a time showed the loss spread over the wiring capacitance
-  of start and pg, about 100 fF to many neighbours, with no single coupling worth
-  more than 0.5 dB. Without those capacitors the extracted core gives 22.1 dB,
-  and the ripple on the amplifier's bias (iamp) falls from -44 to -53 dB. Extra
+  the netlist one net at a time put the loss on start and pg, about 100 fF to
+  many neighbours, with no single coupling worth more than 0.5 dB. Extra
   capacitors on pg, start, iamp or idac in the same copy gave at most 20.2 dB.
-  Not fixed: the row is open in signoff/pending.
+  A closer look with an ammeter between the core and the DAC found the path:
+  the ripple on the PTAT current at 100 kHz rose from 77 to 264 nA/V, and the
+  DAC multiplies it by about 5.8 into R2 (20 kOhm). With the core on a clean
+  supply the loop alone gives 23.1 dB, so that current was the whole loss. pg
+  follows vdd and start follows vss, and each fF from pg to a net that stays
+  near vss, or from start to one that follows vdd, added about 3 nA/V. The
+  routing channels and spines had both nets beside the wrong neighbours
+  (pg beside start, vcn and ictat, start beside vdd and vcq). The layout script
+  now orders its tracks and spines so that pg runs between sr, vcp, d2 and vdd,
+  and start between the source nets, ictat, vcn and y. The ripple fell to
+  179 nA/V, and the row reads 20.7 dB at slow_cold
+  (`signoff sim signoff/nukta_rail.toml psrr --corner slow_cold`, extracted
+  core). An M2 plate on vdd under the pg spine and trunks was also tried and
+  moved nothing (pg to vss went from 23.6 to 21.4 fF, most of it lies outside
+  the wiring that the plate covers), so it was not kept.
 - **Phase margin at dtrim 0 fell from 52.0 to 46.2 deg at tt with the core
   extracted**, and the no-load gain margin from 40 to 34 dB at slow_cold. The row
   is met, but not the 50 deg aim.
