@@ -123,7 +123,7 @@ three corners found the cases below, which no row showed.
      - serious
      - Cc raised from 2.6 to 3.2 pF and Rz trimmed to 12.8 kΩ. On the schematic dtrim 0
        keeps 52.0 deg at tt and more elsewhere, with at least 12.4 dB at 2 mA. With the
-       core extracted it keeps 46.2 deg at tt (the whole sign-off run of commit ba329fa),
+       core extracted it keeps 46.1 deg at tt (the whole sign-off run in CI on commit e2cd629),
        which meets the row but not the 50 deg aim.
      - The own rows phase_margin_dtrim0, phase_margin_dtrim31, gain_margin_dtrim0 and
        gain_margin_dtrim31 at every corner, 0 and 2 mA, each dtrim end paired with the

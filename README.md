@@ -47,7 +47,8 @@ The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
 ## Results
 
 The figures below come from one whole `signoff run signoff/nukta_rail.toml` of
-2026-12-24 (design of commit ba329fa, 9 min 15 s on 8 cores). The reference core is
+2026-12-24, made by `.ci/run` on a clean clone of commit e2cd629 (the whole CI took
+11 min 6 s on 8 cores). The reference core is
 simulated as its extracted layout (capacitance only) in every testbench, and the pass
 device, divider, DAC and capacitors as schematics with estimated wire loads. No figure
 comes from the model, which is not built yet. Each is the worst over the corners tt
@@ -62,11 +63,11 @@ start-up over 10.
 | output error at mid-scale codes, tt (design centre) | 2 % | 0.04 % | tt |
 | output error at mid-scale codes, every corner at -40 and 125 °C | 10 % | 2.11 % | tt, 125 °C |
 | line regulation, 1.5 to 1.98 V, 2 mA | 1 %/V | 0.32 %/V | slow_cold |
-| supply rejection at 100 kHz, 2 mA, 1.5 V | 20 dB | **19.5 dB, not met** | slow_cold |
-| phase margin, 0 and 2 mA, 100 pF | 45° | 52.5° | tt, 0 mA |
+| supply rejection at 100 kHz, 2 mA, 1.5 V | 20 dB | 20.7 dB | slow_cold |
+| phase margin, 0 and 2 mA, 100 pF | 45° | 52.4° | tt, 0 mA |
 | gain margin, 0 and 2 mA, 100 pF | 10 dB | 13.1 dB | tt, 2 mA |
-| start-up after 1 µs and 1 ms ramps, to 1 % | 30 µs | 15.6 µs | slow_cold, 1 µs |
-| PTAT generator start-up, to 2 % | 30 µs | 14.3 µs | slow_cold, 1 µs, sample 8 |
+| start-up after 1 µs and 1 ms ramps, to 1 % | 30 µs | 15.5 µs | slow_cold, 1 µs |
+| PTAT generator start-up, to 2 % | 30 µs | 13.6 µs | slow_cold, 1 µs, sample 9 |
 | start-up branch current once running | 200 nA | 133 nA | fast_hot |
 | output noise, 0.1 to 10 kHz, 2 mA (.noise) | 150 µVrms | 84 µVrms | fast_hot |
 | quiescent current, 1.8 V, 27 °C, no load | 80 µA | 68.2 µA | ff process |
@@ -79,14 +80,15 @@ Our own rows in the same run:
 | row | limit | worst | where |
 |---|---|---|---|
 | peak output during start-up, both ramps, 0 and 2 mA | 1.26 V | 1.208 V | slow_cold, 1 ms |
-| phase margin at dtrim 0 and ptrim 31, 0 and 2 mA | 45° | 46.2° | tt, 0 mA |
-| phase margin at dtrim 31 and ptrim 0, 0 and 2 mA | 45° | 56.2° | tt, 0 mA |
+| phase margin at dtrim 0 and ptrim 31, 0 and 2 mA | 45° | 46.1° | tt, 0 mA |
+| phase margin at dtrim 31 and ptrim 0, 0 and 2 mA | 45° | 56.1° | tt, 0 mA |
 | gain margin at dtrim 0 and ptrim 31, 0 and 2 mA | 10 dB | 13.0 dB | tt, 2 mA |
 | gain margin at dtrim 31 and ptrim 0, 0 and 2 mA | 10 dB | 13.1 dB | tt, 2 mA |
 
-Extraction costs the loop about 5° of phase margin at no load (52.0° on the schematic at
-dtrim 0 and tt, 46.2° extracted) and the supply rejection about 2.8 dB at slow_cold
-(22.4 dB on the schematic). The rejection row is open in `signoff/pending` with its cause.
+Extraction costs the loop about 6° of phase margin at no load (52.0° on the schematic at
+dtrim 0 and tt, 46.1° extracted) and the supply rejection 1.7 dB at slow_cold (22.4 dB on
+the schematic). The rejection loss comes from wiring capacitance on the PTAT generator's
+gate nets, which the core's routing order now keeps small (doc/failures.md, Extraction).
 
 `signoff run signoff/ref_core.toml` ends SIGNOFF PASS: zero DRC errors in the KLayout and
 Magic decks, an LVS match, the core's own idac row at every corner (4.51 µA at tt, at least
