@@ -14,8 +14,9 @@ iload vout 0 pwl(0 0 20u 0 21u 0.1m 60u 0.1m 61u 2m 90u 2m 91u 0.1m)
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) @iload[current]
 tran 10n 120u
+wrdata load_step.txt v(vout) @iload[current]
 meas tran vbefore avg v(vout) from=50u to=60u
 meas tran vlow min v(vout) from=60u to=90u
 meas tran vafter avg v(vout) from=110u to=120u

@@ -19,6 +19,11 @@ if abs(vout_op - 1.2) < 0.12
   noise v(vout) vsrc dec 20 100 10k 1
   setplot noise2
   print all > noise_totals.txt
+* The density for the datasheet comes from a second, wider sweep without
+* the per-device summary, so the integrated figure keeps its own run.
+  noise v(vout) vsrc dec 10 10 10meg
+  setplot noise3
+  wrdata noise_density.txt onoise_spectrum
 else
   echo "operating point not regulating"
 end

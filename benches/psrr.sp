@@ -19,10 +19,12 @@ echo "vout_v = $&vout_op"
 * An operating point off regulation makes the AC figure meaningless, so
 * nothing is printed then and the row fails for want of a figure.
 if abs(vout_op - 1.2) < 0.12
-  ac dec 20 1k 10meg
+  ac dec 20 10 10meg
   meas ac gain_100k find vdb(vout) at=100k
   let psrr = -gain_100k
   echo "psrr_db = $&psrr"
+  let rejection_db = -vdb(vout)
+  wrdata psrr_curve.txt rejection_db
 else
   echo "operating point not regulating"
 end
