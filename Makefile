@@ -8,7 +8,7 @@ CROSSINGS_OUT := build/crossings
 CROSSINGS_RUN = signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff plots layout picture crossings
+.PHONY: all netlists main test pytest signoff record datasheet plots layout picture crossings
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -59,9 +59,17 @@ signoff: netlists layout build/lvs/ref_core.spice
 	  signoff run $$config || exit 1; \
 	done
 
-# datasheet plots from the last signoff run
-plots:
-	python3 -m nukta_rail.plots
+# DATASHEET
+
+# figures and curves of the last signoff run of each configuration into doc/data
+record:
+	python3 -m nukta_rail.record
+
+# doc/datasheet.md and its figures, from doc/data only
+datasheet:
+	python3 -m nukta_rail.datasheet
+
+plots: datasheet
 
 # corner crossings, kept out of CI
 # The table is written before the status of the run is passed on, so that a failing
