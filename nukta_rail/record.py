@@ -59,8 +59,7 @@ def load_config(path):
         corners += [corner["name"] for corner in data.get("corner", [])]
         rows += data.get("spec", [])
         if "include" in data:
-            pending.append(path.parent.parent / data["include"]
-                           if not Path(data["include"]).is_absolute() else Path(data["include"]))
+            pending.append(Path(data["include"]))
     if not corners or not rows:
         raise RecordError(f"{path}: no corners or no [[spec]] rows")
     names = [row["name"] for row in rows]
@@ -69,17 +68,13 @@ def load_config(path):
     return corners, rows
 
 
-def at_value(value):
-    return str(value)
-
-
 def expected_places(row, corners):
     """Every 'where' label that the sign-off writes for a row, as in spec/values.csv."""
     at = row.get("at", {})
     combinations = [[]]
     for key in sorted(at):
         values = at[key] if isinstance(at[key], list) else [at[key]]
-        combinations = [done + [f"{key}={at_value(v)}"] for done in combinations for v in values]
+        combinations = [done + [f"{key}={v}"] for done in combinations for v in values]
     samples = row.get("samples", 0)
     places = []
     for corner in row.get("corners", corners):

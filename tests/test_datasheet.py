@@ -156,3 +156,18 @@ def test_a_missing_data_file_fails(tmp_path):
     (data / "noise.csv").unlink()
     assert datasheet.main(["--data", str(data), "--out", str(tmp_path / "out")]) == 1
     assert not (tmp_path / "out" / "datasheet.md").exists()
+
+
+# MODEL
+
+def test_model_section_not_run_and_run():
+    meta = {"run": "signoff run signoff/nukta_rail.toml", "date": "2026-12-24 11:38 UTC"}
+    not_run = [row("model_agreement", status="not run", pending="yes", text="no model bench")]
+    assert "was not run" in datasheet.model_section(not_run, meta, [])
+    with pytest.raises(DatasheetError):
+        datasheet.model_section(not_run, meta, [{"folder": "tt", "figure": "max_dev_mv", "value": 1.2}])
+    ran = [row("model_agreement", status="pass", max="3", unit="mV")]
+    text = datasheet.model_section(ran, meta, [{"folder": "tt", "figure": "max_dev_mv", "value": 1.25}])
+    assert "| tt | max_dev_mv | 1.250 |" in text
+    with pytest.raises(DatasheetError):
+        datasheet.model_section(ran, meta, [])
