@@ -1,9 +1,11 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from nukta_rail import record
+from nukta_rail.measure import MeasurementError
 from nukta_rail.record import RecordError
 
 
@@ -287,3 +289,107 @@ def test_model_not_run_gives_nothing_but_a_stray_folder_fails(tmp_path):
         record.model_figures(Spec(tmp_path), None)
     with pytest.raises(RecordError):
         record.model_figures(Spec(tmp_path / "empty"), 1.0)
+
+
+# A WHOLE RUN
+
+ROOT = Path(__file__).parent.parent
+CELLS = "* The cells\n* ref_core, extracted by Magic\n.subckt ref_core a b\n.ends\n* divider\n"
+
+
+def write_columns(path, scale, *signals):
+    data = np.column_stack([column for signal in signals for column in (scale, signal)])
+    np.savetxt(path, data, fmt="%.10e")
+
+
+def bench_folder(run, bench, name):
+    folder = run / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(CELLS)
+    return folder
+
+
+def fake_run(tmp_path, config, name):
+    corners, rows = record.load_config(config)
+    run = tmp_path / "build" / "signoff" / name
+    (run / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    figures = {}
+    items = []
+    for row in rows:
+        if row["name"] == "model_agreement":
+            items.append({"name": row["name"], "status": "fail", "text": "no model bench", "pending": "x"})
+            continue
+        lines += [f"{row['name']},{place},1.5,{row.get('unit', '')},schematic"
+                  for place in record.expected_places(row, corners)]
+        figures[f"spec.{row['name']}"] = 1.5
+        if not row.get("stretch"):
+            items.append({"name": row["name"], "status": "pass", "text": "1.5"})
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    checks = {"spec": {"status": "pass", "items": items}}
+    checks.update({check: {"status": "pass", "items": [{"name": "ref_core", "text": "fine"}]}
+                   for check in ("drc", "lvs", "pex", "faults")})
+    figures.update({"ref_core.area_um2": 48557.3, "ref_core.wiring_fF": 2341.0})
+    (run / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "figures": figures,
+                                                 "checks": checks}))
+    return run, corners
+
+
+def test_record_of_a_whole_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    run, corners = fake_run(tmp_path, record.CONFIG, "nukta_rail")
+    core, _ = fake_run(tmp_path, record.CORE_CONFIG, "ref_core")
+    bench_folder(core, "idac", "tt")
+    temperatures = np.arange(-40, 126, 5.0)
+    frequency = np.logspace(1, 7, 121)
+    time = np.linspace(0, 120e-6, 2001)
+    for corner in corners:
+        for sample in [""] + [f"_sample_{n}" for n in range(1, 31)]:
+            folder = bench_folder(run, "trim", corner + sample)
+            for supply in record.SUPPLIES:
+                write_columns(folder / f"untrimmed_{supply}.txt", temperatures, 1.2 + 0.0001 * temperatures)
+                write_columns(folder / f"trimmed_{supply}.txt", temperatures, 1.2 - 0.00005 * temperatures)
+            (folder / "command.log").write_text("dtrim = 14\nptrim = 20\nerr_untrimmed_pct = 1.0417\n"
+                                                "err_pct = 0.5208\ntc_ppm = 41.67\n")
+        for load in record.LOADS:
+            folder = bench_folder(run, "stability", f"{corner}_iload_{load}")
+            # with v1 = 1, i1 = 0 and v2 = 0, Tian's T follows from i2 = 1 / (1 + T)
+            loop = 1000 / (1 + 1j * frequency / 1e3)
+            zeros = np.zeros_like(frequency)
+            voltage = np.column_stack([frequency, zeros + 1, zeros, frequency, zeros, zeros])
+            current = np.column_stack([frequency, zeros, zeros, frequency,
+                                       np.real(1 / (1 + loop)), np.imag(1 / (1 + loop))])
+            np.savetxt(folder / "voltage_run.txt", voltage, fmt="%.10e")
+            np.savetxt(folder / "current_run.txt", current, fmt="%.10e")
+        folder = bench_folder(run, "psrr", f"{corner}_vdd_1.5")
+        write_columns(folder / "psrr_curve.txt", frequency, 60 - 10 * np.log10(frequency))
+        folder = bench_folder(run, "noise", corner)
+        write_columns(folder / "noise_density.txt", frequency, 1e-6 / np.sqrt(frequency))
+        for ramp in record.RAMPS:
+            folder = bench_folder(run, "startup", f"{corner}_ramp_{ramp}")
+            vout = np.minimum(1.2, time * 1e5)
+            for name in ("startup_noload.txt", "startup_load.txt"):
+                write_columns(folder / name, time, vout, np.full_like(time, 1e-6), np.full_like(time, 1.8))
+        folder = bench_folder(run, "load_step", corner)
+        write_columns(folder / "load_step.txt", time, np.full_like(time, 1.2), np.full_like(time, 1e-4))
+
+    out = tmp_path / "data"
+    record.record(run, core, out, {}, "test")
+    psrr = [line for line in (out / "psrr.csv").read_text().splitlines() if not line.startswith("#")]
+    assert psrr[1:] == ["tt,10,50.000", "tt,1e+07,-10.000", "slow_cold,10,50.000",
+                        "slow_cold,1e+07,-10.000", "fast_hot,10,50.000", "fast_hot,1e+07,-10.000"]
+    parts = (out / "trim_parts.csv").read_text()
+    assert "tt,,14,20,-0.5208,1.0417,41.67" in parts
+    assert "# extracted: ref_core (extracted by Magic)" in parts
+    assert "# run: signoff run signoff/nukta_rail.toml" in parts
+    loop = [line.split(",") for line in (out / "loop_gain.csv").read_text().splitlines()
+            if line.startswith("fast_hot,2m,")]
+    assert float(loop[0][3]) == pytest.approx(60.0, abs=0.01)
+    assert float(loop[-1][3]) == pytest.approx(-20.0, abs=0.01)
+    assert float(loop[-1][4]) == pytest.approx(-90.0, abs=0.1)
+    values = (out / "values.csv").read_text()
+    assert "nukta_rail,output_error_trimmed,fast_hot,,30,1.5,%" in values
+
+    (run / "spec" / "noise" / "slow_cold" / "noise_density.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        record.record(run, core, tmp_path / "again", {}, "test")

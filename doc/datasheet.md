@@ -123,8 +123,9 @@ printed by the sign-off and gates nothing.
 Trim is done once per part at test, with no load at 1.8 V:
 
 1. Both codes are set to mid-scale (16) and the output is read at 27 and 110 °C.
-2. The slope code ptrim is chosen from those two readings, together with the absolute code
-   that will follow it, because dtrim scales the CTAT term and so its slope too.
+2. The slope code ptrim is chosen from those two readings for the narrowest output range
+   from -40 to 125 °C. Each candidate is judged together with the absolute code that will
+   follow it, because dtrim scales the CTAT term and so its slope too.
 3. ptrim is applied with dtrim still at mid-scale, and a fresh reading at 27 °C is taken.
 4. The absolute code dtrim is chosen from that fresh reading and the slope of the first
    two, so that the box from -40 to 125 °C is centred on 1.2 V.
