@@ -257,11 +257,13 @@ def characteristics(rows, values):
 
 
 def sources_table(tables):
-    lines = ["| data | run | date | commit | netlist |", "|---|---|---|---|---|"]
+    lines = ["| data | run | date | commit | inputs hashed by the run | netlist |",
+             "|---|---|---|---|---|---|"]
     for name, meta in tables.items():
         netlist = ("extracted: " + meta.get("extracted", "none") + "; schematic: "
                    + meta.get("schematic", "none"))
-        lines.append(f"| {name} | `{meta['run']}` | {meta['date']} | {meta.get('commit', '')} | {netlist} |")
+        lines.append(f"| {name} | `{meta['run']}` | {meta['date']} | {meta.get('commit', '')} "
+                     f"| {meta.get('inputs', 'none, a single-bench run')} | {netlist} |")
     return "\n".join(lines)
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import re
@@ -115,6 +116,20 @@ def git_commit(root):
     return commit + (" with uncommitted changes" if dirty else "")
 
 
+def inputs_state(root, inputs):
+    """Whether the files that the run hashed are still the same in its project."""
+    if not inputs:
+        return "not listed by the run"
+    changed = []
+    for name, digest in sorted(inputs.items()):
+        path = Path(root) / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        return f"{len(changed)} of {len(inputs)} changed since the run ({', '.join(changed[:3])})"
+    return f"all {len(inputs)} as in the run"
+
+
 def stamp(path):
     moment = datetime.fromtimestamp(Path(path).stat().st_mtime, tz=timezone.utc)
     return moment.strftime("%Y-%m-%d %H:%M UTC")
@@ -169,6 +184,7 @@ class Run:
             self.date = stamp(values)
             self.command = f"signoff sim {self.config} {bench}"
         self.commit = git_commit(self.root)
+        self.inputs = inputs_state(self.root, self.report.get("inputs")) if self.report else None
 
     def folder_of(self, bench, name):
         folder = self.spec / bench / name
@@ -181,10 +197,11 @@ class Run:
         command = self.command + (f" --corner {','.join(corners)}" if corners and self.bench else "")
         lines = [f"run: {command}",
                  f"date: {self.date}",
-                 f"commit: {self.commit}",
+                 f"commit: {self.commit}" + (" at recording" if self.bench else ""),
                  f"extracted: {', '.join(extracted) if extracted else 'none'}",
                  f"schematic: {', '.join(schematic) if schematic else 'none'}"]
         if self.report is not None:
+            lines.append(f"inputs: {self.inputs}")
             lines.append(f"verdict: {self.report.get('verdict', 'unknown')}")
         if note:
             lines.append(f"note: {note}")

@@ -1,3 +1,4 @@
+import hashlib
 import json
 from pathlib import Path
 
@@ -393,3 +394,12 @@ def test_record_of_a_whole_run(tmp_path, monkeypatch):
     (run / "spec" / "noise" / "slow_cold" / "noise_density.txt").unlink()
     with pytest.raises(MeasurementError, match="missing"):
         record.record(run, core, tmp_path / "again", {}, "test")
+
+
+def test_inputs_state(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n")
+    same = hashlib.sha256(b"title\n").hexdigest()
+    other = hashlib.sha256(b"title 2\n").hexdigest()
+    assert record.inputs_state(tmp_path, {"deck.sp": same}) == "all 1 as in the run"
+    assert record.inputs_state(tmp_path, {"deck.sp": other, "gone.sp": same}) == \
+        "2 of 2 changed since the run (deck.sp, gone.sp)"
