@@ -77,8 +77,9 @@ Run: `signoff run signoff/nukta_rail.toml` of 2026-12-24 11:38 UTC, commit e2cd6
 
 Minimum and maximum are taken over the corners and, where a row has them, over the mismatch
 samples. Typical is the tt value, or the mean of the tt samples where the row runs with
-mismatch only. The limit is the specification's, and the status is the sign-off's own for
-that row. Errors are magnitudes in percent of 1.2 V.
+mismatch only. The limits are the specification's, except those of the trim-end margins
+and the start-up peak, which are our own rows. The status is the sign-off's own for each
+row. Errors are magnitudes in percent of 1.2 V.
 
 | parameter | conditions | min | typ | max | limit | unit | where worst | status |
 |---|---|---|---|---|---|---|---|---|
