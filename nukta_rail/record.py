@@ -136,22 +136,27 @@ def stamp(path):
 
 
 def netlists(folders):
-    """Cells extracted and cells simulated as schematics, the same in every run folder."""
-    seen = None
+    """Cells extracted and cells simulated as schematics over the run folders.
+
+    A bench may list fewer cells than another, but a cell extracted in one folder
+    and simulated as its schematic in another fails.
+    """
+    state = {}
     for folder in folders:
         path = Path(folder) / "cells.spice"
         if not path.is_file():
             raise RecordError(f"{path}: missing")
         text = path.read_text()
-        extracted = tuple(sorted(f"{cell} (extracted by {tool})" for cell, tool in EXTRACTED.findall(text)))
-        schematic = tuple(sorted(CELL_HEADER.findall(text)))
-        if seen is None:
-            seen = (extracted, schematic, path)
-        elif (extracted, schematic) != seen[:2]:
-            raise RecordError(f"{path} and {seen[2]} hold different netlists of the cells")
-    if seen is None:
-        raise RecordError("no run folder to take the netlist from")
-    return seen[0], seen[1]
+        found = {cell: f"extracted by {tool}" for cell, tool in EXTRACTED.findall(text)}
+        found.update({cell: "schematic" for cell in CELL_HEADER.findall(text)})
+        for cell, how in found.items():
+            if state.setdefault(cell, (how, path))[0] != how:
+                raise RecordError(f"{cell} is {how} in {path} but {state[cell][0]} in {state[cell][1]}")
+    if not state:
+        raise RecordError("no run folder names its cells")
+    extracted = tuple(f"{cell} ({how})" for cell, (how, _) in sorted(state.items()) if how != "schematic")
+    schematic = tuple(cell for cell, (how, _) in sorted(state.items()) if how == "schematic")
+    return extracted, schematic
 
 
 class Run:

@@ -254,8 +254,17 @@ def test_cells_netlist_must_agree_across_folders(tmp_path):
     (first / "cells.spice").write_text("* The cells\n* ref_core, extracted by Magic\n* divider\n")
     (second / "cells.spice").write_text("* The cells\n* ref_core\n* divider\n")
     assert record.netlists([first]) == (("ref_core (extracted by Magic)",), ("divider",))
-    with pytest.raises(RecordError, match="different netlists"):
+    with pytest.raises(RecordError, match="ref_core is schematic"):
         record.netlists([first, second])
+
+
+def test_a_bench_with_fewer_cells_is_no_conflict(tmp_path):
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    (first / "cells.spice").write_text("* The cells\n* ref_core, extracted by Magic\n* divider\n")
+    (second / "cells.spice").write_text("* The cells\n* ptat_dac\n* divider\n")
+    assert record.netlists([first, second]) == (("ref_core (extracted by Magic)",), ("divider", "ptat_dac"))
 
 
 # MODEL
