@@ -165,12 +165,12 @@ codes with 100 pF, at 0 mA (solid) and 2 mA (dashed). Run: `signoff run signoff/
 ![supply rejection](psrr.png)
 
 Supply rejection from 10 Hz to 10 MHz at 2 mA and 1.5 V, mid-scale codes, at
-tt. Run: `signoff sim signoff/nukta_rail.toml psrr --corner tt` of 2026-12-24 11:30 UTC, commit 4b8c129 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+tt. Run: `signoff sim signoff/nukta_rail.toml psrr --corner tt` of 2026-12-24 11:30 UTC, commit ad8532e at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
 
 ![output noise density](noise.png)
 
 Output noise density from 10 Hz to 10 MHz at 2 mA, mid-scale codes, from .noise, at
-tt. Run: `signoff sim signoff/nukta_rail.toml noise --corner tt` of 2026-12-24 11:37 UTC, commit 4b8c129 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+tt. Run: `signoff sim signoff/nukta_rail.toml noise --corner tt` of 2026-12-24 11:37 UTC, commit ad8532e at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
 
 ![start-up](startup.png)
 
@@ -180,7 +180,7 @@ with no load (dotted) and 2 mA drawn by a 600 Ω resistor (solid). Run: `signoff
 ![load step](load_step.png)
 
 Output for a load step from 0.1 to 2 mA at 60 µs and back at 90 µs, both with 1 µs
-edges, at the corner's supply, at tt. Run: `signoff sim signoff/nukta_rail.toml load_step --corner tt` of 2026-12-24 11:37 UTC, commit 4b8c129 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+edges, at the corner's supply, at tt. Run: `signoff sim signoff/nukta_rail.toml load_step --corner tt` of 2026-12-24 11:37 UTC, commit ad8532e at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
 
 ## Model
 
@@ -222,8 +222,8 @@ run in its first lines.
 | trim_sweeps.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-24 11:38 UTC | e2cd629 | all 19 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
 | trim_parts.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-24 11:38 UTC | e2cd629 | all 19 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
 | loop_gain.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-24 11:38 UTC | e2cd629 | all 19 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| psrr.csv | `signoff sim signoff/nukta_rail.toml psrr --corner tt` | 2026-12-24 11:30 UTC | 4b8c129 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| noise.csv | `signoff sim signoff/nukta_rail.toml noise --corner tt` | 2026-12-24 11:37 UTC | 4b8c129 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
+| psrr.csv | `signoff sim signoff/nukta_rail.toml psrr --corner tt` | 2026-12-24 11:30 UTC | ad8532e at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
+| noise.csv | `signoff sim signoff/nukta_rail.toml noise --corner tt` | 2026-12-24 11:37 UTC | ad8532e at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
 | startup.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-24 11:38 UTC | e2cd629 | all 19 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| load_step.csv | `signoff sim signoff/nukta_rail.toml load_step --corner tt` | 2026-12-24 11:37 UTC | 4b8c129 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
+| load_step.csv | `signoff sim signoff/nukta_rail.toml load_step --corner tt` | 2026-12-24 11:37 UTC | ad8532e at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
 | model.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-24 11:38 UTC | e2cd629 | all 19 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
