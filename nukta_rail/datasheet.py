@@ -504,7 +504,7 @@ def build(data, out, template):
               "model.csv": model_meta}
     single = sorted({meta["run"] for meta in tables.values() if meta["run"].startswith("signoff sim")})
     run_note = ("" if not single else
-                "\n\nThis issue combines the whole sign-off run with single-bench runs ("
+                "\n\nThis edition combines the whole sign-off run with single-bench runs ("
                 + ", ".join(f"`{command}`" for command in single)
                 + "). Those curves cover only the corners named in their captions, and the "
                 "Sources table gives every run.")

@@ -4,7 +4,7 @@
 doc/data/, which `python3 -m nukta_rail.record --curves psrr=build/signoff/nukta_rail.sim.psrr --curves noise=build/signoff/nukta_rail.sim.noise --curves load_step=build/signoff/nukta_rail.sim.load_step` wrote after the runs. Edit nukta_rail/datasheet.md.in
 rather than this file.*
 
-This issue combines the whole sign-off run with single-bench runs (`signoff sim signoff/nukta_rail.toml load_step --corner tt`, `signoff sim signoff/nukta_rail.toml noise --corner tt`, `signoff sim signoff/nukta_rail.toml psrr --corner tt`). Those curves cover only the corners named in their captions, and the Sources table gives every run.
+This edition combines the whole sign-off run with single-bench runs (`signoff sim signoff/nukta_rail.toml load_step --corner tt`, `signoff sim signoff/nukta_rail.toml noise --corner tt`, `signoff sim signoff/nukta_rail.toml psrr --corner tt`). Those curves cover only the corners named in their captions, and the Sources table gives every run.
 
 nukta-rail is a trimmed 1.2 V low-dropout voltage source on SKY130 for an always-on
 domain. One macro is both the reference and the regulator, so the rail comes up without a
