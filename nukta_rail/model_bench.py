@@ -1,5 +1,6 @@
 """Model testbench: fits the model from block runs, trims it, and compares it with the whole circuit."""
 
+import math
 import os
 import sys
 import time
@@ -33,19 +34,20 @@ CORE_DECK = """\
 nukta_rail model: reference core with its loads
 .include {header}
 .include {netlist}
-.option klu reltol=1e-4
-vsrc vsrc 0 dc {supply}
+.option {solver}reltol=1e-4
+vsrc vsrc 0 dc {supply} ac 1
 rsup vsrc vdd 1
-vin fbsrc 0 dc {fb}
-rin fbsrc fb {fb_ohms}
+vin fbsrc 0 dc {fb} ac 1
+rin fbsrc fb {fb_ohms} noisy=0
 xcore vdd vdd 0 fb vg idac ref_core
 xpass vdd vg vout pass_dev
 xcomp vg vout 0 miller_comp
 vout vout 0 dc {vout}
 xdac vdd 0 idac force p4 p3 p2 p1 p0 ptat_dac
 vforce force 0 dc {force}
+hsense isense 0 vforce 1
 {bits}
-.save v(xcore.vctat) v(vg) i(vout) i(vforce) {legs}
+{save}
 .end
 """
 
@@ -53,17 +55,17 @@ DIVIDER_DECK = """\
 nukta_rail model: divider loaded by ptat_dac
 .include {header}
 .include {netlist}
-.option klu reltol=1e-4
+.option {solver}reltol=1e-4
 vsrc vsrc 0 dc {supply}
 rsup vsrc vdd 1
-vout vout 0 dc {vout}
+vout vout 0 dc {vout} ac 1
 xdiv vout 0 vdd force fb_sense d4 d3 d2 d1 d0 divider
 vsink force sink 0
 xdac vdd 0 iin sink p4 p3 p2 p1 p0 ptat_dac
 iin vdd iin {iin}
 cgate fb_sense 0 200f
 {bits}
-.save v(vout) v(force) i(vout) i(vsink) v(fb_sense) {taps}
+{save}
 .end
 """
 
@@ -88,25 +90,28 @@ def set_bits(session, prefix, code, supply):
                           for bit in range(5)))
 
 
-def write_core_deck(folder, header, netlist, supply):
+def write_core_deck(folder, header, netlist, supply, noise=False):
+    """Core deck; the noise deck keeps the default solver and saves every vector."""
     trim_bench.check_netlist(Path(netlist).read_text())
-    deck = Path(folder) / f"core_{supply:.2f}.sp"
+    deck = Path(folder) / f"core_{'noise_' if noise else ''}{supply:.2f}.sp"
+    save = ".save v(xcore.vctat) v(vg) i(vout) i(vforce) " + " ".join(probe(d) for d in DAC_DEVICES)
     deck.write_text(CORE_DECK.format(
         header=header, netlist=netlist, supply=supply, fb=0.8, fb_ohms=FB_SOURCE_OHMS,
         vout=VOUT_HOLD, force=FORCE[0], bits=bit_sources("p", "p", 31, supply),
-        legs=" ".join(probe(d) for d in DAC_DEVICES)))
+        solver="" if noise else "klu ", save="" if noise else save))
     return deck
 
 
-def write_divider_deck(folder, header, netlist, supply):
+def write_divider_deck(folder, header, netlist, supply, noise=False, ptrim=trim.MID_CODE,
+                       dtrim=trim.MID_CODE):
     trim_bench.check_netlist(Path(netlist).read_text())
-    deck = Path(folder) / "divider.sp"
+    deck = Path(folder) / f"divider{'_noise' if noise else ''}.sp"
     taps = " ".join(f"v(xdiv.tap{code})" for code in range(1, 32))
     deck.write_text(DIVIDER_DECK.format(
         header=header, netlist=netlist, supply=supply, vout=VOUT_HOLD, iin=DIVIDER_IIN,
-        bits="\n".join([bit_sources("p", "p", trim.MID_CODE, supply),
-                        bit_sources("d", "d", trim.MID_CODE, supply)]),
-        taps=taps))
+        bits="\n".join([bit_sources("p", "p", ptrim, supply), bit_sources("d", "d", dtrim, supply)]),
+        solver="" if noise else "klu ",
+        save="" if noise else f".save v(vout) v(force) i(vout) i(vsink) v(fb_sense) {taps}"))
     return deck
 
 
@@ -228,6 +233,64 @@ def divider_run(folder, header, netlist, supply):
                               i_r2=-i_vout, isink=i_sink)
 
 
+# NOISE
+
+NOISE_BAND = "dec 10 0.1 10k"
+
+
+def read_totals(path, names):
+    """Values that `print NAME ... > file` wrote, one 'name = value' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unparsed line {line!r}")
+        if not equals or not math.isfinite(number) or number < 0:
+            raise MeasurementError(f"{path}: bad value in {line!r}")
+        found[name.strip()] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim):
+    """Block noise, 0.1 Hz to 10 kHz, at the corner's temperature with the amplifier input at vfb."""
+    session = Session(write_core_deck(folder, header, netlist, supply, noise=True))
+    try:
+        set_bits(session, "p", ptrim, supply)
+        vg, ipass = input_point(session, folder, vfb)
+        if not BRACKET[0] <= ipass <= BRACKET[1]:
+            raise MeasurementError(f"noise run: pass current {ipass:.3g} A, the amplifier is saturated")
+        session.run(f"noise v(xcore.vctat) vsrc {NOISE_BAND}\nprint onoise_total > noise_ctat.txt\n"
+                    f"noise v(isense) vsrc {NOISE_BAND}\nprint onoise_total > noise_dac.txt\n"
+                    f"noise v(vg) vin {NOISE_BAND}\nprint inoise_total > noise_amp.txt")
+    finally:
+        session.close()
+    session = Session(write_divider_deck(folder, header, netlist, supply, noise=True, ptrim=ptrim, dtrim=dtrim))
+    try:
+        session.run(f"op\nnoise v(fb_sense) vout {NOISE_BAND}\nprint onoise_total > noise_divider.txt")
+    finally:
+        session.close()
+    (ctat,) = read_totals(folder / "noise_ctat.txt", ["onoise_total"])
+    (dac,) = read_totals(folder / "noise_dac.txt", ["onoise_total"])
+    (amp,) = read_totals(folder / "noise_amp.txt", ["inoise_total"])
+    (divider,) = read_totals(folder / "noise_divider.txt", ["onoise_total"])
+
+    # The input-referred noise of the amplifier includes Vctat on its other input.
+    if amp < ctat:
+        raise MeasurementError("amplifier input noise below the Vctat noise it contains")
+    return {"ctat_gen": ctat, "ptat_dac": dac, "error_amp": math.sqrt(amp ** 2 - ctat ** 2),
+            "divider": divider}
+
+
 # WHOLE CIRCUIT
 
 def whole_circuit(folder, header, netlist, root, supply, dtrim, ptrim):
@@ -272,6 +335,12 @@ def run(folder, header, netlist, root, supply):
     deviation = largest_deviation(modelled, simulated)
     model_error, model_tc = model.box(modelled)
     error, tc = model.box(simulated)
+    temperature_corner = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    vfb, _, _ = part.operating_point(temperature_corner, supply, dtrim, ptrim)
+    sources = noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim)
+    gains = part.noise_gains(temperature_corner, dtrim)
+    noise = model.output_noise(gains, sources)
+
     np.savetxt(folder / "comparison.txt", np.column_stack([temperature, modelled, simulated]),
                header="temperature_c vout_model_v vout_transistors_v")
 
@@ -280,6 +349,9 @@ def run(folder, header, netlist, root, supply):
     print(f"max_dev_mv = {deviation * 1e3:.4f}")
     print(f"model_err_pct = {model_error:.4f}")
     print(f"model_tc_ppm = {model_tc:.2f}")
+    print(f"model_noise_uvrms = {noise * 1e6:.2f}")
+    for name in sorted(sources):
+        print(f"noise_{name}_uvrms = {gains[name] * sources[name] * 1e6:.2f}")
     print(f"transistor_err_pct = {error:.4f}")
     print(f"transistor_tc_ppm = {tc:.2f}")
     print(f"block_runs_s = {blocks_s:.1f}")
