@@ -25,6 +25,9 @@ BRACKET = (1e-6, 1e-3)     # A, outside it the amplifier is taken as saturated
 STEP = 0.25e-3             # V, first input step when the target is not yet bracketed
 MAX_POINTS = 30
 DIVIDER_IIN = 4.5e-6       # A, stands for ptat_gen's idac into the DAC of the divider run
+# The divider's own noise is taken with a noiseless sink on fb_force, because the DAC's
+# noise reaches vout through R2 and is counted once, as ptat_dac.
+NOISE_SINK = 26e-6         # A
 
 # The core is run without the loop: the amplifier input is driven through the
 # divider's resistance, vg is loaded by pass_dev and miller_comp with the drain held,
@@ -61,8 +64,7 @@ rsup vsrc vdd 1
 vout vout 0 dc {vout} ac 1
 xdiv vout 0 vdd force fb_sense d4 d3 d2 d1 d0 divider
 vsink force sink 0
-xdac vdd 0 iin sink p4 p3 p2 p1 p0 ptat_dac
-iin vdd iin {iin}
+{load}
 cgate fb_sense 0 200f
 {bits}
 {save}
@@ -108,8 +110,10 @@ def write_divider_deck(folder, header, netlist, supply, noise=False, ptrim=trim.
     deck = Path(folder) / f"divider{'_noise' if noise else ''}.sp"
     taps = " ".join(f"v(xdiv.tap{code})" for code in range(1, 32))
     deck.write_text(DIVIDER_DECK.format(
-        header=header, netlist=netlist, supply=supply, vout=VOUT_HOLD, iin=DIVIDER_IIN,
+        header=header, netlist=netlist, supply=supply, vout=VOUT_HOLD,
         bits="\n".join([bit_sources("p", "p", ptrim, supply), bit_sources("d", "d", dtrim, supply)]),
+        load=f"isink sink 0 dc {NOISE_SINK}" if noise else
+             f"xdac vdd 0 iin sink p4 p3 p2 p1 p0 ptat_dac\niin vdd iin {DIVIDER_IIN}",
         solver="" if noise else "klu ",
         save="" if noise else f".save v(vout) v(force) i(vout) i(vsink) v(fb_sense) {taps}"))
     return deck
