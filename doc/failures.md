@@ -252,3 +252,33 @@ was extracted. They are not sign-off figures, which are in the README.
   `--schematic` run of main gives no tail figure). ptat_start sets only
   `start`, a net of ref_core itself, which alone steers the reference operating
   point to the running generator at every corner.
+
+## Model
+
+- **Input sweeps of the core cost 0.4 s a point.** The first amplifier bench swept
+  the input with `dc` over a few millivolts at every temperature. With the gain near
+  60 dB nearly every point fell back to gmin stepping, and 12 temperatures took
+  6 minutes at tt. The bench now solves single operating points with `alter` and
+  `op`, which start from the last solution, and picks each input by false position
+  on the logarithm of the pass current. Five points a temperature, between 17 and
+  70 uA, are enough for the fits, and the model testbench takes 66 s at tt and
+  about 2 minutes at slow_cold and fast_hot, where the core runs at two supplies.
+- **DAC leg currents missed a fourth-order fit by 1.3e-4.** R2 times Isink is
+  0.52 V, so that misfit alone was worth 70 uV. The sweeps taken every 5 C are now
+  fitted to sixth order (misfit under 1e-5).
+- **R1 and the taps are not quadratic in temperature.** The switch tree leaks at
+  125 C, so R1 taken from the currents misses a quadratic by 7.8e-5 while R2 fits
+  to 1e-11. The divider terms keep their quadratic temperature coefficients, and
+  their fits are accepted up to 2e-4 (about 0.1 mV at the output).
+- **DAC noise counted twice.** The divider's noise was first taken with ptat_dac on
+  fb_force, so the DAC's current noise reached fb_sense and was counted again as
+  divider noise (28 uV at fast_hot against 3.6 uV of thermal noise). The divider's
+  noise run now has a noiseless sink of 26 uA on fb_force.
+- **Model noise above the transistors.** At tt and no load the model sums 105.7
+  uVrms (ctat_gen 38.5, error_amp 68.3, ptat_dac with the PTAT current 70.9,
+  divider 3.6), while the noise testbench gives 73.6 uVrms at 2 mA (ref_core 68.3,
+  ptat_dac 27.2, divider 3.7). The divider agrees. The quadrature sum treats the
+  PTAT generator's noise in ictat, iamp and idac as independent, and the amplifier's
+  input-referred noise is taken as the whole input-referred noise of the core less
+  Vctat, so both may count the PTAT generator more than once. Not resolved. No row
+  holds the model's noise.
