@@ -8,7 +8,7 @@ CROSSINGS_OUT := build/crossings
 CROSSINGS_RUN = signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff record datasheet plots layout picture crossings
+.PHONY: all netlists main test pytest signoff record datasheet plots layout picture crossings yield
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -79,3 +79,10 @@ crossings: netlists layout build/lvs/ref_core.spice
 	$(CROSSINGS_RUN); status=$$?; \
 	python3 crossings/table.py $(CROSSINGS_OUT) doc/crossings.md --command "$(CROSSINGS_RUN)" || exit 1; \
 	exit $$status
+
+# trim yield of 10,000 model parts a corner, kept out of CI
+YIELD_JOBS ?= 6
+YIELD_RUNS := $(foreach corner,tt slow_cold fast_hot,build/yield/model/spec/model/$(corner))
+yield: netlists layout build/lvs/ref_core.spice
+	signoff sim signoff/nukta_rail.toml model -j 3 --out build/yield/model
+	python3 -m nukta_rail.yield_run $(YIELD_RUNS) --samples 6 --parts 10000 --jobs $(YIELD_JOBS) --work build/yield/samples

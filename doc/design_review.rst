@@ -196,3 +196,13 @@ specification and the landed project, with no simulation.
        that LVS fails. Benches probe ports or nets labelled in the top cell, and no fault
        reruns the trim or PTAT start-up rows.
      - The faults check of signoff/ref_core.toml.
+
+The same reading found the rest of the plan sound, and it has since been built as planned:
+
+* The model carries the pass device's gate voltage and the amplifier's offset over
+  temperature, as the 3 mV agreement needs. model_agreement reads 0.11 to 0.67 mV over the
+  three corners (`signoff sim signoff/nukta_rail.toml model`, extracted core).
+* Both planted circuit faults run on short testbenches. The DAC's 16-unit leg at twice its
+  width fails main_typical (10.9 % at tt), and the Miller capacitor returned to vout, which
+  leaves Rz open, fails phase_margin (34.1 deg at tt, no load). Both were caught by
+  `signoff run signoff/nukta_rail.toml --only spec,faults`.

@@ -298,10 +298,49 @@ def model_section(rows, model_meta, model_rows):
     if not model_rows:
         raise DatasheetError("the model row was run but model.csv is empty")
     lines = [f"These figures come from the model and its command bench in `{model_meta['run']}` of "
-             f"{model_meta['date']}, where the model_agreement row is {status_text(row)}. max_dev_mv "
-             "compares the trimmed model with the transistors at the same codes from -40 to 125 °C.", "",
-             "| run folder | figure | value |", "|---|---|---|"]
-    lines += [f"| {r['folder']} | {r['figure']} | {number_text(r['value'], 4)} |" for r in model_rows]
+             f"{model_meta['date']}, where the model_agreement row is {status_text(row)}. The deviation "
+             "compares the trimmed model with the transistors at the same codes from -40 to 125 °C at "
+             "the corner's supply with no load. The model's noise is a quadrature sum of the blocks' "
+             "noise and is not held by any row. It reads above the noise testbench, because the PTAT "
+             "generator's noise reaches the output through more than one block and is summed as if "
+             "independent.", "",
+             "| corner | codes dtrim, ptrim | deviation (mV) | model error (%) | transistor error (%) | "
+             "model box TC (ppm/°C) | model noise (µVrms) |",
+             "|---|---|---|---|---|---|---|"]
+    by_folder = {}
+    for r in model_rows:
+        by_folder.setdefault(r["folder"], {})[r["figure"]] = r["value"]
+    for folder, figures in by_folder.items():
+        try:
+            lines.append(
+                f"| {folder} | {figures['dtrim']:.0f}, {figures['ptrim']:.0f} | "
+                f"{number_text(figures['max_dev_mv'], 3)} | {number_text(figures['model_err_pct'], 3)} | "
+                f"{number_text(figures['transistor_err_pct'], 3)} | {number_text(figures['model_tc_ppm'], 3)} | "
+                f"{number_text(figures['model_noise_uvrms'], 3)} |")
+        except KeyError as missing:
+            raise DatasheetError(f"model.csv has no {missing} for {folder}")
+    return "\n".join(lines)
+
+
+def yield_section(path):
+    """The trim yield of model parts, from the file that make yield writes, when there is one."""
+    if not path.is_file():
+        return "No trim yield of model parts is recorded in doc/data."
+    comments = [line[2:] for line in path.read_text().splitlines() if line.startswith("# ")]
+    with path.open() as handle:
+        entries = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not entries or not comments:
+        raise DatasheetError(f"{path.name}: no rows or no note of its command")
+    lines = [f"Trim yield of model parts ({'; '.join(comments)}). These figures come from the model, "
+             "with parameters spread as the block testbenches show under mismatch (doc/yield.md).", "",
+             "| corner | parts | inside ±2 % | inside ±1 % | worst (%) |", "|---|---|---|---|---|"]
+    try:
+        for entry in entries:
+            lines.append(f"| {entry['corner']} | {int(entry['parts'])} | "
+                         f"{float(entry['inside_2pct']) * 100:.2f} % | {float(entry['inside_1pct']) * 100:.2f} % | "
+                         f"{float(entry['worst_pct']):.3f} |")
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path.name}: garbled row ({error})")
     return "\n".join(lines)
 
 
@@ -541,6 +580,7 @@ def build(data, out, template):
         "step_source": source(step_meta),
         "step_corners": ", ".join(corners_of(step)),
         "model": model_section(rows, model_meta, model),
+        "yield": yield_section(data / "yield.csv"),
         "sources": sources_table(tables),
     }
     page = fill(Path(template).read_text(), fields)

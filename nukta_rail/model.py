@@ -252,7 +252,9 @@ class Model:
             raise ModelError(f"supply {vdd} V outside the block runs {levels}")
         if len(levels) == 1:
             return values[0]
-        return float(np.interp(vdd, levels, values))
+        upper = min(max(int(np.searchsorted(levels, vdd)), 1), len(levels) - 1)
+        weight = (vdd - levels[upper - 1]) / (levels[upper] - levels[upper - 1])
+        return values[upper - 1] + weight * (values[upper] - values[upper - 1])
 
     # blocks
     @staticmethod
@@ -270,7 +272,7 @@ class Model:
     @staticmethod
     def _vfb(s, temperature, ipass):
         x = temperature - T_REF
-        vg = np.polyval(s.vg_ref, x) + np.polyval(s.vg_log_slope, x) * math.log(ipass / s.i_ref)
+        vg = np.polyval(s.vg_ref, x) + np.polyval(s.vg_log_slope, x) * np.log(ipass / s.i_ref)
         vos = np.polyval(s.offset, x) + np.polyval(s.inverse_gain, x) * (vg - np.polyval(s.vg_ref, x))
         return np.polyval(s.vctat, x) + vos
 

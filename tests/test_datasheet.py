@@ -167,7 +167,25 @@ def test_model_section_not_run_and_run():
     with pytest.raises(DatasheetError):
         datasheet.model_section(not_run, meta, [{"folder": "tt", "figure": "max_dev_mv", "value": 1.2}])
     ran = [row("model_agreement", status="pass", max="3", unit="mV")]
-    text = datasheet.model_section(ran, meta, [{"folder": "tt", "figure": "max_dev_mv", "value": 1.25}])
-    assert "| tt | max_dev_mv | 1.250 |" in text
+    figures = {"dtrim": 14, "ptrim": 20, "max_dev_mv": 1.25, "model_err_pct": 0.7, "transistor_err_pct": 0.72,
+               "model_tc_ppm": 82.8, "model_noise_uvrms": 105.7}
+    text = datasheet.model_section(ran, meta, [{"folder": "tt", "figure": name, "value": value}
+                                               for name, value in figures.items()])
+    assert "| tt | 14, 20 | 1.25 |" in text
+    with pytest.raises(DatasheetError):
+        datasheet.model_section(ran, meta, [{"folder": "tt", "figure": "max_dev_mv", "value": 1.25}])
     with pytest.raises(DatasheetError):
         datasheet.model_section(ran, meta, [])
+
+
+def test_yield_section_known_answer_and_garbled(tmp_path):
+    path = tmp_path / "yield.csv"
+    assert "No trim yield" in datasheet.yield_section(path)
+    path.write_text("# made by make yield\ncorner,parts,failed,inside_2pct,inside_1pct,worst_pct\n"
+                    "tt,10000,0,0.9990,0.8500,2.125\n")
+    text = datasheet.yield_section(path)
+    assert "| tt | 10000 | 99.90 % | 85.00 % | 2.125 |" in text
+    path.write_text("# made by make yield\ncorner,parts,failed,inside_2pct,inside_1pct,worst_pct\n"
+                    "tt,lots,0,0.9990,0.8500,2.125\n")
+    with pytest.raises(DatasheetError):
+        datasheet.yield_section(path)
