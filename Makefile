@@ -8,7 +8,7 @@ CROSSINGS_OUT := build/crossings
 CROSSINGS_RUN = signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff record datasheet plots layout picture crossings yield
+.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -69,7 +69,6 @@ record:
 datasheet:
 	python3 -m nukta_rail.datasheet
 
-plots: datasheet
 
 # corner crossings, kept out of CI
 # The table is written before the status of the run is passed on, so that a failing

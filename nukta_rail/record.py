@@ -180,7 +180,8 @@ class Run:
                 raise RecordError(f"{self.report_path} is a run of {self.report.get('name')!r}, "
                                   f"not of {self.config}")
             self.date = stamp(self.report_path)
-            self.command = f"signoff run {self.config}"
+            release = " --release" if self.report.get("release") else ""
+            self.command = f"signoff run{release} {self.config}"
         else:
             values = self.spec / "values.csv"
             if not values.is_file():

@@ -46,15 +46,15 @@ The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/nukta_rail.toml` of
-2026-12-24, made by `.ci/run` on a clean clone of commit e2cd629 (the whole CI took
-11 min 6 s on 8 cores). The reference core is
-simulated as its extracted layout (capacitance only) in every testbench, and the pass
-device, divider, DAC and capacitors as schematics with estimated wire loads. No figure
-comes from the model, which is not built yet. Each is the worst over the corners tt
-(1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and fast_hot (ff, 1.98 V, 125 °C). The
-trimmed error is also the worst over 30 mismatch samples at each corner, and the PTAT
-start-up over 10.
+The figures below come from one whole `signoff run --release signoff/nukta_rail.toml` of
+2026-12-24 on commit 40c64c5 (11 min 31 s on 8 cores), which ends SIGNOFF PASS
+(doc/release.md). The same run is recorded in doc/data and gives the datasheet
+(doc/datasheet.md). The reference core is simulated as its extracted layout (capacitance
+only) in every testbench, and the pass device, divider, DAC and capacitors as schematics
+with estimated wire loads. Only the model row compares the model with the transistors.
+Each figure is the worst over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V,
+-40 °C) and fast_hot (ff, 1.98 V, 125 °C). The trimmed error is also the worst over 30
+mismatch samples at each corner, and the PTAT start-up over 10.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -73,7 +73,7 @@ start-up over 10.
 | quiescent current, 1.8 V, 27 °C, no load | 80 µA | 68.2 µA | ff process |
 | box temperature coefficient after trim, tt (stretch) | 100 ppm/°C | 84.5 ppm/°C | tt |
 | undershoot, 0.1 to 2 mA in 1 µs (stretch) | 150 mV | 42 mV | fast_hot |
-| model against transistors after trim | 3 mV | not built | |
+| model against transistors after trim, -40 to 125 °C | 3 mV | 0.67 mV | fast_hot |
 
 Our own rows in the same run:
 
@@ -94,10 +94,16 @@ gate nets, which the core's routing order now keeps small (doc/failures.md, Extr
 Magic decks, an LVS match, the core's own idac row at every corner (4.51 µA at tt, at least
 3.2 µA) and the planted layout fault caught by LVS.
 
-The plots come from the same run: the output over temperature before and after trim at
-1.8 V (doc/trim_vout.png), the loop gain at 0 and 2 mA (doc/loop_gain.png) and the
-start-up on the 1 µs ramp with 2 mA (doc/startup.png). `make plots` draws them again
-from the last run. doc/crossings.md holds the crossings run, made outside CI by
+The two planted circuit faults are caught in the same run: the DAC's 16-unit leg drawn at
+twice its width fails main_typical, and the Miller capacitor returned to vout fails
+phase_margin. The model's trim yield over 10,000 parts a corner keeps every part inside
+±2 % (doc/yield.md, from the model).
+
+The plots come from the same run, through doc/data. `make record` copies a whole run's
+figures and curves there, and `make datasheet` draws doc/datasheet.md and its plots from
+them, among them the output over temperature before and after trim (doc/trim_vout.png),
+the loop gain at 0 and 2 mA (doc/loop_gain.png) and the start-up on both ramps
+(doc/startup.png). doc/crossings.md holds the crossings run, made outside CI by
 `make crossings`.
 
 ## Layout
