@@ -1,7 +1,8 @@
 # Release runs
 
 Both configurations were run with `signoff run --release` on 2026-12-24 on commit 40c64c5 (the
-reference core's run on 7faa3ee, which differs from it only in doc/ and the yield files). Both end
+reference core's run on 7faa3ee, which differs from it only in doc/ and the yield files, so
+doc/data names 40c64c5 for both). Both end
 SIGNOFF PASS. The macro's run is the one that doc/data and the datasheet record. Its output
 follows as printed, then the core's.
 
