@@ -90,7 +90,7 @@ dtrim 0 and tt, 46.1° extracted) and the supply rejection 1.7 dB at slow_cold (
 the schematic). The rejection loss comes from wiring capacitance on the PTAT generator's
 gate nets, which the core's routing order now keeps small (doc/failures.md, Extraction).
 
-`signoff run signoff/ref_core.toml` ends SIGNOFF PASS: zero DRC errors in the KLayout and
+`signoff run --release signoff/ref_core.toml` of the same day (doc/release.md) ends SIGNOFF PASS: zero DRC errors in the KLayout and
 Magic decks, an LVS match, the core's own idac row at every corner (4.51 µA at tt, at least
 3.2 µA) and the planted layout fault caught by LVS.
 
