@@ -43,7 +43,8 @@ build/lvs/ref_core.spice: netlist/ref_core.spice $(CORE_CELLS:%=build/cells/%.sp
 picture: layout
 	$${PYTHON_EXE:-python3} layout/picture.py build/layout/ref_core.gds doc/ref_core_layout.png
 
-main: netlists
+# the main testbench simulates the drawn core, so it needs the layout and its LVS netlist
+main: netlists layout build/lvs/ref_core.spice
 	signoff sim signoff/nukta_rail.toml main --corner tt
 
 test: pytest signoff
