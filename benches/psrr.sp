@@ -1,7 +1,9 @@
-nukta_rail psrr: supply rejection at 2 mA
+nukta_rail psrr: supply rejection under load (2 mA unless the row sets iload)
 .include netlist/ref_core.spice
 .include netlist/nukta_rail.spice
 .include benches/lib/trim_pins.spice
+
+.param iload=2m
 
 * SUPPLY AND PINS
 * The trim pins follow the same supply, ripple included.
@@ -9,7 +11,7 @@ vsrc vsrc 0 dc {vdd} ac 1
 rsup vsrc vdd 1
 xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
 xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
-iload vout 0 dc 2m
+iload vout 0 dc {iload}
 
 .control
 set num_threads=1

@@ -4,20 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {40 x 40 um: 3.2 pF, sized for 50 deg at dtrim 0 and no load. Gm/Cc sets the loop gain at 100 kHz} 40 -10 0 0 0.2 0.2 {}
-T {W/L 0.35/12: about 12.8 kOhm, zero near 3.9 MHz, Gm*beta*Rz about 0.65 at 93 uS. Balances 52 deg at dtrim 0 against 12.4 dB of gain margin at 2 mA} 40 190 0 0 0.2 0.2 {}
+T {31 x 31 um, about 1.9 pF: sets the unity-gain frequency under load, where CC2 is switched out} 40 -60 0 0 0.2 0.2 {}
+T {36 x 36 um, about 2.6 pF: added at no load and light load, where the pass device's pole is lowest} 340 -60 0 0 0.2 0.2 {}
+T {W/L 0.35/40, about 43 kOhm: the zero that gives the no-load lead, where the pass device carries only the no-load current} 40 190 0 0 0.2 0.2 {}
 T {body to vss, where the drawn poly's substrate capacitance goes} 40 250 0 0 0.2 0.2 {}
-T {wire load estimate} 300 110 0 0 0.2 0.2 {}
+T {load-dependent part of Rz: the replica current, mirrored 2:1 into MPD, sets the gate drive of MPZ, so Gm times Rz stays near 0.5 as the amplifier's Gm and the load rise} 340 190 0 0 0.2 0.2 {}
+T {switch for CC2: on while the replica current in isw is under the few uA that MNF sinks (about 0.6 mA of load), off above} 340 430 0 0 0.2 0.2 {}
+T {wire load estimates} 700 520 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vg}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=vout}
 C {iopin.sym} -300 -20 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {iopin.sym} -300 20 0 0 {name=p4 lab=irep}
+C {iopin.sym} -300 60 0 0 {name=p5 lab=isw}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=mid}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RZ W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -20 200 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {capa.sym} 300 80 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 50 0 0 {name=l6 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 300 110 0 0 {name=l7 sig_type=std_logic lab=vout}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CC2 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=cs}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RZ W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 170 0 0 {name=l5 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 0 230 0 0 {name=l6 sig_type=std_logic lab=vout}
+C {lab_pin.sym} -20 200 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MND W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 270 0 0 {name=l_MND_t sig_type=std_logic lab=irep}
+C {lab_pin.sym} 280 300 0 0 {name=l_MND_g sig_type=std_logic lab=irep}
+C {lab_pin.sym} 320 330 0 0 {name=l_MND_b2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 300 0 0 {name=l_MND_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MNM W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 270 0 0 {name=l_MNM_t sig_type=std_logic lab=rzg}
+C {lab_pin.sym} 480 300 0 0 {name=l_MNM_g sig_type=std_logic lab=irep}
+C {lab_pin.sym} 520 330 0 0 {name=l_MNM_b2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 300 0 0 {name=l_MNM_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MPD W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 170 0 0 {name=l_MPD_t sig_type=std_logic lab=vout}
+C {lab_pin.sym} 680 200 0 0 {name=l_MPD_g sig_type=std_logic lab=rzg}
+C {lab_pin.sym} 720 230 0 0 {name=l_MPD_b2 sig_type=std_logic lab=rzg}
+C {lab_pin.sym} 720 200 0 0 {name=l_MPD_b sig_type=std_logic lab=vout}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MPZ W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 170 0 0 {name=l_MPZ_t sig_type=std_logic lab=vout}
+C {lab_pin.sym} 880 200 0 0 {name=l_MPZ_g sig_type=std_logic lab=rzg}
+C {lab_pin.sym} 920 230 0 0 {name=l_MPZ_b2 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 920 200 0 0 {name=l_MPZ_b sig_type=std_logic lab=vout}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MPS W=40 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=l_MPS_t sig_type=std_logic lab=mid}
+C {lab_pin.sym} 280 500 0 0 {name=l_MPS_g sig_type=std_logic lab=isw}
+C {lab_pin.sym} 320 530 0 0 {name=l_MPS_b2 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 320 500 0 0 {name=l_MPS_b sig_type=std_logic lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MNF W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 470 0 0 {name=l_MNF_t sig_type=std_logic lab=isw}
+C {lab_pin.sym} 480 500 0 0 {name=l_MNF_g sig_type=std_logic lab=vout}
+C {lab_pin.sym} 520 530 0 0 {name=l_MNF_b2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 500 0 0 {name=l_MNF_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 500 0 0 {name=MPD2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 470 0 0 {name=l_MPD2_t sig_type=std_logic lab=isw}
+C {lab_pin.sym} 680 500 0 0 {name=l_MPD2_g sig_type=std_logic lab=vout}
+C {lab_pin.sym} 720 530 0 0 {name=l_MPD2_b2 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 720 500 0 0 {name=l_MPD2_b sig_type=std_logic lab=isw}
+C {capa.sym} 800 600 0 0 {name=Cw1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 570 0 0 {name=l_cw1_t sig_type=std_logic lab=mid}
+C {lab_pin.sym} 800 630 0 0 {name=l_cw1_b sig_type=std_logic lab=vss}
+C {capa.sym} 900 600 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 570 0 0 {name=l_cw2_t sig_type=std_logic lab=cs}
+C {lab_pin.sym} 900 630 0 0 {name=l_cw2_b sig_type=std_logic lab=vss}
+C {capa.sym} 1000 600 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 570 0 0 {name=l_cw3_t sig_type=std_logic lab=rzg}
+C {lab_pin.sym} 1000 630 0 0 {name=l_cw3_b sig_type=std_logic lab=vss}
+C {capa.sym} 1100 600 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1100 570 0 0 {name=l_cw4_t sig_type=std_logic lab=isw}
+C {lab_pin.sym} 1100 630 0 0 {name=l_cw4_b sig_type=std_logic lab=vss}

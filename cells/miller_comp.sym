@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -67.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -32 0 0 0.2 0.2 {}
-P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+P 4 5 130 -40 -130 -40 -130 80 130 80 130 -40 {}
 B 5 147.5 -12.5 152.5 -7.5 {name=vg dir=inout}
 L 7 130 -10 150 -10 {}
 T {vg} 125 -14 0 1 0.2 0.2 {}
@@ -15,3 +15,9 @@ T {vout} 125 6 0 1 0.2 0.2 {}
 B 5 147.5 27.5 152.5 32.5 {name=vss dir=inout}
 L 7 130 30 150 30 {}
 T {vss} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=irep dir=inout}
+L 7 130 50 150 50 {}
+T {irep} 125 46 0 1 0.2 0.2 {}
+B 5 147.5 67.5 152.5 72.5 {name=isw dir=inout}
+L 7 130 70 150 70 {}
+T {isw} 125 66 0 1 0.2 0.2 {}

@@ -7,8 +7,8 @@
 .subckt nukta_rail_open vdd vdd_start vss vout fb_sense fb_amp idac idac_dac
 + dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
 xcore vdd vdd_start vss fb_amp vg idac ref_core
-xpass vdd vg vout pass_dev
-xcomp vg vout vss miller_comp
+xpass vdd vg vout irep isw pass_dev
+xcomp vg vout vss irep isw miller_comp
 xdiv vout vss vdd fb_force fb_sense dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 divider
 xdac vdd vss idac_dac fb_force ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptat_dac
 xcout vout vss cout

@@ -43,8 +43,8 @@ rsup vsrc vdd 1
 vin fbsrc 0 dc {fb} ac 1
 rin fbsrc fb {fb_ohms} noisy=0
 xcore vdd vdd 0 fb vg idac ref_core
-xpass vdd vg vout pass_dev
-xcomp vg vout 0 miller_comp
+xpass vdd vg vout irep isw pass_dev
+xcomp vg vout 0 irep isw miller_comp
 vout vout 0 dc {vout}
 xdac vdd 0 idac force p4 p3 p2 p1 p0 ptat_dac
 vforce force 0 dc {force}

@@ -5,8 +5,8 @@ error_amp open-loop gain, transconductance, current and unbiased output
 * AMPLIFIER UNDER TEST
 * pass_dev, miller_comp and cout load vg as in the regulator
 x1 vdd 0 inp inn ibias vg error_amp
-x2 vdd vg vout pass_dev
-x3 vg vout 0 miller_comp
+x2 vdd vg vout irep isw pass_dev
+x3 vg vout 0 irep isw miller_comp
 x4 vout 0 cout
 vdd vdd 0 {vdd}
 ibias ibias 0 2u
@@ -41,16 +41,16 @@ vin2 vin2 0 dc 0 ac 1
 * UNBIASED COPY
 * ibias left open, vg must sit at vdd so the pass device stays off
 x6 vdd 0 inp3 inn ibias3 vg3 error_amp
-x7 vdd vg3 vout3 pass_dev
-x8 vg3 vout3 0 miller_comp
+x7 vdd vg3 vout3 irep3 isw3 pass_dev
+x8 vg3 vout3 0 irep3 isw3 miller_comp
 rload3 vout3 0 65k
 vinp3 inp3 0 {vctat}
 
 * POWER-UP COPY
 * supply ramps in 1 us with ibias still open, vout must stay low
 x9 vdd4 0 inp4 inn ibias4 vg4 error_amp
-x10 vdd4 vg4 vout4 pass_dev
-x11 vg4 vout4 0 miller_comp
+x10 vdd4 vg4 vout4 irep4 isw4 pass_dev
+x11 vg4 vout4 0 irep4 isw4 miller_comp
 x12 vout4 0 cout
 rload4 vout4 0 65k
 vinp4 inp4 0 {vctat}

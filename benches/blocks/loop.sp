@@ -12,8 +12,8 @@ error_amp, pass_dev and miller_comp in the regulator loop
 
 * DEVICES UNDER TEST
 x1 vdd 0 inp inn ibias vg error_amp
-x2 vdd vg vout pass_dev
-x3 vg vout 0 miller_comp
+x2 vdd vg vout irep isw pass_dev
+x3 vg vout 0 irep isw miller_comp
 x4 vout 0 cout
 
 * DIVIDER
