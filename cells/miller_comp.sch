@@ -60,7 +60,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 500 0 0 {name=MPD2 W=2 L=0.5 nf=1 mult=1 
 C {lab_pin.sym} 720 470 0 0 {name=l_MPD2_t sig_type=std_logic lab=isw}
 C {lab_pin.sym} 680 500 0 0 {name=l_MPD2_g sig_type=std_logic lab=vout}
 C {lab_pin.sym} 720 530 0 0 {name=l_MPD2_b2 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 720 500 0 0 {name=l_MPD2_b sig_type=std_logic lab=isw}
+C {lab_pin.sym} 720 500 0 0 {name=l_MPD2_b sig_type=std_logic lab=vout}
 C {capa.sym} 800 600 0 0 {name=Cw1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 570 0 0 {name=l_cw1_t sig_type=std_logic lab=mid}
 C {lab_pin.sym} 800 630 0 0 {name=l_cw1_b sig_type=std_logic lab=vss}

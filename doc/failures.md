@@ -172,6 +172,25 @@ was extracted. They are not sign-off figures, which are in the README.
   passed while the 1.2 V loads saw the supply. The startup testbench now prints the
   peak of each record, and the startup_peak row holds it to 1.26 V.
 
+## Margins over mismatch and the load range
+
+- **Adaptive bias through the amplifier's tail.** A replica of the pass device
+  first fed its current into the error amplifier's tail, so that Gm rose with the
+  load. That closes a second, local loop (vg, replica, tail, vg) whose sign depends
+  on the amplifier's offset. Over 20 mismatch samples at 0.5 mA, 4 had an open-loop
+  pole in the right half plane (loop gain of 94 dB with its phase at -171 to -179°
+  at 10 Hz). The replica current now goes into the compensation network only (the
+  MOS part of Rz and the switch for CC2), and nothing from it reaches the amplifier.
+- **A 180/0.16 µm pass device for amplifier headroom.** It kept vdd - vg at 0.32 V
+  at fast_hot with no load, but at slow_cold and 5 mA it left vg at 0.10 V, and the
+  supply rejection there fell to 19.8 dB. The device is 400/0.18 µm: 0.39 V of
+  headroom at fast_hot with no load and vg at 0.25 V at slow_cold and 5 mA.
+- **Clamp diode forward biased from vout.** The clamp MPD2 on the switch node isw
+  first had its body on isw. With isw pulled low by MNF at no load, its
+  drain-to-body junction conducted from vout, and miller_comp drew 5.6 µA from vout
+  where 2 µA was planned. The quiescent current at the ff process was 75.9 µA. The
+  body now sits on vout, and the current is 72.5 µA.
+
 ## Reference core layout
 
 - **Every device cell came out empty.** The layout script defined its own
