@@ -2,21 +2,27 @@ pass_dev drive current, no-load gate drive, off leakage and gate capacitance
 
 * FULL ON
 * vg at 0.1 V and 0.2 V across the device, with a small AC signal on the gate
-x1 vdd vg vout pass_dev
+x1 vdd vg vout irep isw pass_dev
+vrep irep 0 0
+vsw isw 0 0
 vdd vdd 0 {vdd}
 vg vg 0 dc 0.1 ac 1
 vout vout 0 {vdd - 0.2}
 
 * FULL ON AT THE OUTPUT
 * vg at 0.1 V, source at the pin behind 1 Ohm carrying 5 mA, drain at 1.2 V
-x4 vpin4 vg4 vout4 pass_dev
+x4 vpin4 vg4 vout4 irep4 isw4 pass_dev
+vrep4 irep4 0 0
+vsw4 isw4 0 0
 vpin4 vpin4 0 {vdd - 5m}
 vg4 vg4 0 0.1
 vout4 vout4 0 1.2
 
 * OFF
 * vg at vdd and vout at 1.2 V
-x2 vdd vdd vout2 pass_dev
+x2 vdd vdd vout2 irep2 isw2 pass_dev
+vrep2 irep2 0 0
+vsw2 isw2 0 0
 vout2 vout2 0 1.2
 
 * NO LOAD
