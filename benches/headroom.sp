@@ -1,4 +1,4 @@
-nukta_rail headroom: vdd - vg at no load, mid-scale codes and both trim ends
+nukta_rail headroom: vdd - vg at no load, mid-scale codes and every pair of trim ends
 .include netlist/ref_core.spice
 .include netlist/nukta_rail.spice
 .include benches/lib/trim_pins.spice
@@ -17,20 +17,31 @@ set num_threads=1
 
 * Results go into vectors made before the first analysis, because a plain let after
 * an op lands in that op's plot. They start at -1 so that a failed op shows.
-let vsg = vector(3)*0 - 1
-let ipass = vector(3)*0 - 1
-let vreg = vector(3)*0 - 1
+let vsg = vector(5)*0 - 1
+let ipass = vector(5)*0 - 1
+let vreg = vector(5)*0 - 1
 
-* Each dtrim end is paired with the opposite ptrim end, which keeps vout near 1.2 V.
+* CODES
+* mid-scale, each dtrim end with the opposite ptrim end, then both ends together
+let dlist = vector(5)
+let plist = vector(5)
+let dlist[0] = 16
+let plist[0] = 16
+let dlist[1] = 0
+let plist[1] = 31
+let dlist[2] = 31
+let plist[2] = 0
+let dlist[3] = 0
+let plist[3] = 0
+let dlist[4] = 31
+let plist[4] = 31
+
 let index = 0
-foreach dcode 16 0 31
-  alterparam dcode = $dcode
-  if $dcode = 0
-    alterparam pcode = 31
-  end
-  if $dcode = 31
-    alterparam pcode = 0
-  end
+while index < 5
+  let dc = dlist[index]
+  let pc = plist[index]
+  alterparam dcode = $&dc
+  alterparam pcode = $&pc
   reset
   op
   let vreg[$&index] = v(vout)
@@ -40,23 +51,24 @@ foreach dcode 16 0 31
 end
 
 * FIGURES
-* An operating point off regulation (a dead core, for instance) gives no figure.
+* The codes with both trims at one end move vout by up to about 0.27 V, so the check
+* only rejects a dead rail (near 0 V or near the supply), which would void the figure.
 let off = abs(vreg - 1.2)
-if vecmax(off) < 0.12
-  let vsg_mid = vsg[0]
-  let vsg_d0 = vsg[1]
-  let vsg_d31 = vsg[2]
+if vecmax(off) < 0.3
   let vsg_min = vecmin(vsg)
-  let i_mid = abs(ipass[0])
-  let i_d0 = abs(ipass[1])
-  let i_d31 = abs(ipass[2])
+  let ipass_min = vecmin(abs(ipass))
+  let vsg_mid = vsg[0]
+  let vsg_d0p31 = vsg[1]
+  let vsg_d31p0 = vsg[2]
+  let vsg_d0p0 = vsg[3]
+  let vsg_d31p31 = vsg[4]
   echo "vsg_mid_v = $&vsg_mid"
-  echo "vsg_dtrim0_v = $&vsg_d0"
-  echo "vsg_dtrim31_v = $&vsg_d31"
+  echo "vsg_dtrim0_ptrim31_v = $&vsg_d0p31"
+  echo "vsg_dtrim31_ptrim0_v = $&vsg_d31p0"
+  echo "vsg_dtrim0_ptrim0_v = $&vsg_d0p0"
+  echo "vsg_dtrim31_ptrim31_v = $&vsg_d31p31"
   echo "vsg_v = $&vsg_min"
-  echo "ipass_mid_ua = $&i_mid"
-  echo "ipass_dtrim0_ua = $&i_d0"
-  echo "ipass_dtrim31_ua = $&i_d31"
+  echo "ipass_min_ua = $&ipass_min"
 else
   echo "operating point not regulating"
   print vreg

@@ -1,7 +1,9 @@
-nukta_rail line: 2 mA, supply held at 1.5 V, at the corner's supply, then at 1.98 V
+nukta_rail line: iload (2 mA unless set), supply held at 1.5 V, at the corner's supply, then at 1.98 V
 .include netlist/ref_core.spice
 .include netlist/nukta_rail.spice
 .include benches/lib/trim_pins.spice
+
+.param iload=2m
 
 * SUPPLY AND PINS
 * The supply moves slowly between plateaus so that each is a settled DC point.
@@ -10,8 +12,8 @@ rsup vsrc vdd 1
 xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
 xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
-* LOAD: 2 mA once the rail is up
-iload vout 0 pwl(0 0 20u 0 21u 2m)
+* LOAD: iload once the rail is up
+iload vout 0 pwl(0 0 20u 0 21u {iload})
 
 .control
 set num_threads=1
@@ -24,6 +26,12 @@ let reg = abs(vout_high - vout_low) / 0.48 / 1.2 * 100
 echo "vout_low_v = $&vout_low"
 echo "vout_corner_v = $&vout_corner"
 echo "vout_high_v = $&vout_high"
-echo "reg_pct_per_v = $&reg"
+* A rail that is dead at both ends would read as perfect regulation, so the figure
+* needs a regulating output at 1.98 V.
+if abs(vout_high - 1.2) < 0.12
+  echo "reg_pct_per_v = $&reg"
+else
+  echo "output not regulating at 1.98 V"
+end
 .endc
 .end

@@ -1,10 +1,11 @@
-nukta_rail startup: supply ramp from 0 V, no load then 2 mA
+nukta_rail startup: supply ramp from 0 V, no load then rload (600 Ohm, 2 mA, unless set)
 .include netlist/ref_core.spice
 .include netlist/nukta_rail.spice
 .include benches/lib/trim_pins.spice
 
 .param ramp=1u
-.param rload=1g
+.param rload=600
+.param loaded=0
 
 * SUPPLY AND PINS
 vsrc vsrc 0 pwl(0 0 {ramp} {vdd})
@@ -13,7 +14,7 @@ xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
 xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 * LOAD: a resistor, since a current source would pull vout below ground at power-up
-rload vout 0 {rload}
+rload vout 0 {loaded ? rload : 1g}
 
 * ramp and supply as node voltages for the post-processing
 vramp pramp 0 {ramp}
@@ -29,7 +30,7 @@ save v(vout) v(pramp) v(plevel)
 run
 wrdata startup_noload.txt v(vout) v(pramp) v(plevel)
 meas tran peak_noload_v max v(vout)
-alterparam rload=600
+alterparam loaded=1
 reset
 run
 wrdata startup_load.txt v(vout) v(pramp) v(plevel)

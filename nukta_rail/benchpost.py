@@ -159,6 +159,8 @@ def startup(folder):
             settles.append(time[-1] - start)
         else:
             settles.append(measure.settle_time(time, value, start, 0.01, final))
+    emit("settle_noload_us", settles[0] * 1e6)
+    emit("settle_load_us", settles[1] * 1e6)
     emit("vout_final_err_v", measure.worst(finals))
     emit("settle_us", measure.worst(settles) * 1e6)
     emit("peak_v", max(peaks))

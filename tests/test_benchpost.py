@@ -27,6 +27,8 @@ def test_startup_known_answer(tmp_path, capsys):
     benchpost.startup(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["settle_us"]) == pytest.approx(2 * tau * math.log(100) * 1e6, rel=0.01)
+    assert float(figures["settle_noload_us"]) == pytest.approx(tau * math.log(100) * 1e6, rel=0.01)
+    assert float(figures["settle_load_us"]) == pytest.approx(2 * tau * math.log(100) * 1e6, rel=0.01)
 
 
 def test_startup_takes_the_slower_load_in_both_orders(tmp_path, capsys):

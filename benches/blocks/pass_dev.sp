@@ -26,9 +26,11 @@ vsw2 isw2 0 0
 vout2 vout2 0 1.2
 
 * NO LOAD
-* The macro's no-load pass current runs from 38 to 49 uA at fast_hot over the trim
-* codes (headroom bench). vsg is swept from 0 V with the drain at 1.19 V, as in the macro at fast_hot
-x3 vdd vg3 vout3 pass_dev
+* The macro's no-load pass current runs from 37 to 62 uA at fast_hot over the trim
+* codes (headroom bench). vsg is swept from 0 V with the drain at 1.19 V, as in the macro at fast_hot.
+x3 vdd vg3 vout3 irep3 isw3 pass_dev
+vrep3 irep3 0 0
+vsw3 isw3 0 0
 vsg3 vdd vg3 dc 0
 vout3 vout3 0 1.19
 
@@ -50,8 +52,8 @@ echo "cgate_pf = $&cgate_pf"
 
 * A failed meas leaves its name undefined here, and the echo then voids the run.
 dc vsg3 0 1.2 1m
-meas dc vsg_low when i(vout3)=38u
-meas dc vsg_high when i(vout3)=49u
+meas dc vsg_low when i(vout3)=37u
+meas dc vsg_high when i(vout3)=62u
 echo "vsg_noload_low_v = $&vsg_low"
 echo "vsg_noload_high_v = $&vsg_high"
 .endc
