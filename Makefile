@@ -4,11 +4,13 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORE_CELLS := ptat_gen startup ctat_gen error_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS_JOBS ?= 2
+EDGES_OUT := build/edges
+EDGES_RUN = signoff sim edges/edges.toml load_step -j 2 --out $(EDGES_OUT)
 CROSSINGS_OUT := build/crossings
 CROSSINGS_RUN = signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield
+.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield edges
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -86,3 +88,9 @@ YIELD_RUNS := $(foreach corner,tt slow_cold fast_hot,build/yield/model/spec/mode
 yield: netlists layout build/lvs/ref_core.spice
 	signoff sim signoff/nukta_rail.toml model -j 3 --out build/yield/model
 	python3 -m nukta_rail.yield_run $(YIELD_RUNS) --samples 6 --parts 10000 --jobs $(YIELD_JOBS) --work build/yield/samples
+
+# load-step undershoot and overshoot against edge time, kept out of CI
+edges: netlists layout build/lvs/ref_core.spice
+	rm -rf $(EDGES_OUT)
+	$(EDGES_RUN)
+	python3 -m nukta_rail.edges $(EDGES_OUT) doc/data/edges.csv doc/edges.png --command "$(EDGES_RUN)"
