@@ -206,3 +206,95 @@ The same reading found the rest of the plan sound, and it has since been built a
   width fails main_typical (10.9 % at tt), and the Miller capacitor returned to vout, which
   leaves Rz open, fails phase_margin (34.1 deg at tt, no load). Both were caught by
   `signoff run signoff/nukta_rail.toml --only spec,faults`.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed macro was run whole on a clean clone, then outside CI with mismatch on rows
+that had none and with supply and load events that no row applied. Every case below was
+measured with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Phase margin over mismatch at no load, dtrim 0 and ptrim 31: 39.8 to 55.4 deg over
+       20 samples a corner (8 of 60 under 45 deg). Gain margin at 2 mA, tt: 11.3 to
+       14.8 dB. The unity-gain frequency moved from 2.6 to 8.7 MHz at 2 mA.
+     - serious
+     - FINDING20_FIX
+     - phase_margin and gain_margin with 8 samples at every corner, and our own rows at
+       dtrim 0 and at 5 mA with samples.
+   * - Supply rejection at 100 kHz, 1.5 V and 2 mA over mismatch: 18.7 to 22.8 dB at
+       slow_cold (4 of 60 under 20 dB).
+     - serious
+     - CC2 is switched out under load, so the Miller capacitance falls from 4.5 to 1.9 pF
+       and the loop gain at 100 kHz rises without costing the no-load margin. Over 8 samples a corner the worst is 21.3 dB (fast_hot), and the mean less
+       three σ is at least 20.5 dB at every corner.
+     - psrr_100k with 8 samples at every corner, and psrr_100k_5ma.
+   * - A supply dip below regulation for tens of microseconds, recovered in 1 µs, drove
+       vout to 1.346 V at slow_cold with 2 mA. The power-on hold did not act on a partial
+       dip.
+     - serious
+     - FINDING22_FIX
+     - dip_peak and dip_settle at every corner, 0 and 5 mA, and the dip grid of `make
+       dips` (doc/dips.md).
+   * - Load steps with fast edges: 0.1 to 2 mA with 10 ns edges undershoots by up to
+       264 mV. With 100 pF and no outside capacitor this is near the limit of the
+       topology.
+     - minor
+     - Reported in the datasheet. Undershoot and overshoot against edge time, 10 ns to
+       1 µs at 2 and 5 mA, are recorded by `make edges` (doc/edges.md). Edges of 300 ns
+       and slower stay under 150 mV at 2 mA.
+     - doc/edges.md and its plot, from a recorded make target.
+
+Review of the plan for margins, the load range and the compensation mode
+------------------------------------------------------------------------
+
+The plan for the margins over mismatch, the 5 mA load range and the compensation mode
+was read against the landed project, with short nominal checks on copies of its
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 10 mA pass device needs at least 410 µm at ss, -40 C and 1.5 V, and with a fixed
+       Rz it costs the no-load phase margin at dtrim 0 or the 2 mA gain margin.
+     - blocking
+     - The committed range is 0 to 5 mA with a 400/0.18 µm device, and 10 mA figures are
+       stretch rows. The load-dependent Rz holds both ends (10 mA at tt: 75 deg, 22 dB).
+     - Our own 5 mA rows at every corner, and 10 mA stretch rows.
+   * - Adaptive bias alone trades gain margin for rejection, because Gm·β·Rz is near 0.9
+       at 2 mA.
+     - blocking
+     - A replica of the pass device (1.33 µm beside 400 µm) feeds a MOS part of Rz, so Rz
+       falls from 22 kΩ at no load to 3.4 kΩ at 2 mA and 2.3 kΩ at 5 mA (tt). With the
+       amplifier's 93 µS this gives Gm·Rz of 0.32 at 2 mA and 0.21 at 5 mA. The replica
+       current does not bias the amplifier (doc/failures.md, Margins over mismatch).
+     - gain_margin, gain_margin_dtrim0 and gain_margin_5ma with samples, psrr_100k.
+   * - The no-load margin has no lever inside the current budget.
+     - serious
+     - The lead at no load comes from the high no-load Rz and from CC2, which a second
+       replica switches in below about 0.6 mA. The quiescent current is 72.5 µA at the
+       ff process, and the README gives its budget.
+     - phase_margin_dtrim0 with samples, quiescent_current.
+   * - At ff, 125 C, 1.98 V and no load the pass device sits on its leakage floor and
+       leaves the amplifier's pull-up about 0.27 V.
+     - serious
+     - The 400/0.18 µm device leaves at least 0.375 V at fast_hot with no load at every
+       pair of code ends. Its off leakage there is 96 nA.
+     - pass_headroom at every corner, and the pass-device block testbench.
+   * - The new rows push CI past 30 minutes.
+     - serious
+     - 8 samples on the fast testbenches, phase and gain rows sharing each run, and one
+       worst dip a corner in CI with the grid as a make target.
+     - CI time on a clean clone (README).

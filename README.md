@@ -2,8 +2,9 @@
 
 nukta-rail is a trimmed 1.2 V low-dropout voltage source on SKY130 for an always-on
 domain. One macro is both the reference and the regulator, so the rail needs no separate
-bandgap and LDO to settle and agree. It runs from 1.5 to 1.98 V, drives 0 to 2 mA into
-100 pF of on-chip capacitance and is trimmed by two static 5-bit codes.
+bandgap and LDO to settle and agree. It runs from 1.5 to 1.98 V, drives 0 to 5 mA into
+100 pF of on-chip capacitance and is trimmed by two static 5-bit codes. Figures at 10 mA
+are given as stretch figures only.
 
 The error amplifier compares a CTAT voltage from a current-driven NMOS generator with a tap
 of the output divider, and an NMOS mirror draws a PTAT current out of the top of the lower
@@ -40,7 +41,7 @@ The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
 |---|---|---|
 | vdd | supply | 1.5 to 1.98 V |
 | vss | supply | ground |
-| vout | output | 1.2 V, 0 to 2 mA, 100 pF on chip |
+| vout | output | 1.2 V, 0 to 5 mA, 100 pF on chip |
 | dtrim4..dtrim0 | input | absolute code, static CMOS levels, 16 is mid-scale |
 | ptrim4..ptrim0 | input | slope code, static CMOS levels, 16 is mid-scale |
 
@@ -106,6 +107,24 @@ the loop gain at 0 and 2 mA (doc/loop_gain.png) and the start-up on both ramps
 (doc/startup.png). doc/crossings.md holds the crossings run, made outside CI by
 `make crossings`.
 
+## Quiescent current
+
+The specification allows 80 µA at 1.8 V, 27 °C and no load. The budget below is the
+split at the ff process, where the current is highest, from the settled transient of the
+iq testbench with the core extracted (`signoff sim signoff/nukta_rail.toml iq --corner
+fast_hot`, with ammeters added to a copy of the macro's netlist).
+
+| branch, by its supply current | ff process |
+|---|---|
+| reference core (PTAT generator, start-up, CTAT generator, error amplifier) | 26.0 µA |
+| pass device: the divider with the PTAT DAC's sink, and the Rz bias (2.1 µA) | 43.3 µA |
+| pass-device replicas for Rz and the CC2 switch | 2.5 µA |
+| divider switches and DAC supply | 0.6 µA |
+| total | 72.5 µA |
+| left for the line-voltage compensation branch (3 µA planned) and margin | 7.5 µA |
+
+The Rz bias and the replicas scale with the pass device's current, and take 1.6 µA at tt.
+
 ## Layout
 
 The reference core (ptat_gen, startup, ctat_gen and error_amp) is drawn as one flat cell,
@@ -160,7 +179,10 @@ each block at the crossings of the specification's ranges (doc/crossings.md).
 ## Using the macro
 
 The macro needs vdd, vss and the ten trim pins. vout carries its own 100 pF, so no
-capacitor is added outside, and the load may be anywhere from 0 to 2 mA. The trim pins
+capacitor is added outside, and the load may be anywhere from 0 to 5 mA. The
+specification's rows hold at 2 mA, and rows of our own hold the same figures at 5 mA.
+Load steps with edges faster than about 300 ns undershoot by more than 150 mV at 5 mA
+(doc/edges.md). The trim pins
 are static CMOS levels referred to vdd. They are meant to be tied to fuses or to
 always-on registers, and they must not change while the rail is in use.
 
