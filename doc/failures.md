@@ -272,6 +272,14 @@ was extracted. They are not sign-off figures, which are in the README.
   `start`, a net of ref_core itself, which alone steers the reference operating
   point to the running generator at every corner.
 
+- **The headroom testbench rejected live trim codes.** It first voided any run with
+  vout more than 0.12 V from 1.2 V, but the pairs of equal code ends move vout to
+  0.93 and 1.43 V while regulating. It now voids only a dead rail (more than 0.3 V
+  away).
+- **load_reg voided at its end point.** A DC sweep that ended exactly at the upper
+  load left the measurement nothing to find there. The sweep now runs one step
+  further.
+
 ## Model
 
 - **Input sweeps of the core cost 0.4 s a point.** The first amplifier bench swept
