@@ -271,7 +271,6 @@ was extracted. They are not sign-off figures, which are in the README.
   `--schematic` run of main gives no tail figure). ptat_start sets only
   `start`, a net of ref_core itself, which alone steers the reference operating
   point to the running generator at every corner.
-
 - **The headroom testbench rejected live trim codes.** It first voided any run with
   vout more than 0.12 V from 1.2 V, but the pairs of equal code ends move vout to
   0.93 and 1.43 V while regulating. It now voids only a dead rail (more than 0.3 V
