@@ -6,12 +6,15 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nukta_rail import measure
 from nukta_rail.measure import MeasurementError
 
 NOMINAL = 1.2
 RUNNING_BAND = 0.10   # a final output outside 10 % of nominal means the rail never came up
 PTAT_BAND = 0.20      # and a final PTAT current outside 20 % of the running one
+DIP_WINDOW = 5e-6     # averaging window before the dip and at the end of the record
 
 # instance path inside the macro, as written in netlist/, to block name
 BLOCKS = {
@@ -184,10 +187,58 @@ def ptat_start(folder):
     emit("settle_us", settle * 1e6)
 
 
+# SUPPLY DIP
+
+def window_mean(time, value, start, end):
+    """Mean of the trace between two times."""
+    keep = (time >= start) & (time <= end)
+    if keep.sum() < 2:
+        raise MeasurementError(f"fewer than two points between {start:.4g} and {end:.4g} s")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def dip_record(path):
+    """Output before the dip, lowest and highest output from the dip on, and settling time."""
+    time, (value, dip_start, recovery, back) = measure.read_columns(path, 4)
+    start, rise, settled = dip_start[0], recovery[0], back[0]
+    if not (time[0] + DIP_WINDOW <= start < rise < settled < time[-1] - DIP_WINDOW):
+        raise MeasurementError(f"{path.name}: dip timing {start:.4g}, {rise:.4g}, {settled:.4g} s "
+                               f"does not fit the record of {time[-1]:.4g} s")
+
+    before = window_mean(time, value, start - DIP_WINDOW, start)
+    if abs(before - NOMINAL) > RUNNING_BAND * NOMINAL:
+        raise MeasurementError(f"{path.name}: output {before:.4f} V before the dip, "
+                               "so the rail never regulated")
+    after = time >= start
+    low = float(value[after].min())
+    peak = float(value[after].max())
+
+    # Settling counts from the moment the source is back at its level, as the
+    # start-up row counts from the source reaching 1.5 V.
+    final = measure.final_value(time, value, DIP_WINDOW)
+    if abs(final - NOMINAL) > RUNNING_BAND * NOMINAL:
+        print(f"{path.name}: final output {final:.4f} V is not regulating")
+        settle = time[-1] - settled
+    else:
+        settle = measure.settle_time(time, value, settled, 0.01, final)
+    return before, low, peak, settle
+
+
+def dip(folder):
+    records = [dip_record(folder / name) for name in ("dip_noload.txt", "dip_load.txt")]
+    befores, lows, peaks, settles = zip(*records)
+    emit("vout_before_err_v", measure.worst([before - NOMINAL for before in befores]))
+    emit("low_v", min(lows))
+    emit("peak_v", max(peaks))
+    emit("settle_us", max(settles) * 1e6)
+
+
+BENCHES = ("stability", "noise", "startup", "ptat_start", "dip")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("stability", "noise", "startup", "ptat_start"):
-        print("usage: python3 -m nukta_rail.benchpost stability|noise|startup|ptat_start",
-              file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m nukta_rail.benchpost {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
         globals()[argv[1]](run_folder())
