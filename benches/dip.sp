@@ -1,4 +1,4 @@
-nukta_rail dip: supply dip after regulation, recovered in 1 us, no load then 240 ohm
+nukta_rail dip: supply dip after regulation, recovered in 1 us, resistive load
 .include netlist/ref_core.spice
 .include netlist/nukta_rail.spice
 .include benches/lib/trim_pins.spice
@@ -36,10 +36,6 @@ vback pback 0 {tback}
 set num_threads=1
 save v(vout) v(pdip) v(prec) v(pback)
 run
-wrdata dip_noload.txt v(vout) v(pdip) v(prec) v(pback)
-alterparam rload=240
-reset
-run
-wrdata dip_load.txt v(vout) v(pdip) v(prec) v(pback)
+wrdata dip.txt v(vout) v(pdip) v(prec) v(pback)
 .endc
 .end

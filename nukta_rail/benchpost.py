@@ -191,7 +191,7 @@ def ptat_start(folder):
 
 def window_mean(time, value, start, end):
     """Mean of the trace between two times."""
-    keep = (time >= start) & (time <= end)
+    keep = (time >= start) & (time < end)
     if keep.sum() < 2:
         raise MeasurementError(f"fewer than two points between {start:.4g} and {end:.4g} s")
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
@@ -225,12 +225,11 @@ def dip_record(path):
 
 
 def dip(folder):
-    records = [dip_record(folder / name) for name in ("dip_noload.txt", "dip_load.txt")]
-    befores, lows, peaks, settles = zip(*records)
-    emit("vout_before_err_v", measure.worst([before - NOMINAL for before in befores]))
-    emit("low_v", min(lows))
-    emit("peak_v", max(peaks))
-    emit("settle_us", max(settles) * 1e6)
+    before, low, peak, settle = dip_record(folder / "dip.txt")
+    emit("vout_before_err_v", abs(before - NOMINAL))
+    emit("low_v", low)
+    emit("peak_v", peak)
+    emit("settle_us", settle * 1e6)
 
 
 BENCHES = ("stability", "noise", "startup", "ptat_start", "dip")

@@ -252,33 +252,29 @@ DIP_TIME = np.linspace(0, BACK + 100e-6, 19201)
 
 def test_dip_known_answer(tmp_path, capsys):
     tau = 2e-6
-    write_dip(tmp_path / "dip_noload.txt", DIP_TIME, dip_trace(DIP_TIME, 1.32, tau))
-    write_dip(tmp_path / "dip_load.txt", DIP_TIME, dip_trace(DIP_TIME, 1.25, tau / 4))
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dip_trace(DIP_TIME, 1.32, tau, final=1.19))
     benchpost.dip(tmp_path)
     out = capsys.readouterr().out
-    # 1.32 V decays into the 12 mV band after tau * ln(120 mV / 12 mV), counted from BACK
-    assert figure(out, "settle_us") == pytest.approx(tau * math.log(10) * 1e6, rel=0.01)
+    # 1.32 V decays into the 11.9 mV band around 1.19 V after tau * ln(130 / 11.9),
+    # counted from the moment the source is back at its level
+    assert figure(out, "settle_us") == pytest.approx(tau * math.log(0.13 / 0.0119) * 1e6, rel=0.01)
     assert figure(out, "peak_v") == pytest.approx(1.32, abs=1e-3)
     assert figure(out, "low_v") == pytest.approx(0.55, abs=1e-3)
+    assert figure(out, "vout_before_err_v") == pytest.approx(0.01, abs=1e-4)
 
 
-def test_dip_takes_the_worse_record_in_both_orders(tmp_path, capsys):
-    for worse in ("dip_noload.txt", "dip_load.txt"):
-        better = "dip_load.txt" if worse == "dip_noload.txt" else "dip_noload.txt"
-        write_dip(tmp_path / worse, DIP_TIME, dip_trace(DIP_TIME, 1.41, 4e-6, low=0.9))
-        write_dip(tmp_path / better, DIP_TIME, dip_trace(DIP_TIME, 1.23, 1e-6, low=0.3))
-        benchpost.dip(tmp_path)
-        out = capsys.readouterr().out
-        assert figure(out, "peak_v") == pytest.approx(1.41, abs=1e-3)
-        assert figure(out, "settle_us") == pytest.approx(4 * math.log(0.21 / 0.012), rel=0.01)
-        assert figure(out, "low_v") == pytest.approx(0.3, abs=1e-3)
+def test_dip_peak_is_taken_from_the_dip_on(tmp_path, capsys):
+    early = dip_trace(DIP_TIME, 1.22, 1e-6)
+    early[(DIP_TIME > 20e-6) & (DIP_TIME < 22e-6)] = 1.5
+    write_dip(tmp_path / "dip.txt", DIP_TIME, early)
+    benchpost.dip(tmp_path)
+    assert figure(capsys.readouterr().out, "peak_v") == pytest.approx(1.22, abs=1e-3)
 
 
 def test_dip_dead_rail_after_recovery_fails_the_row(tmp_path, capsys):
     dead = dip_trace(DIP_TIME, 1.2, 1e-6)
     dead[DIP_TIME >= RECOVERY] = 0.01
-    write_dip(tmp_path / "dip_noload.txt", DIP_TIME, dead)
-    write_dip(tmp_path / "dip_load.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6))
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dead)
     benchpost.dip(tmp_path)
     out = capsys.readouterr().out
     assert "not regulating" in out
@@ -286,23 +282,19 @@ def test_dip_dead_rail_after_recovery_fails_the_row(tmp_path, capsys):
 
 
 def test_dip_unregulated_before_the_dip_fails(tmp_path):
-    never = np.full_like(DIP_TIME, 0.4)
-    write_dip(tmp_path / "dip_noload.txt", DIP_TIME, never)
-    write_dip(tmp_path / "dip_load.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6))
+    write_dip(tmp_path / "dip.txt", DIP_TIME, np.full_like(DIP_TIME, 0.4))
     with pytest.raises(MeasurementError):
         benchpost.dip(tmp_path)
 
 
 def test_dip_missing_record_fails(tmp_path):
-    write_dip(tmp_path / "dip_noload.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6))
     with pytest.raises(MeasurementError):
         benchpost.dip(tmp_path)
 
 
 def test_dip_garbled_record_fails(tmp_path):
-    write_dip(tmp_path / "dip_noload.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6))
-    write_dip(tmp_path / "dip_load.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6))
-    with open(tmp_path / "dip_load.txt", "a") as record:
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6))
+    with open(tmp_path / "dip.txt", "a") as record:
         record.write("1.93e-04 1.2 1.93e-04\n")
     with pytest.raises(MeasurementError):
         benchpost.dip(tmp_path)
@@ -310,7 +302,6 @@ def test_dip_garbled_record_fails(tmp_path):
 
 def test_dip_timing_outside_the_record_fails(tmp_path):
     short = DIP_TIME[DIP_TIME < BACK + 2e-6]
-    write_dip(tmp_path / "dip_noload.txt", short, dip_trace(short, 1.22, 1e-6))
-    write_dip(tmp_path / "dip_load.txt", short, dip_trace(short, 1.22, 1e-6))
+    write_dip(tmp_path / "dip.txt", short, dip_trace(short, 1.22, 1e-6))
     with pytest.raises(MeasurementError):
         benchpost.dip(tmp_path)
