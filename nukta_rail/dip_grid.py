@@ -17,7 +17,6 @@ SETTLE_MAX = 30.0  # us after the source is back at its level
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PARAM = re.compile(r"^\.param (depth|length|rload)=(\S+)$")
 SCALE = {"g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9}
-HEADER = re.compile(r"^\* run at (\w+),")
 
 
 class GridError(RuntimeError):
@@ -48,10 +47,11 @@ def read_run(folder):
     deck = folder / "run.sp"
     if not deck.is_file():
         raise GridError(f"{folder}: no run.sp")
+    # signoff names each run folder after its corner and parameters
+    corners = [corner for corner in CORNERS if folder.name.startswith(corner + "_")]
+    if len(corners) != 1:
+        raise GridError(f"{folder}: no corner in the folder name")
     lines = deck.read_text().splitlines()
-    header = HEADER.match(lines[0]) if lines else None
-    if not header:
-        raise GridError(f"{deck}: no corner in the first line")
     params = {}
     for line in lines:
         match = PARAM.match(line.strip())
@@ -74,7 +74,7 @@ def read_run(folder):
     if not all(name in figures for name in ("peak_v", "settle_us")):
         lines = [line for line in text.splitlines() if line.strip()]
         error = lines[-1] if lines else "no post-processing output"
-    return header.group(1), spice_number(params["depth"]), params["length"], loads[0], figures, error
+    return corners[0], spice_number(params["depth"]), params["length"], loads[0], figures, error
 
 
 def collect(out):
