@@ -10,7 +10,7 @@ CROSSINGS_OUT := build/crossings
 CROSSINGS_RUN = signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield edges
+.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield edges dips
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -94,3 +94,9 @@ edges: netlists layout build/lvs/ref_core.spice
 	rm -rf $(EDGES_OUT)
 	$(EDGES_RUN)
 	python3 -m nukta_rail.edges $(EDGES_OUT) doc/data/edges.csv doc/edges.png --command "$(EDGES_RUN)"
+
+# supply-dip grid, kept out of CI
+# The table is written even when runs miss, so doc/dips.md records the failures too.
+DIPS_JOBS ?= 2
+dips: netlists layout build/lvs/ref_core.spice
+	python3 -m nukta_rail.dip_grid --out build/dips --jobs $(DIPS_JOBS)

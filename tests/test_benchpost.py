@@ -225,3 +225,85 @@ def test_ptat_start_without_reference_fails(tmp_path):
     (tmp_path / "running.txt").unlink()
     with pytest.raises(MeasurementError):
         benchpost.ptat_start(tmp_path)
+
+
+# SUPPLY DIP
+
+DIP, RECOVERY, BACK = 60e-6, 91e-6, 92e-6
+
+
+def dip_trace(time, peak, tau, final=1.2, low=0.55):
+    """Regulated output that drops in the dip, peaks at the recovery and decays to final."""
+    value = np.full_like(time, final)
+    value[(time >= DIP) & (time < RECOVERY)] = low
+    rising = (time >= RECOVERY) & (time < BACK)
+    value[rising] = np.interp(time[rising], [RECOVERY, BACK], [low, peak])
+    after = time >= BACK
+    value[after] = final + (peak - final) * np.exp(-(time[after] - BACK) / tau)
+    return value
+
+
+def write_dip(path, time, vout):
+    columns = [vout, np.full_like(time, DIP), np.full_like(time, RECOVERY), np.full_like(time, BACK)]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+DIP_TIME = np.linspace(0, BACK + 100e-6, 19201)
+
+
+def test_dip_known_answer(tmp_path, capsys):
+    tau = 2e-6
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dip_trace(DIP_TIME, 1.32, tau, final=1.19))
+    benchpost.dip(tmp_path)
+    out = capsys.readouterr().out
+    # 1.32 V decays into the 11.9 mV band around 1.19 V after tau * ln(130 / 11.9),
+    # counted from the moment the source is back at its level
+    assert figure(out, "settle_us") == pytest.approx(tau * math.log(0.13 / 0.0119) * 1e6, rel=0.01)
+    assert figure(out, "peak_v") == pytest.approx(1.32, abs=1e-3)
+    assert figure(out, "low_v") == pytest.approx(0.55, abs=1e-3)
+    assert figure(out, "vout_before_err_v") == pytest.approx(0.01, abs=1e-4)
+
+
+def test_dip_peak_is_taken_from_the_dip_on(tmp_path, capsys):
+    early = dip_trace(DIP_TIME, 1.22, 1e-6)
+    early[(DIP_TIME > 20e-6) & (DIP_TIME < 22e-6)] = 1.5
+    write_dip(tmp_path / "dip.txt", DIP_TIME, early)
+    benchpost.dip(tmp_path)
+    assert figure(capsys.readouterr().out, "peak_v") == pytest.approx(1.22, abs=1e-3)
+
+
+def test_dip_dead_rail_after_recovery_fails_the_row(tmp_path, capsys):
+    dead = dip_trace(DIP_TIME, 1.2, 1e-6)
+    dead[DIP_TIME >= RECOVERY] = 0.01
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dead)
+    benchpost.dip(tmp_path)
+    out = capsys.readouterr().out
+    assert "not regulating" in out
+    assert figure(out, "settle_us") == pytest.approx(100.0, rel=1e-3)
+
+
+def test_dip_unregulated_before_the_dip_fails(tmp_path):
+    write_dip(tmp_path / "dip.txt", DIP_TIME, np.full_like(DIP_TIME, 0.4))
+    with pytest.raises(MeasurementError):
+        benchpost.dip(tmp_path)
+
+
+def test_dip_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        benchpost.dip(tmp_path)
+
+
+def test_dip_garbled_record_fails(tmp_path):
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6))
+    with open(tmp_path / "dip.txt", "a") as record:
+        record.write("1.93e-04 1.2 1.93e-04\n")
+    with pytest.raises(MeasurementError):
+        benchpost.dip(tmp_path)
+
+
+def test_dip_timing_outside_the_record_fails(tmp_path):
+    short = DIP_TIME[DIP_TIME < BACK + 2e-6]
+    write_dip(tmp_path / "dip.txt", short, dip_trace(short, 1.22, 1e-6))
+    with pytest.raises(MeasurementError):
+        benchpost.dip(tmp_path)
