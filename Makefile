@@ -8,7 +8,7 @@ CROSSINGS_OUT := build/crossings
 CROSSINGS_RUN = signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield
+.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield mismatch-split
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -86,3 +86,9 @@ YIELD_RUNS := $(foreach corner,tt slow_cold fast_hot,build/yield/model/spec/mode
 yield: netlists layout build/lvs/ref_core.spice
 	signoff sim signoff/nukta_rail.toml model -j 3 --out build/yield/model
 	python3 -m nukta_rail.yield_run $(YIELD_RUNS) --samples 6 --parts 10000 --jobs $(YIELD_JOBS) --work build/yield/samples
+
+# loop margins with mismatch on one block or device group at a time, on the schematic
+# leaves, kept out of CI
+MISMATCH_JOBS ?= 2
+mismatch-split: netlists
+	python3 -m nukta_rail.mismatch_split -j $(MISMATCH_JOBS)
