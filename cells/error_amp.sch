@@ -14,11 +14,11 @@ T {W/L 20/1, 2 fingers: weak inversion at 1.8 uA, tail still 0.1 V above x1 at 0
 T {same as MIN} 580 -280 0 0 0.2 0.2 {}
 T {W/L 6/0.5: low Vgs keeps MN1 out of triode} 1100 -280 0 0 0.2 0.2 {}
 T {same as MC1} 1480 -280 0 0 0.2 0.2 {}
-T {W/L 3/0.5 lvt: low x level for the 0.3 V input} -120 70 0 0 0.2 0.2 {}
-T {W 1.65: 0.55 of the diode, first-stage gain near 3 with Gm flat to 43 MHz} 200 70 0 0 0.2 0.2 {}
+T {W/L 4.2/0.7 lvt: low x level for the 0.3 V input. Twice the area of 3/0.5 at the same W/L, because the match of the loads and the cross-coupled pair sets most of the loop's UGF and phase margin spread} -120 70 0 0 0.2 0.2 {}
+T {W/L 2.31/0.7: 0.55 of the diode, first-stage gain near 3. Its match to the diode sets that gain, so its area is doubled with the loads} 200 70 0 0 0.2 0.2 {}
 T {same as MX1} 580 70 0 0 0.2 0.2 {}
 T {same as ML1} 880 70 0 0 0.2 0.2 {}
-T {W 5.4: 1.8 x the diode, about 1.9 uA per output branch} 1100 70 0 0 0.2 0.2 {}
+T {W/L 7.56/0.7: 1.8 x the diode, about 1.9 uA per output branch. Area doubled with the loads for the match of the output current} 1100 70 0 0 0.2 0.2 {}
 T {same as MN1} 1480 70 0 0 0.2 0.2 {}
 T {W/L 0.42/8: vcn about 0.75 V at 0.2 uA} -120 270 0 0 0.2 0.2 {}
 T {W/L 0.42/1: pulls u low as soon as vcn rises} 200 270 0 0 0.2 0.2 {}
@@ -91,32 +91,32 @@ C {lab_pin.sym} 1520 -230 0 0 {name=l37 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1480 -200 0 0 {name=l38 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1520 -170 0 0 {name=l39 sig_type=std_logic lab=nc2}
 C {lab_pin.sym} 1520 -200 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=ML1 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=ML1 W=4.2 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l41 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -20 0 0 0 {name=l42 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 20 30 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MX1 W=1.65 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MX1 W=2.31 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l45 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 280 0 0 0 {name=l46 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 320 30 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MX2 W=1.65 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MX2 W=2.31 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l49 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 580 0 0 0 {name=l50 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 620 30 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=ML2 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=ML2 W=4.2 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l53 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 880 0 0 0 {name=l54 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 920 30 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MN1 W=5.4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MN1 W=7.56 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l57 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 1180 0 0 0 {name=l58 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1220 30 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MN2 W=5.4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MN2 W=7.56 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l61 sig_type=std_logic lab=nc2}
 C {lab_pin.sym} 1480 0 0 0 {name=l62 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1520 30 0 0 {name=l63 sig_type=std_logic lab=vss}

@@ -357,7 +357,7 @@ proc bank_res {name width length count} {
 
 # FLOORPLAN
 # From the bottom: bottom channel, the NMOS row of ptat_gen hanging from its rail, the NMOS
-# row of error_amp, ctat_gen and startup, channel 2, the PMOS row, channel 3, the PTAT pair,
+# row of ctat_gen, error_amp and startup, channel 2, the PMOS row, channel 3, the PTAT pair,
 # channel 4, the start-up PMOS stacks, channel 5. The resistor bank stands on the left,
 # with CH over it, then the spines.
 #
@@ -372,9 +372,9 @@ set bottom_top [channel bottom 1.0 {start s1 s2 s3 sb sq ssense d1 d3 vcnm vcnm2
 set bank_y [expr {$bottom_top + 1.4}]
 set row_y(1) [expr {$bank_y + 11.26 + 0.6}]
 set row_y(2) [expr {$row_y(1) + 1.2}]
-set c2_top [channel c2 [expr {$row_y(2) + 12.3}] {nc1 nc2 mid casc mc3 x1 x2 apg vg avcn u pgu ictat vctat vdd x y}]
+set c2_top [channel c2 [expr {$row_y(2) + 12.3}] {nc1 nc2 mid casc mc3 x1 vdd x2 avcn apg vg u pgu ictat vctat x y}]
 set row_y(3) [expr {$c2_top + 1.2}]
-set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 tail fb_sense idac iamp avcn pgu apg vg u x1 x2 vctat ictat start vcn vcq vcp d2 pg vdd}]
+set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 idac fb_sense iamp x1 tail x2 avcn pgu apg vg u vctat ictat start vcn vcq vcp d2 pg vdd}]
 set row_y(4) [expr {$c3_top + 1.2}]
 set c4_top [channel c4 [expr {$row_y(4) + 12.3}] {pg sr d2}]
 set row_y(5) [expr {$c4_top + 1.2}]
@@ -385,7 +385,7 @@ set bank_right 58.0
 set spine_x(vss) [expr {$bank_right + 1.0}]
 set spine_x(vdd) [expr {$bank_right + 2.6}]
 set x [expr {$bank_right + 4.0}]
-foreach net {vdd_start sr pg vcp vcq iamp x d2 apg pgu vg u avcn x1 x2 vctat ictat vcn start y} {
+foreach net {vdd_start sr pg vcp vcq iamp x d2 pgu vg u avcn ictat vctat vcn start y} {
     set spine_x($net) $x
     set x [expr {$x + 0.9}]
 }
@@ -514,15 +514,17 @@ proc ptat_gen {} {
 # ERROR_AMP
 
 proc error_amp {} {
-    global cursor row_y row_high pmos_end
+    global cursor row_y row_high pmos_end spine_x
 
     # NMOS loads, cross-coupled pair, output stage and pull-up control
     place 2 amp_XMC1 nfet_01v8 6 0.5 1
     drop [pin amp_XMC1 0] nc1 c2
     drop [pin amp_XMC1 1] apg c2
     drop [gate amp_XMC1] avcn c2
-    foreach {name width drain gate} {XMN1 5.4 nc1 x1 XML1 3 x1 x1 XMX1 1.65 x1 x2 XMX2 1.65 x2 x1 XML2 3 x2 x2 XMN2 5.4 nc2 x2} {
-        place 2 amp_$name nfet_01v8_lvt $width 0.5 1 {0}
+    foreach {name width nf drain gate} {XMN1 7.56 1 nc1 x1 XML1 4.2 1 x1 x1 XMX1 2.31 1 x1 x2
+                                        XMX2 2.31 1 x2 x1 XML2 4.2 1 x2 x2 XMN2 7.56 1 nc2 x2} {
+        place 2 amp_$name nfet_01v8_lvt $width 0.7 $nf
+        tie amp_$name [evens amp_$name]
         drop [pin amp_$name 1] $drain c2
         drop [gate amp_$name] $gate c2
     }
@@ -553,8 +555,15 @@ proc error_amp {} {
         drop [gate amp_$name] $gate c3
     }
 
+    # The spines of x1, x2 and apg run here, beside the input pair and over the NMOS half,
+    # and not with the others on the left. Their tracks stay short, which keeps the
+    # internal poles of the amplifier high.
+    foreach net {apg x1 x2} offset {1.2 2.1 3.0} {
+        set spine_x($net) [expr {$pmos_end + $offset}]
+    }
+
     # input pair: XMIN (A) and XMIP (B), one finger each, common centroid, own n-well on tail
-    set left [expr {$pmos_end + 2.6}]
+    set left [expr {$pmos_end + 5.3}]
     set first [expr {$left + 0.57 + 0.645}]
     set index 0
     foreach kind {D A B B A D} {
@@ -695,8 +704,8 @@ proc startup {} {
 # BUILD
 
 ptat_gen
-error_amp
 ctat_gen
+error_amp
 startup
 if {$cursor(bank) > $bank_right} { error "the resistor bank runs into the spines" }
 if {$row_y(1) - $row_high(1) < $bottom_top + 1.0} { error "row 1 runs into the bottom channel" }
