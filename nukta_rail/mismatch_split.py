@@ -373,7 +373,8 @@ SAMPLE_FOLDER = re.compile(r"^(.+)_sample_(\d+)$")
 
 def case_spreads(bench_folder, figures):
     """Nominal value and spread of each figure, for every case that a signoff sim run of one
-    bench left in bench_folder (the case's folder and its _sample_N folders)."""
+    bench left in bench_folder (the case's folder and its _sample_N folders). A run whose
+    rows all have samples leaves no nominal folder, and its nominal is None."""
     bench_folder = Path(bench_folder)
     if not bench_folder.is_dir():
         raise SplitError(f"{bench_folder}: missing, the run did not happen")
@@ -387,7 +388,7 @@ def case_spreads(bench_folder, figures):
 
     out = {}
     for case, numbers in sorted(cases.items()):
-        nominal = read_figures(bench_folder / case)
+        nominal = read_figures(bench_folder / case) if (bench_folder / case).exists() else None
         values = {figure: [] for figure in figures}
         for number in sorted(numbers):
             folder = bench_folder / f"{case}_sample_{number}"
@@ -397,9 +398,9 @@ def case_spreads(bench_folder, figures):
                     raise SplitError(f"{folder}: no {figure}")
                 values[figure].append(sample[figure])
         for figure in figures:
-            if figure not in nominal:
+            if nominal is not None and figure not in nominal:
                 raise SplitError(f"{bench_folder / case}: no {figure}")
-        out[case] = {figure: (nominal[figure], spread(values[figure]), len(numbers))
+        out[case] = {figure: (nominal and nominal[figure], spread(values[figure]), len(numbers))
                      for figure in figures}
     return out
 
@@ -409,7 +410,8 @@ def spread_table(spreads):
              "|---|---|---|---|---|---|---|---|"]
     for case, figures in spreads.items():
         for figure, (nominal, item, count) in figures.items():
-            lines.append(f"| {case} | {figure} | {count} | {nominal:.2f} | {item.mean:.2f} | "
+            nominal = "not run" if nominal is None else f"{nominal:.2f}"
+            lines.append(f"| {case} | {figure} | {count} | {nominal} | {item.mean:.2f} | "
                          f"{item.sigma:.2f} | {item.low:.2f} | {item.mean - 3 * item.sigma:.2f} |")
     return "\n".join(lines)
 

@@ -355,9 +355,18 @@ def test_case_spreads_garbled_figure_fails(tmp_path):
         split.case_spreads(tmp_path, ["pm_deg"])
 
 
-def test_case_spreads_missing_nominal_or_samples_fails(tmp_path):
+def test_case_spreads_without_a_nominal_run(tmp_path):
+    write_case(tmp_path, "tt_sample_1", 50.0, 15.0)
+    write_case(tmp_path, "tt_sample_2", 52.0, 15.0)
+    spreads = split.case_spreads(tmp_path, ["pm_deg"])
+    assert spreads["tt"]["pm_deg"][0] is None
+    assert "| tt | pm_deg | 2 | not run | 51.00 |" in split.spread_table(spreads)
+
+
+def test_case_spreads_empty_nominal_or_no_samples_fails(tmp_path):
     write_case(tmp_path, "tt_sample_1", 50.0, 15.0)
     write_case(tmp_path, "tt_sample_2", 51.0, 15.0)
+    (tmp_path / "tt").mkdir()
     with pytest.raises(SplitError, match="no log"):
         split.case_spreads(tmp_path, ["pm_deg"])
     write_case(tmp_path / "other", "tt", 50.0, 15.0)
