@@ -521,10 +521,8 @@ proc error_amp {} {
     drop [pin amp_XMC1 0] nc1 c2
     drop [pin amp_XMC1 1] apg c2
     drop [gate amp_XMC1] avcn c2
-    foreach {name width nf drain gate} {XMN1 7.56 1 nc1 x1 XML1 4.2 1 x1 x1 XMX1 2.31 1 x1 x2
-                                        XMX2 2.31 1 x2 x1 XML2 4.2 1 x2 x2 XMN2 7.56 1 nc2 x2} {
-        place 2 amp_$name nfet_01v8_lvt $width 0.7 $nf
-        tie amp_$name [evens amp_$name]
+    foreach {name width drain gate} {XMN1 7.56 nc1 x1 XML1 4.2 x1 x1 XMX1 2.31 x1 x2 XMX2 2.31 x2 x1 XML2 4.2 x2 x2 XMN2 7.56 nc2 x2} {
+        place 2 amp_$name nfet_01v8_lvt $width 0.7 1 {0}
         drop [pin amp_$name 1] $drain c2
         drop [gate amp_$name] $gate c2
     }
