@@ -222,5 +222,12 @@ After the change the quiescent current is 75.7 µA at fast_hot (75.9 µA before)
 `signoff sim signoff/nukta_rail.toml iq main line load_step startup noise --corner
 tt,slow_cold,fast_hot` meets every row of those benches: output error at most 1.12 % (fast_hot),
 line regulation 0.32 %/V, start-up 16.2 µs, noise 80.9 µVrms, load-step undershoot
-50.9 mV and start-up peak 1.208 V, all from the extracted core. The trim, model and PTAT
-start-up testbenches were not rerun after the change.
+50.9 mV and start-up peak 1.208 V, all from the extracted core. The model testbench meets
+its agreement row (0.60 mV at fast_hot), and the PTAT start-up testbench, with 10 samples a
+corner, settles within 13.8 µs and leaves at most 133 nA in the start-up branch.
+
+The trim testbench ran with 10 samples a corner instead of the row's 30
+(`signoff sim signoff/nukta_rail.toml trim --corner tt,slow_cold,fast_hot --samples 10`).
+The trimmed error is at most 1.33 % (slow_cold) and the box temperature coefficient 85.1
+ppm/°C at tt, where its row is held. At slow_cold it is 99.7 ppm/°C, against 100.1 ppm/°C
+for the design before the change, so the change leaves it where it was.
