@@ -10,7 +10,7 @@ CROSSINGS_OUT := build/crossings
 CROSSINGS_RUN = signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield edges dips
+.PHONY: all netlists main test pytest signoff record datasheet layout picture crossings yield edges dips mismatch-split
 .DELETE_ON_ERROR:
 
 all: netlists main
@@ -100,3 +100,9 @@ edges: netlists layout build/lvs/ref_core.spice
 DIPS_JOBS ?= 2
 dips: netlists layout build/lvs/ref_core.spice
 	python3 -m nukta_rail.dip_grid --out build/dips --jobs $(DIPS_JOBS)
+
+# loop margins with mismatch on one block or device group at a time, on the schematic
+# leaves, kept out of CI
+MISMATCH_JOBS ?= 2
+mismatch-split: netlists
+	python3 -m nukta_rail.mismatch_split -j $(MISMATCH_JOBS)
