@@ -226,7 +226,10 @@ measured with the core extracted.
        20 samples a corner (8 of 60 under 45 deg). Gain margin at 2 mA, tt: 11.3 to
        14.8 dB. The unity-gain frequency moved from 2.6 to 8.7 MHz at 2 mA.
      - serious
-     - FINDING20_FIX
+     - Mismatch confined to one block or device group put the spread in the amplifier's
+       loads, cross-coupled pair and mirrors (doc/mismatch_split.md). They have twice
+       the gate area, and x1 and x2 are routed apart. Over 8 samples a corner the mean
+       less three σ is at least 59.8 deg and 16.1 dB (extracted core).
      - phase_margin and gain_margin with 8 samples at every corner, and our own rows at
        dtrim 0 and at 5 mA with samples.
    * - Supply rejection at 100 kHz, 1.5 V and 2 mA over mismatch: 18.7 to 22.8 dB at
@@ -240,7 +243,10 @@ measured with the core extracted.
        vout to 1.346 V at slow_cold with 2 mA. The power-on hold did not act on a partial
        dip.
      - serious
-     - FINDING22_FIX
+     - Open. The amplifier winds up in dropout, and at no load 0.1 mA of excess pass
+       current moves the output at 1 V/µs. Feed-forward into vg, a capacitor from vdd to
+       vg, a dv/dt detector and a replica current limit did not hold 1.26 V
+       (doc/failures.md). The dip peak rows stand in the pending list.
      - dip_peak and dip_settle at every corner, 0 and 5 mA, and the dip grid of `make
        dips` (doc/dips.md).
    * - Load steps with fast edges: 0.1 to 2 mA with 10 ns edges undershoots by up to

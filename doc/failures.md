@@ -190,6 +190,47 @@ was extracted. They are not sign-off figures, which are in the README.
   drain-to-body junction conducted from vout, and miller_comp drew 5.6 µA from vout
   where 2 µA was planned. The quiescent current at the ff process was 75.9 µA. The
   body now sits on vout, and the current is 72.5 µA.
+- **Phase margin spread under load (σ 7.7° at tt, 2 mA, dtrim 0).** The mean less
+  three σ was 42.8°. Mismatch confined to one block and then to one device group
+  (doc/mismatch_split.md) put the spread in the amplifier's diode loads, cross-coupled
+  pair and NMOS mirrors, all 0.5 µm long with 0.8 to 2.7 µm² of gate. Their match
+  sets the first-stage gain and so the unity-gain frequency. In the drawn core about
+  60 fF of wire on x1 and x2 also lowered the internal pole, so the phase margin
+  followed the unity-gain frequency sample by sample. The six devices now have twice
+  the gate area at the same W/L, and x1 and x2 are routed locally and apart (about
+  35 fF each). The mean less three σ is now 59.8° at the worst case.
+- **Four times the gate area lowered the nominal margin.** It matched better (UGF σ
+  0.37 MHz at tt and 2 mA) but its gate capacitance on x1 and x2 cost 6° of nominal
+  phase margin, so twice the area was kept.
+- **Rz alone could not narrow the spread under load.** Before the amplifier was
+  resized we tried the zero resistor's MOS part at 14, 40 and 72 µm (the last with
+  MPD at 48 µm) and RZ at 60 µm. The unity-gain frequency at 2 mA stayed at 5.2 MHz
+  and its spread did not change. The narrower MPZ raised the 2 mA margin by 6° but
+  cut the gain margin at 0.3 mA to 11.0 dB. Rz stayed as it was.
+- **The output follows a recovering supply after a partial dip (not fixed).** In a dip
+  to 0.9 to 1.3 V the amplifier stays biased, its input pair is fully steered and it
+  rails vg to near 0 V. The power-on hold in error_amp fires only when the
+  amplifier's bias collapses, so it covers a dip to 0 V but not a partial one. On the
+  1 µs recovery the pass device is still fully on. At no load only about 0.1 mA is
+  needed to move 100 pF at 1 V/µs, so vout follows vdd until the output stage, which
+  sources at most about 4 µA into 2.6 to 4.5 pF on vg, has brought vg back. We
+  tried an ideal feed-forward current into vg (I = C·dvdd/dt): 10 pF met 1.26 V at no
+  load, but at 5 mA it turned the pass device off, the output collapsed, and the
+  recovery peaked at 1.47 V. A 3 or 10 pF capacitor from vdd to vg loaded the
+  amplifier's slew and made the peak worse (1.38 V). A dv/dt detector sinking from
+  pg and a 20 µA pulse into vg did not help. A current limit from a third pass
+  replica (limit 6 to 11 mA over the corners) held vg at 0.14 V in the dip and
+  lowered the worst peaks from 1.41 to 1.36 V at tt and from 1.36 to 1.23 V at
+  slow_cold with 5 mA, but a limit above the 5 mA load range cannot stop a
+  0.1 mA overshoot, and it was not kept. The fix needs the amplifier to stop winding
+  up in dropout (a dropout detector that holds vg near its no-load level), which is
+  a change to error_amp and the drawn core. The dip peak rows stay open.
+- **The dip post read the output before the dip 0.6 mV high.** Its averaging window
+  included the first sample of the dip. The known-answer test caught it, and the
+  window now ends before the dip.
+- **The dip grid took its corner from the deck's title line,** which names the process
+  (ss), not the corner, and the collection stopped on missing runs. The corner is now
+  read from the run folder's name.
 
 ## Reference core layout
 
