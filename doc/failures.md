@@ -222,7 +222,10 @@ was extracted. They are not sign-off figures, which are in the README.
   replica (limit 6 to 11 mA over the corners) held vg at 0.14 V in the dip and
   lowered the worst peaks from 1.41 to 1.36 V at tt and from 1.36 to 1.23 V at
   slow_cold with 5 mA, but a limit above the 5 mA load range cannot stop a
-  0.1 mA overshoot, and it was not kept. The fix needs the amplifier to stop winding
+  0.1 mA overshoot, and it was not kept. A detector of a rising output (1 pF from vout
+  into 1 MΩ, driving an NMOS that turns on a PMOS pull-up on vg) lowered the tt peak
+  with 5 mA from 1.39 to 1.30 V, but at 0.7 V/µs it reached only 0.25 V on its node
+  before the output had already risen, and the no-load peak went up to 1.43 V. The fix needs the amplifier to stop winding
   up in dropout (a dropout detector that holds vg near its no-load level), which is
   a change to error_amp and the drawn core. The dip peak rows stay open.
 - **The dip post read the output before the dip 0.6 mV high.** Its averaging window
