@@ -11,6 +11,7 @@ T {body to vss, where the drawn poly's substrate capacitance goes} 40 250 0 0 0.
 T {load-dependent part of Rz: the replica current, mirrored 2:1 into MPD, sets the gate drive of MPZ, so Gm times Rz stays near 0.5 as the amplifier's Gm and the load rise} 340 190 0 0 0.2 0.2 {}
 T {switch for CC2: on while the replica current in isw is under the few uA that MNF sinks (about 0.6 mA of load), off above} 340 430 0 0 0.2 0.2 {}
 T {wire load estimates} 700 520 0 0 0.2 0.2 {}
+T {keeper for cs: a weak diode, so that its leakage near mid leaves CC2 out of the loop while MPS is off. It clamps cs below mid, where a power-up or supply dip under load leaves cs near -1 V, and CC2 would then kick vout down by about 0.5 V when the load falls} 340 650 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vg}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=vout}
 C {iopin.sym} -300 -20 0 0 {name=p3 lab=vss}
@@ -51,6 +52,11 @@ C {lab_pin.sym} 320 470 0 0 {name=l_MPS_t sig_type=std_logic lab=mid}
 C {lab_pin.sym} 280 500 0 0 {name=l_MPS_g sig_type=std_logic lab=isw}
 C {lab_pin.sym} 320 530 0 0 {name=l_MPS_b2 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 320 500 0 0 {name=l_MPS_b sig_type=std_logic lab=vout}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 700 0 0 {name=MPK W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 670 0 0 {name=l_MPK_t sig_type=std_logic lab=mid}
+C {lab_pin.sym} 280 700 0 0 {name=l_MPK_g sig_type=std_logic lab=cs}
+C {lab_pin.sym} 320 730 0 0 {name=l_MPK_b2 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 320 700 0 0 {name=l_MPK_b sig_type=std_logic lab=vout}
 C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MNF W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 0 {name=l_MNF_t sig_type=std_logic lab=isw}
 C {lab_pin.sym} 480 500 0 0 {name=l_MNF_g sig_type=std_logic lab=vout}

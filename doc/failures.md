@@ -234,6 +234,17 @@ was extracted. They are not sign-off figures, which are in the README.
 - **The dip grid took its corner from the deck's title line,** which names the process
   (ss), not the corner, and the collection stopped on missing runs. The corner is now
   read from the run folder's name.
+- **CC2's switched plate floated while MPS was off.** A power-up or a supply dip under
+  load left cs near -1 V, and the return to light load switched CC2 back in with that
+  charge, pulling vout down by 0.42 to 0.55 V. No row covered it, because every load
+  step started from no load. The load_return_undershoot row now does. An lvt diode of
+  1/0.5 µm from mid to cs clamped cs, but its leakage near mid tied CC2 back in while
+  hot and cost up to 2.2 dB of rejection at fast_hot. The keeper is 0.42/2 µm: the
+  rejection holds (21.3 dB worst), and the undershoot after a power-up under load is
+  128 mV at slow_cold.
+- **An ideal current-source load pumps cs during power-up.** It pulls vout to -2.6 V
+  while the supply ramps and leaves cs at -2.9 V, which no real load does. The
+  power-up case uses a resistor.
 
 ## Reference core layout
 
