@@ -290,7 +290,7 @@ netlists.
    * - The no-load margin has no lever inside the current budget.
      - serious
      - The lead at no load comes from the high no-load Rz and from CC2, which a second
-       replica switches in below about 0.6 mA. The quiescent current is 72.5 µA at the
+       replica switches in below about 0.6 mA. The quiescent current is 72.3 µA at the
        ff process, and the README gives its budget.
      - phase_margin_dtrim0 with samples, quiescent_current.
    * - At ff, 125 C, 1.98 V and no load the pass device sits on its leakage floor and

@@ -116,14 +116,14 @@ fast_hot`, with ammeters added to a copy of the macro's netlist).
 
 | branch, by its supply current | ff process |
 |---|---|
-| reference core (PTAT generator, start-up, CTAT generator, error amplifier) | 26.0 µA |
-| pass device: the divider with the PTAT DAC's sink, and the Rz bias (2.1 µA) | 43.3 µA |
+| reference core (PTAT generator, start-up, CTAT generator, error amplifier) | 25.8 µA |
+| pass device: the divider with the PTAT DAC's sink, and the Rz bias (1.8 µA) | 43.3 µA |
 | pass-device replicas for Rz and the CC2 switch | 2.5 µA |
-| divider switches and DAC supply | 0.6 µA |
-| total | 72.5 µA |
-| left for the line-voltage compensation branch (3 µA planned) and margin | 7.5 µA |
+| divider switches and DAC supply | 0.5 µA |
+| total | 72.3 µA |
+| left for the line-voltage compensation branch (3 µA planned) and margin | 7.7 µA |
 
-The Rz bias and the replicas scale with the pass device's current, and take 1.6 µA at tt.
+The Rz bias and the replicas scale with the pass device's current, and take 2.0 µA at tt.
 
 ## Layout
 
