@@ -77,19 +77,29 @@ def expected_places(row, corners):
         values = at[key] if isinstance(at[key], list) else [at[key]]
         combinations = [done + [f"{key}={v}"] for done in combinations for v in values]
     samples = row.get("samples", 0)
+    statistic = row.get("statistic")
     places = []
     for corner in row.get("corners", corners):
         for combination in combinations:
             base = " ".join([corner, *combination])
-            if samples:
+            if samples and statistic:
+                places.append(f"{base}, {statistic} of {samples} samples")
+            elif samples:
                 places += [f"{base} sample {n}" for n in range(1, samples + 1)]
             else:
                 places.append(base)
     return places
 
 
+# a row judged on a statistic of its samples, such as 'tt iload=2m, 3sigma of 8 samples'
+STATISTIC = re.compile(r"(.+), (3sigma|sigma|mean|sigma/mean) of \d+ samples")
+
+
 def split_place(place, corners):
     """'slow_cold ramp=1u sample 8' to (corner, conditions, sample)."""
+    statistic = STATISTIC.fullmatch(place)
+    if statistic:
+        place = statistic.group(1)
     words = place.split()
     if not words or words[0] not in corners:
         raise RecordError(f"place {place!r} names no corner of the run")
@@ -99,6 +109,8 @@ def split_place(place, corners):
         words = words[:-2]
     if not all("=" in word for word in words[1:]):
         raise RecordError(f"place {place!r} is not understood")
+    if statistic:
+        sample = statistic.group(2)
     return words[0], " ".join(words[1:]), sample
 
 
@@ -288,10 +300,14 @@ def read_values(run, corners):
             if not math.isfinite(value):
                 raise RecordError(f"{path}:{number_}: value is not finite")
             places = values.setdefault(line["row"], {})
-            if line["where"] in places:
-                raise RecordError(f"{path}:{number_}: {line['row']} at {line['where']} twice")
             split_place(line["where"], corners)
-            places[line["where"]] = (value, line["unit"])
+            if line["where"] in places:
+                # a statistic row gives the two ends of its band at one place
+                if not STATISTIC.fullmatch(line["where"]) or len(places[line["where"]][0]) > 1:
+                    raise RecordError(f"{path}:{number_}: {line['row']} at {line['where']} twice")
+                places[line["where"]][0].append(value)
+                continue
+            places[line["where"]] = ([value], line["unit"])
     return values
 
 
@@ -349,8 +365,10 @@ def record_rows(run, config):
                         "" if worst is None else number(worst), item.get("text", "")])
         for place in expected_places(row, corners) if places else []:
             corner, conditions, sample = split_place(place, corners)
+            # the end of a statistic's band that faces the limit
+            bound_side = max if "max" in row else min
             lines.append([run.config.stem, name, corner, conditions, sample,
-                          number(places[place][0]), unit])
+                          number(bound_side(places[place][0])), unit])
     return summary, lines
 
 

@@ -330,7 +330,7 @@ def fake_run(tmp_path, config, name):
         if row["name"] == "model_agreement":
             items.append({"name": row["name"], "status": "fail", "text": "no model bench", "pending": "x"})
             continue
-        lines += [f"{row['name']},{place},1.5,{row.get('unit', '')},schematic"
+        lines += [f"{row['name']},\"{place}\",1.5,{row.get('unit', '')},schematic"
                   for place in record.expected_places(row, corners)]
         figures[f"spec.{row['name']}"] = 1.5
         if not row.get("stretch"):
@@ -412,3 +412,32 @@ def test_inputs_state(tmp_path):
     assert record.inputs_state(tmp_path, {"deck.sp": same}) == "all 1 as in the run"
     assert record.inputs_state(tmp_path, {"deck.sp": other, "gone.sp": same}) == \
         "2 of 2 changed since the run (deck.sp, gone.sp)"
+
+
+def test_statistic_places_are_expected_and_split():
+    row = {"at": {"iload": ["0", "2m"]}, "samples": 8, "statistic": "3sigma", "corners": ["tt"]}
+    assert record.expected_places(row, ["tt", "slow_cold"]) == [
+        "tt iload=0, 3sigma of 8 samples", "tt iload=2m, 3sigma of 8 samples"]
+    assert record.split_place("tt iload=2m, 3sigma of 8 samples", ["tt"]) == ("tt", "iload=2m", "3sigma")
+    with pytest.raises(RecordError):
+        record.split_place("tt iload=2m, 3sigma of samples", ["tt"])
+
+
+def test_statistic_band_keeps_two_ends_and_no_third(tmp_path):
+    class Run:
+        spec = tmp_path
+    place = '"tt iload=2m, 3sigma of 8 samples"'
+    for first, second in (("63.5", "72.0"), ("72.0", "63.5")):
+        (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                             f"pm,{place},{first},deg,schematic\n"
+                                             f"pm,{place},{second},deg,schematic\n")
+        values = record.read_values(Run, ["tt"])
+        assert min(values["pm"]["tt iload=2m, 3sigma of 8 samples"][0]) == 63.5
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         + f"pm,{place},1,deg,schematic\n" * 3)
+    with pytest.raises(RecordError):
+        record.read_values(Run, ["tt"])
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "pm,tt iload=2m,1,deg,schematic\npm,tt iload=2m,2,deg,schematic\n")
+    with pytest.raises(RecordError):
+        record.read_values(Run, ["tt"])

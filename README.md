@@ -47,65 +47,113 @@ The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
 
 ## Results
 
-The figures below come from one whole `signoff run --release signoff/nukta_rail.toml` of
-2026-12-24 on commit 40c64c5 (11 min 31 s on 8 cores), which ends SIGNOFF PASS
-(doc/release.md). The same run is recorded in doc/data and gives the datasheet
-(doc/datasheet.md). The reference core is simulated as its extracted layout (capacitance
-only) in every testbench, and the pass device, divider, DAC and capacitors as schematics
-with estimated wire loads. Only the model row compares the model with the transistors.
-Each figure is the worst over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V,
--40 °C) and fast_hot (ff, 1.98 V, 125 °C). The trimmed error is also the worst over 30
-mismatch samples at each corner, and the PTAT start-up over 10.
+The figures below come from the whole sign-off in `bash .ci/run` on a clean clone of
+commit 1dae935 with an empty HOME, on 2026-12-24 (14 min 50 s on 8 cores for pytest and
+both configurations). `signoff run signoff/nukta_rail.toml` ends SIGNOFF OPEN: every row is
+met except the six supply-dip peak rows, which stand in `signoff/pending`.
+`signoff run signoff/ref_core.toml` ends SIGNOFF PASS. Every row runs with the reference
+core as its extracted layout (capacitance only), and the pass device, compensation,
+divider, DAC and output capacitor as schematics with estimated wire loads. Only
+model_agreement compares the model with the transistors. Each figure is the worst over
+the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and fast_hot (ff, 1.98 V,
+125 °C), and over the mismatch samples where a row has them (8 a corner on the loop rows,
+30 on the trimmed error, 10 on the PTAT start-up). Rows marked stretch gate nothing. The
+same run is recorded in doc/data and gives the datasheet (doc/datasheet.md), whose loop
+and rejection curves come from nominal single-bench runs, because the whole run holds only
+mismatch samples at mid-scale codes.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| output error after trim, -40 to 125 °C, 1.5 to 1.98 V, no load | ±2 % | 1.52 % | slow_cold, sample 22 |
-| output error before trim, same sweep (reported) | | 2.11 % | tt |
-| output error at mid-scale codes, tt (design centre) | 2 % | 0.04 % | tt |
-| output error at mid-scale codes, every corner at -40 and 125 °C | 10 % | 2.11 % | tt, 125 °C |
-| line regulation, 1.5 to 1.98 V, 2 mA | 1 %/V | 0.32 %/V | slow_cold |
-| supply rejection at 100 kHz, 2 mA, 1.5 V | 20 dB | 20.7 dB | slow_cold |
-| phase margin, 0 and 2 mA, 100 pF | 45° | 52.4° | tt, 0 mA |
-| gain margin, 0 and 2 mA, 100 pF | 10 dB | 13.1 dB | tt, 2 mA |
-| start-up after 1 µs and 1 ms ramps, to 1 % | 30 µs | 15.5 µs | slow_cold, 1 µs |
-| PTAT generator start-up, to 2 % | 30 µs | 13.6 µs | slow_cold, 1 µs, sample 9 |
-| start-up branch current once running | 200 nA | 133 nA | fast_hot |
-| output noise, 0.1 to 10 kHz, 2 mA (.noise) | 150 µVrms | 84 µVrms | fast_hot |
-| quiescent current, 1.8 V, 27 °C, no load | 80 µA | 68.2 µA | ff process |
-| box temperature coefficient after trim, tt (stretch) | 100 ppm/°C | 84.5 ppm/°C | tt |
-| undershoot, 0.1 to 2 mA in 1 µs (stretch) | 150 mV | 42 mV | fast_hot |
-| model against transistors after trim, -40 to 125 °C | 3 mV | 0.67 mV | fast_hot |
+The specification's rows:
 
-Our own rows in the same run:
+| row | condition | limit | worst | where | status |
+|---|---|---|---|---|---|
+| main_typical | untrimmed output error at mid-scale codes, 0 and 2 mA: the design centre | at most 2 % | 0.03833 % | tt | met |
+| main_corners | untrimmed output error at mid-scale codes, 0 and 2 mA: regulates inside the trim range at every corner and both temperature ends | at most 10 % | 2.119 % | tt temp=125 | met |
+| output_error_trimmed | largest \|Vout - 1.2 V\| / 1.2 V after trim, -40 to 125 C, 1.5 to 1.98 V, no load | at most 2 % | 1.407 % | slow_cold sample 20 | met |
+| output_error_untrimmed | the same sweep at mid-scale codes, before trim: reported, not bound | reported | 2.115 % |  | reported |
+| line_regulation | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 2 mA | at most 1 %/V | 0.3153 %/V | slow_cold | met |
+| psrr_100k | supply rejection at 100 kHz, 2 mA, 1.5 V supply | at least 20 dB | 21.31 dB | fast_hot vdd=1.5 sample 2 | met |
+| phase_margin | loop phase margin with the 100 pF output capacitor, at 0 and 2 mA | at least 45 deg | 61.42 deg | fast_hot iload=0 sample 6 | met |
+| gain_margin | loop gain margin with the 100 pF output capacitor, at 0 and 2 mA | at least 10 dB | 17.82 dB | tt iload=2m sample 3 | met |
+| startup | time after the supply source reaches 1.5 V until Vout stays within 1% of its final value (0 if already there), 1 us and 1 ms ramps | at most 30 us | 16.26 us | slow_cold ramp=1u | met |
+| ptat_startup | self-biased PTAT generator: time after the supply source reaches 1.5 V until its current stays within 2% of its final value (0 if already there) | at most 30 us | 13.85 us | slow_cold ramp=1u sample 1 | met |
+| startup_branch_off | current left in the start-up branch once the generator runs (it is also counted in the quiescent current) | at most 200 nA | 132.9 nA | fast_hot ramp=1u | met |
+| output_noise | output noise 0.1 to 10 kHz at 2 mA, integrated from .noise on transistors | at most 150 uVrms | 80.9 uVrms | fast_hot | met |
+| quiescent_current | supply current at 1.8 V, 27 C, no load, taken from a settled transient | at most 80 uA | 72.29 uA | fast_hot temp=27 vdd=1.8 | met |
+| model_agreement | largest \|Vout(model) - Vout(transistors)\| after trim, -40 to 125 C | at most 3 mV | 0.6065 mV | fast_hot | met |
+| tc_box_trimmed | box temperature coefficient after trim at 1.8 V: (max - min) / (1.2 V * 165 C) | at most 100 ppm/C | 85.01 ppm/C |  | stretch, met |
+| load_step_undershoot | undershoot for a 0.1 to 2 mA load step with 1 us edges | at most 150 mV | 52.46 mV |  | stretch, met |
 
-| row | limit | worst | where |
-|---|---|---|---|
-| peak output during start-up, both ramps, 0 and 2 mA | 1.26 V | 1.208 V | slow_cold, 1 ms |
-| phase margin at dtrim 0 and ptrim 31, 0 and 2 mA | 45° | 46.1° | tt, 0 mA |
-| phase margin at dtrim 31 and ptrim 0, 0 and 2 mA | 45° | 56.1° | tt, 0 mA |
-| gain margin at dtrim 0 and ptrim 31, 0 and 2 mA | 10 dB | 13.0 dB | tt, 2 mA |
-| gain margin at dtrim 31 and ptrim 0, 0 and 2 mA | 10 dB | 13.1 dB | tt, 2 mA |
+Rows of our own, for the trim ends, the load range to 5 mA (10 mA as stretch), the
+margins at three standard deviations of matching, supply dips and the return to light
+load:
 
-Extraction costs the loop about 6° of phase margin at no load (52.0° on the schematic at
-dtrim 0 and tt, 46.1° extracted) and the supply rejection 1.7 dB at slow_cold (22.4 dB on
-the schematic). The rejection loss comes from wiring capacitance on the PTAT generator's
-gate nets, which the core's routing order now keeps small (doc/failures.md, Extraction).
+| row | condition | limit | worst | where | status |
+|---|---|---|---|---|---|
+| phase_margin_dtrim0 | loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, 100 pF | at least 45 deg | 58.07 deg | fast_hot dcode=0 iload=0 pcode=31 sample 5 | met |
+| gain_margin_dtrim0 | loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, 100 pF | at least 10 dB | 17.6 dB | tt dcode=0 iload=2m pcode=31 sample 3 | met |
+| phase_margin_dtrim31 | loop phase margin at dtrim 31, ptrim 0, 0, 2 and 5 mA, 100 pF | at least 45 deg | 65 deg | fast_hot dcode=31 iload=0 pcode=0 | met |
+| gain_margin_dtrim31 | loop gain margin at dtrim 31, ptrim 0, 0, 2 and 5 mA, 100 pF | at least 10 dB | 19.35 dB | tt dcode=31 iload=2m pcode=0 | met |
+| phase_margin_5ma | loop phase margin at mid-scale codes, 5 mA, 100 pF | at least 45 deg | 75.76 deg | tt iload=5m sample 3 | met |
+| gain_margin_5ma | loop gain margin at mid-scale codes, 5 mA, 100 pF | at least 10 dB | 20.53 dB | tt iload=5m sample 3 | met |
+| psrr_100k_5ma | supply rejection at 100 kHz, 5 mA, 1.5 V supply | at least 20 dB | 21.82 dB | fast_hot iload=5m vdd=1.5 sample 2 | met |
+| phase_margin_3sigma | loop phase margin at mid-scale codes, 0 and 2 mA, mean less three sigma | at least 45 deg | 60.54 deg | fast_hot iload=0, 3sigma of 8 samples | met |
+| gain_margin_3sigma | loop gain margin at mid-scale codes, 0 and 2 mA, mean less three sigma | at least 10 dB | 16.27 dB | tt iload=2m, 3sigma of 8 samples | met |
+| phase_margin_dtrim0_3sigma | loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | at least 45 deg | 56.79 deg | tt dcode=0 iload=0 pcode=31, 3sigma of 8 samples | met |
+| gain_margin_dtrim0_3sigma | loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | at least 10 dB | 16.1 dB | tt dcode=0 iload=2m pcode=31, 3sigma of 8 samples | met |
+| phase_margin_5ma_3sigma | loop phase margin at mid-scale codes, 5 mA, mean less three sigma | at least 45 deg | 69.65 deg | tt iload=5m, 3sigma of 8 samples | met |
+| gain_margin_5ma_3sigma | loop gain margin at mid-scale codes, 5 mA, mean less three sigma | at least 10 dB | 18.95 dB | tt iload=5m, 3sigma of 8 samples | met |
+| psrr_100k_3sigma | supply rejection at 100 kHz, 2 mA, 1.5 V supply, mean less three sigma | at least 20 dB | 20.18 dB | fast_hot vdd=1.5, 3sigma of 8 samples | met |
+| psrr_100k_5ma_3sigma | supply rejection at 100 kHz, 5 mA, 1.5 V supply, mean less three sigma | at least 20 dB | 20.59 dB | fast_hot iload=5m vdd=1.5, 3sigma of 8 samples | met |
+| startup_peak | highest Vout during start-up, 1 us and 1 ms ramps, 0 and 2 mA: 5 % over nominal | at most 1.26 V | 1.208 V | slow_cold ramp=1u | met |
+| pass_headroom | vdd - vg at no load, mid-scale codes and every pair of dtrim and ptrim ends; the error amplifier's pull-up loses its gain below about 0.3 V | at least 0.3 V | 0.3727 V | fast_hot | met |
+| line_regulation_5ma | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 5 mA | at most 1 %/V | 0.3236 %/V | slow_cold iload=5m | met |
+| output_noise_5ma | output noise 0.1 to 10 kHz at 5 mA, integrated from .noise on transistors | at most 150 uVrms | 80.92 uVrms | fast_hot iload=5m | met |
+| load_regulation_5ma | \|Vout(5 mA) - Vout(0)\| / 1.2 V at a 1.5 V supply, DC | at most 0.5 % | 0.1338 % | fast_hot iload=5m iload_high=10m vdd=1.5 | met |
+| startup_5ma | time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | at most 30 us | 16.33 us | slow_cold ramp=1u rload=240 | met |
+| startup_peak_5ma | highest Vout during start-up, 1 us and 1 ms ramps, no load and 240 Ohm | at most 1.26 V | 1.208 V | slow_cold ramp=1u rload=240 | met |
+| load_step_undershoot_5ma | undershoot for a 0.1 to 5 mA load step with 1 us edges | at most 150 mV | 89.48 mV | fast_hot iload=5m | met |
+| line_regulation_10ma | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 10 mA | at most 1 %/V | 0.6899 %/V |  | stretch, met |
+| output_noise_10ma | output noise 0.1 to 10 kHz at 10 mA, integrated from .noise on transistors | at most 150 uVrms | 80.95 uVrms |  | stretch, met |
+| load_regulation_10ma | \|Vout(10 mA) - Vout(0)\| / 1.2 V at a 1.5 V supply, DC, from the same sweep as the 5 mA row | at most 0.5 % | 0.2299 % |  | stretch, met |
+| startup_10ma | time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 120 Ohm | at most 30 us | 16.49 us |  | stretch, met |
+| startup_peak_10ma | highest Vout during start-up, 1 us and 1 ms ramps, no load and 120 Ohm | at most 1.26 V | 1.208 V |  | stretch, met |
+| load_step_undershoot_10ma | undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 mV | 126.4 mV |  | stretch, met |
+| phase_margin_10ma | loop phase margin at mid-scale codes, 10 mA, 100 pF | at least 45 deg | 83.8 deg |  | stretch, met |
+| gain_margin_10ma | loop gain margin at mid-scale codes, 10 mA, 100 pF | at least 10 dB | 23.35 dB |  | stretch, met |
+| psrr_100k_10ma | supply rejection at 100 kHz, 10 mA, 1.5 V supply | at least 20 dB | 16.79 dB |  | stretch, missed |
+| dip_peak_tt_noload | highest Vout from the dip on, supply dip to 1.1 V for 1 ms recovered in 1 us, no load | at most 1.26 V | 1.435 V | tt depth=1.1 length=1m rload=1g | missed, pending |
+| dip_settle_tt_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 1 ms recovered in 1 us, no load | at most 30 us | 0.5569 us | tt depth=1.1 length=1m rload=1g | met |
+| dip_peak_tt_5ma | highest Vout from the dip on, supply dip to 0.9 V for 100 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.372 V | tt depth=0.9 length=100u rload=240 | missed, pending |
+| dip_settle_tt_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 0.9 V for 100 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 1.161 us | tt depth=0.9 length=100u rload=240 | met |
+| dip_peak_slow_cold_noload | highest Vout from the dip on, supply dip to 1.0 V for 10 us recovered in 1 us, no load | at most 1.26 V | 1.322 V | slow_cold depth=1.0 length=10u rload=1g | missed, pending |
+| dip_settle_slow_cold_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 10 us recovered in 1 us, no load | at most 30 us | 1.646 us | slow_cold depth=1.0 length=10u rload=1g | met |
+| dip_peak_slow_cold_5ma | highest Vout from the dip on, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.38 V | slow_cold depth=1.0 length=1m rload=240 | missed, pending |
+| dip_settle_slow_cold_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 1.802 us | slow_cold depth=1.0 length=1m rload=240 | met |
+| dip_peak_fast_hot_noload | highest Vout from the dip on, supply dip to 1.1 V for 100 us recovered in 1 us, no load | at most 1.26 V | 1.488 V | fast_hot depth=1.1 length=100u rload=1g | missed, pending |
+| dip_settle_fast_hot_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 100 us recovered in 1 us, no load | at most 30 us | 0.375 us | fast_hot depth=1.1 length=100u rload=1g | met |
+| dip_peak_fast_hot_5ma | highest Vout from the dip on, supply dip to 1.2 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.317 V | fast_hot depth=1.2 length=10u rload=240 | missed, pending |
+| dip_settle_fast_hot_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 1.05 us | fast_hot depth=1.2 length=10u rload=240 | met |
+| load_return_undershoot | undershoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0) and after a power-up into a 5 mA resistive load (history 2) | at most 150 mV | 127.8 mV | slow_cold history=2 iload=5m | met |
 
-`signoff run --release signoff/ref_core.toml` of the same day (doc/release.md) ends SIGNOFF PASS: zero DRC errors in the KLayout and
-Magic decks, an LVS match, the core's own idac row at every corner (4.51 µA at tt, at least
-3.2 µA) and the planted layout fault caught by LVS.
+The drawn core's own row:
 
-The two planted circuit faults are caught in the same run: the DAC's 16-unit leg drawn at
+| row | condition | limit | worst | where | status |
+|---|---|---|---|---|---|
+| idac_min | PTAT current handed to the DAC, into its input diode, settled after a 1 us supply ramp | at least 2.5 uA | 3.204 uA | slow_cold | met |
+| idac_typical | PTAT current handed to the DAC at the design centre, 4.5 uA within 10 % | at least 4.05 uA | 4.51 uA | tt | met |
+
+Both planted circuit faults are caught in the same run: the DAC's 16-unit leg drawn at
 twice its width fails main_typical, and the Miller capacitor returned to vout fails
-phase_margin. The model's trim yield over 10,000 parts a corner keeps every part inside
-±2 % (doc/yield.md, from the model).
+phase_margin_dtrim0. The core's planted layout fault is caught by LVS. doc/release.md
+keeps the earlier release runs. The model's trim yield over 10,000 parts a corner is in
+doc/yield.md (from the model, before the amplifier was resized for matching).
 
-The plots come from the same run, through doc/data. `make record` copies a whole run's
-figures and curves there, and `make datasheet` draws doc/datasheet.md and its plots from
-them, among them the output over temperature before and after trim (doc/trim_vout.png),
-the loop gain at 0 and 2 mA (doc/loop_gain.png) and the start-up on both ramps
-(doc/startup.png). doc/crossings.md holds the crossings run, made outside CI by
-`make crossings`.
+`make record` copies a whole run's figures and curves into doc/data, and `make datasheet`
+draws doc/datasheet.md and its plots from them. Four targets stay out of CI and keep their
+results in doc/: `make crossings` (doc/crossings.md, not rerun since the amplifier was
+resized), `make dips` (the grid of supply dips, doc/dips.md), `make edges` (load-step
+edges from 10 ns to 1 µs, doc/edges.md) and `make mismatch-split` (mismatch confined to
+one block or device group, doc/mismatch_split.md).
 
 ## Quiescent current
 
@@ -128,7 +176,7 @@ The Rz bias and the replicas scale with the pass device's current, and take 2.0 
 ## Layout
 
 The reference core (ptat_gen, startup, ctat_gen and error_amp) is drawn as one flat cell,
-ref_core, of 285 × 171 µm (48,557 µm²). layout/ref_core.tcl places every device with
+ref_core, of 282 × 171 µm (48,096 µm²). layout/ref_core.tcl places every device with
 Magic's kit generators and draws every wire, and `make layout` writes
 build/layout/ref_core.gds. The PTAT pair is interdigitated with dummies in its own guard
 ring, the input pair is a one-row common centroid (D A B B A D), and the NMOS mirrors and
@@ -158,11 +206,13 @@ which CI prints. While designing, `signoff sim signoff/nukta_rail.toml
 BENCH --corner tt` runs one testbench at one corner. A deck run by hand in plain ngspice
 needs the kit's `.spiceinit` settings (`set ngbehavior=hsa`), which `signoff` supplies.
 
-Three targets stay out of CI because they take longer or are recorded by hand.
+Some targets stay out of CI because they take longer or are recorded by hand.
 `make record` copies the figures and curves of the last whole `signoff run` into
 doc/data/, and `make datasheet` writes doc/datasheet.md and its plots from doc/data/ alone.
-`make yield` trims 10,000 model parts a corner (doc/yield.md), and `make crossings` runs
-each block at the crossings of the specification's ranges (doc/crossings.md).
+`make yield` trims 10,000 model parts a corner (doc/yield.md), `make crossings` runs
+each block at the crossings of the specification's ranges (doc/crossings.md), and
+`make dips`, `make edges` and `make mismatch-split` record the supply-dip grid, the
+load-step edges and the mismatch split (doc/dips.md, doc/edges.md, doc/mismatch_split.md).
 
 | folder | contents |
 |---|---|
@@ -170,6 +220,7 @@ each block at the crossings of the specification's ranges (doc/crossings.md).
 | netlist/ | hand-written SPICE of ref_core and the macro |
 | layout/ | the core's layout script and its picture script |
 | crossings/ | the crossings configuration and its table script, run by `make crossings` |
+| edges/, mismatch/ | the configurations of `make edges` and `make mismatch-split` |
 | benches/ | ngspice testbenches of the whole macro, and block testbenches in benches/blocks/ |
 | nukta_rail/ | trim procedure, model, the trim and model testbenches, measurements, yield, record and datasheet |
 | tests/ | pytest, with test inputs in tests/cases/ and the planted faults in tests/faults/ |
