@@ -229,15 +229,15 @@ measured with the core extracted.
      - Mismatch confined to one block or device group put the spread in the amplifier's
        loads, cross-coupled pair and mirrors (doc/mismatch_split.md). They have twice
        the gate area, and x1 and x2 are routed apart. Over 8 samples a corner the mean
-       less three σ is at least 59.8 deg and 16.1 dB (extracted core).
+       less three σ is at least 56.8 deg and 16.1 dB (clean-clone CI run, extracted core).
      - phase_margin and gain_margin with 8 samples at every corner, and our own rows at
        dtrim 0 and at 5 mA with samples.
    * - Supply rejection at 100 kHz, 1.5 V and 2 mA over mismatch: 18.7 to 22.8 dB at
        slow_cold (4 of 60 under 20 dB).
      - serious
      - CC2 is switched out under load, so the Miller capacitance falls from 4.5 to 1.9 pF
-       and the loop gain at 100 kHz rises without costing the no-load margin. Over 8 samples a corner the worst is 21.3 dB (fast_hot), and the mean less
-       three σ is at least 20.5 dB at every corner.
+       and the loop gain at 100 kHz rises without costing the no-load margin. Over 8
+       samples a corner the worst is 21.3 dB (fast_hot), and the mean less three σ is at least 20.2 dB at every corner (clean-clone CI run).
      - psrr_100k with 8 samples at every corner, and psrr_100k_5ma.
    * - A supply dip below regulation for tens of microseconds, recovered in 1 µs, drove
        vout to 1.346 V at slow_cold with 2 mA. The power-on hold did not act on a partial
@@ -277,14 +277,15 @@ netlists.
        Rz it costs the no-load phase margin at dtrim 0 or the 2 mA gain margin.
      - blocking
      - The committed range is 0 to 5 mA with a 400/0.18 µm device, and 10 mA figures are
-       stretch rows. The load-dependent Rz holds both ends (10 mA at tt: 75 deg, 22 dB).
+       stretch rows. The load-dependent Rz holds both ends (10 mA: at least 83.8 deg and 23.4 dB, stretch rows).
      - Our own 5 mA rows at every corner, and 10 mA stretch rows.
    * - Adaptive bias alone trades gain margin for rejection, because Gm·β·Rz is near 0.9
        at 2 mA.
      - blocking
      - A replica of the pass device (1.33 µm beside 400 µm) feeds a MOS part of Rz, so Rz
        falls from 22 kΩ at no load to 3.4 kΩ at 2 mA and 2.3 kΩ at 5 mA (tt). With the
-       amplifier's 93 µS this gives Gm·Rz of 0.32 at 2 mA and 0.21 at 5 mA. The replica
+       amplifier's 93 µS this gives Gm·Rz of 0.32 at 2 mA and 0.21 at 5 mA (MPZ's conductance at the
+       operating point of the stability testbench, tt, before the amplifier was resized). The replica
        current does not bias the amplifier (doc/failures.md, Margins over mismatch).
      - gain_margin, gain_margin_dtrim0 and gain_margin_5ma with samples, psrr_100k.
    * - The no-load margin has no lever inside the current budget.
@@ -296,8 +297,8 @@ netlists.
    * - At ff, 125 C, 1.98 V and no load the pass device sits on its leakage floor and
        leaves the amplifier's pull-up about 0.27 V.
      - serious
-     - The 400/0.18 µm device leaves at least 0.375 V at fast_hot with no load at every
-       pair of code ends. Its off leakage there is 96 nA.
+     - The 400/0.18 µm device leaves at least 0.373 V at fast_hot with no load at every
+       pair of code ends (clean-clone CI run, README). Its off leakage there is 96 nA.
      - pass_headroom at every corner, and the pass-device block testbench.
    * - The new rows push CI past 30 minutes.
      - serious
