@@ -232,8 +232,8 @@ load-step edges and the mismatch split (doc/dips.md, doc/edges.md, doc/mismatch_
 The macro needs vdd, vss and the ten trim pins. vout carries its own 100 pF, so no
 capacitor is added outside, and the load may be anywhere from 0 to 5 mA. The
 specification's rows hold at 2 mA, and rows of our own hold the same figures at 5 mA.
-Load steps with edges faster than about 300 ns undershoot by more than 150 mV at 5 mA
-(doc/edges.md). The trim pins
+Load steps with edges faster than about 500 ns undershoot by more than 150 mV at 5 mA,
+and the return from 5 mA overshoots by 111 mV with 1 µs edges (doc/edges.md). The trim pins
 are static CMOS levels referred to vdd. They are meant to be tied to fuses or to
 always-on registers, and they must not change while the rail is in use.
 
