@@ -243,16 +243,16 @@ Undershoot and overshoot for a step from 0.1 mA to the load and back, against th
 
 | load (mA) | edge (ns) | undershoot (mV) | overshoot (mV) |
 |---|---|---|---|
-| 2 | 10 | 270 (fast_hot) | 173 (fast_hot) |
-| 2 | 30 | 254 (fast_hot) | 157 (fast_hot) |
-| 2 | 100 | 164 (fast_hot) | 93 (fast_hot) |
-| 2 | 300 | 96 (fast_hot) | 76 (fast_hot) |
-| 2 | 1000 | 50 (fast_hot) | 51 (fast_hot) |
-| 5 | 10 | 453 (fast_hot) | 299 (fast_hot) |
-| 5 | 30 | 411 (fast_hot) | 269 (fast_hot) |
-| 5 | 100 | 258 (fast_hot) | 159 (fast_hot) |
-| 5 | 300 | 152 (fast_hot) | 67 (fast_hot) |
-| 5 | 1000 | 84 (fast_hot) | 56 (fast_hot) |
+| 2 | 10 | 274 (fast_hot) | 192 (fast_hot) |
+| 2 | 30 | 259 (fast_hot) | 182 (fast_hot) |
+| 2 | 100 | 171 (fast_hot) | 151 (fast_hot) |
+| 2 | 300 | 102 (fast_hot) | 114 (fast_hot) |
+| 2 | 1000 | 52 (fast_hot) | 59 (fast_hot) |
+| 5 | 10 | 459 (fast_hot) | 315 (fast_hot) |
+| 5 | 30 | 415 (fast_hot) | 293 (fast_hot) |
+| 5 | 100 | 256 (fast_hot) | 231 (fast_hot) |
+| 5 | 300 | 160 (fast_hot) | 185 (fast_hot) |
+| 5 | 1000 | 89 (fast_hot) | 111 (fast_hot) |
 
 ## Model
 
