@@ -212,7 +212,11 @@ doc/data/, and `make datasheet` writes doc/datasheet.md and its plots from doc/d
 `make yield` trims 10,000 model parts a corner (doc/yield.md), `make crossings` runs
 each block at the crossings of the specification's ranges (doc/crossings.md), and
 `make dips`, `make edges` and `make mismatch-split` record the supply-dip grid, the
-load-step edges and the mismatch split (doc/dips.md, doc/edges.md, doc/mismatch_split.md).
+load-step edges and the mismatch split (doc/dips.md, doc/edges.md, doc/mismatch_split.md). The
+mismatch split builds ref_core from its schematic leaves, not from the drawn core,
+because it cuts the device groups out of the leaf netlists by instance name. Its ranking
+is compared with the spread of the extracted core in doc/mismatch_split.md, and no row
+of the sign-off depends on it.
 
 | folder | contents |
 |---|---|
