@@ -174,6 +174,12 @@ was extracted. They are not sign-off figures, which are in the README.
 
 ## Margins over mismatch and the load range
 
+The figures below come from `signoff sim signoff/nukta_rail.toml` runs of the
+testbench that each note names (stability, psrr, iq, dip, load_step, cs_hold), with the
+reference core extracted and the other blocks as schematics, on the circuit of the time.
+Those of the amplifier resizing are tabulated with their commands in
+doc/mismatch_split.md.
+
 - **Adaptive bias through the amplifier's tail.** A replica of the pass device
   first fed its current into the error amplifier's tail, so that Gm rose with the
   load. That closes a second, local loop (vg, replica, tail, vg) whose sign depends
