@@ -178,3 +178,34 @@ C {lab_pin.sym} 1200 230 0 0 {name=l104 sig_type=std_logic lab=u}
 C {capa.sym} 1400 400 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1400 370 0 0 {name=l105 sig_type=std_logic lab=pgu}
 C {lab_pin.sym} 1400 430 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {OVERSHOOT DETECTOR} -100 500 0 0 0.4 0.4 {}
+T {W/L 2.1/1.75 lvt: about 0.25 uA copy of the x1 load, small gate so x1 keeps its pole} -80 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MO1 W=2.1 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 610 0 0 {name=l107 sig_type=std_logic lab=od}
+C {lab_pin.sym} -20 640 0 0 {name=l108 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 20 670 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 640 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {same as MO1, copy of the x2 load} 220 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 640 0 0 {name=MO2 W=2.1 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 610 0 0 {name=l111 sig_type=std_logic lab=oe}
+C {lab_pin.sym} 280 640 0 0 {name=l112 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 320 670 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 640 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {W/L 4/4 lvt: mirror input, large for match} 520 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=MOE W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 610 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 640 0 0 {name=l116 sig_type=std_logic lab=oe}
+C {lab_pin.sym} 620 670 0 0 {name=l117 sig_type=std_logic lab=oe}
+C {lab_pin.sym} 620 640 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {W/L 7/4 lvt: 1.75 x the x2 copy. od falls once the x1 copy wins, about +1.5 % of vout above regulation} 820 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 640 0 0 {name=MOD W=7 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 610 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 640 0 0 {name=l120 sig_type=std_logic lab=oe}
+C {lab_pin.sym} 920 670 0 0 {name=l121 sig_type=std_logic lab=od}
+C {lab_pin.sym} 920 640 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {W/L 4/0.5: tens of uA into vg while od is low, off at regulation} 1120 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=MOF W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 610 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 640 0 0 {name=l124 sig_type=std_logic lab=od}
+C {lab_pin.sym} 1220 670 0 0 {name=l125 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1220 640 0 0 {name=l126 sig_type=std_logic lab=vdd}

@@ -27,7 +27,7 @@ T {pull-up stack} 2390 -10 0 0 0.2 0.2 {}
 T {INVERTER AND INJECTOR} -100 500 0 0 0.4 0.4 {}
 T {W/L 1/1: LVT for 1.5 V cold} 40 540 0 0 0.2 0.2 {}
 T {W/L 1/1} 40 740 0 0 0.2 0.2 {}
-T {2 in series, W/L 0.6/20 each: about 8 times the pull-up current} 340 540 0 0 0.2 0.2 {}
+T {2 in series, W/L 0.6/10 each: about 16 times the pull-up current, to charge the 6 pF on start} 340 540 0 0 0.2 0.2 {}
 T {injector stack} 590 540 0 0 0.2 0.2 {}
 T {HYSTERESIS} -100 900 0 0 0.4 0.4 {}
 T {Doubles the pull-up while injecting. The injection alone then cannot trip MS1.} -100 950 0 0 0.2 0.2 {}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MJ0
 W=0.6
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -410,7 +410,7 @@ C {lab_pin.sym} 320 570 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 600 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 600 0 0 {name=MJ1
 W=0.6
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
