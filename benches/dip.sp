@@ -25,6 +25,7 @@ rload vout 0 {rload}
 
 * dip timing as node voltages for the post-processing
 vdip pdip 0 {tdip}
+vlow plow 0 {tlow}
 vrec prec 0 {trec}
 vback pback 0 {tback}
 
@@ -34,8 +35,8 @@ vback pback 0 {tback}
 
 .control
 set num_threads=1
-save v(vout) v(pdip) v(prec) v(pback)
+save v(vout) v(pdip) v(prec) v(pback) v(xdut.xloop.vg) v(plow)
 run
-wrdata dip.txt v(vout) v(pdip) v(prec) v(pback)
+wrdata dip.txt v(vout) v(pdip) v(prec) v(pback) v(xdut.xloop.vg) v(plow)
 .endc
 .end

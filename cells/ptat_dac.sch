@@ -761,3 +761,9 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1950 930 0 0 {name=l222 sig_type=std_logic lab=on4}
 C {lab_pin.sym} 1950 990 0 0 {name=l223 sig_type=std_logic lab=vss}
+T {W/L 600/4 lvt, 20 pF on the mirror gates: the legs leave triode when a dip under load ends, and their gate charge would lift Isink by a third. lvt so it stays inverted at ss and -40 C} 2220 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -60 0 0 {name=MCD W=600 L=4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 -90 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 -60 0 0 {name=l225 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 2320 -30 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -60 0 0 {name=l227 sig_type=std_logic lab=vss}

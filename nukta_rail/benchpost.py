@@ -15,6 +15,7 @@ NOMINAL = 1.2
 RUNNING_BAND = 0.10   # a final output outside 10 % of nominal means the rail never came up
 PTAT_BAND = 0.20      # and a final PTAT current outside 20 % of the running one
 DIP_WINDOW = 5e-6     # averaging window before the dip and at the end of the record
+VG_DELAY = 2e-6       # time the amplifier gets to rail vg once the supply is at the dip's depth
 
 # instance path inside the macro, as written in netlist/, to block name
 BLOCKS = {
@@ -200,12 +201,13 @@ def window_mean(time, value, start, end):
 
 
 def dip_record(path):
-    """Output before the dip, lowest and highest output from the dip on, and settling time."""
-    time, (value, dip_start, recovery, back) = measure.read_columns(path, 4)
-    start, rise, settled = dip_start[0], recovery[0], back[0]
-    if not (time[0] + DIP_WINDOW <= start < rise < settled < time[-1] - DIP_WINDOW):
-        raise MeasurementError(f"{path.name}: dip timing {start:.4g}, {rise:.4g}, {settled:.4g} s "
-                               f"does not fit the record of {time[-1]:.4g} s")
+    """Output before the dip, lowest and highest output from the dip on, settling time, and
+    the highest vg while the supply sits at the dip's depth."""
+    time, (value, dip_start, recovery, back, gate, bottom) = measure.read_columns(path, 6)
+    start, low_start, rise, settled = dip_start[0], bottom[0], recovery[0], back[0]
+    if not (time[0] + DIP_WINDOW <= start < low_start < rise < settled < time[-1] - DIP_WINDOW):
+        raise MeasurementError(f"{path.name}: dip timing {start:.4g}, {low_start:.4g}, {rise:.4g}, "
+                               f"{settled:.4g} s does not fit the record of {time[-1]:.4g} s")
 
     before = window_mean(time, value, start - DIP_WINDOW, start)
     if abs(before - NOMINAL) > RUNNING_BAND * NOMINAL:
@@ -215,6 +217,12 @@ def dip_record(path):
     low = float(value[after].min())
     peak = float(value[after].max())
 
+    # The amplifier is given VG_DELAY after the source reaches the depth to rail vg.
+    held = (time >= low_start + VG_DELAY) & (time < rise)
+    if not held.any():
+        raise MeasurementError(f"{path.name}: the dip is shorter than {VG_DELAY * 1e6:.3g} us at its depth")
+    gate_high = float(gate[held].max())
+
     # Settling counts from the moment the source is back at its level, as the
     # start-up row counts from the source reaching 1.5 V.
     final = measure.final_value(time, value, DIP_WINDOW)
@@ -223,15 +231,16 @@ def dip_record(path):
         settle = time[-1] - settled
     else:
         settle = measure.settle_time(time, value, settled, 0.01, final)
-    return before, low, peak, settle
+    return before, low, peak, settle, gate_high
 
 
 def dip(folder):
-    before, low, peak, settle = dip_record(folder / "dip.txt")
+    before, low, peak, settle, gate_high = dip_record(folder / "dip.txt")
     emit("vout_before_err_v", abs(before - NOMINAL))
     emit("low_v", low)
     emit("peak_v", peak)
     emit("settle_us", settle * 1e6)
+    emit("vg_dip_v", gate_high)
 
 
 BENCHES = ("stability", "noise", "startup", "ptat_start", "dip")

@@ -229,7 +229,7 @@ def test_ptat_start_without_reference_fails(tmp_path):
 
 # SUPPLY DIP
 
-DIP, RECOVERY, BACK = 60e-6, 91e-6, 92e-6
+DIP, BOTTOM, RECOVERY, BACK = 60e-6, 61e-6, 91e-6, 92e-6
 
 
 def dip_trace(time, peak, tau, final=1.2, low=0.55):
@@ -243,8 +243,19 @@ def dip_trace(time, peak, tau, final=1.2, low=0.55):
     return value
 
 
-def write_dip(path, time, vout):
-    columns = [vout, np.full_like(time, DIP), np.full_like(time, RECOVERY), np.full_like(time, BACK)]
+def gate_trace(time, held=0.02, spike=0.0):
+    """vg near its regulating level, railed low in the dip, with an optional spike at the end of the dip."""
+    gate = np.full_like(time, 0.9)
+    gate[(time >= DIP) & (time < RECOVERY)] = held
+    if spike:
+        gate[(time >= RECOVERY - 3e-6) & (time < RECOVERY - 2e-6)] = spike
+    return gate
+
+
+def write_dip(path, time, vout, gate=None):
+    gate = gate_trace(time) if gate is None else gate
+    columns = [vout, np.full_like(time, DIP), np.full_like(time, RECOVERY), np.full_like(time, BACK),
+               gate, np.full_like(time, BOTTOM)]
     rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
     path.write_text("\n".join(rows) + "\n")
 
@@ -263,6 +274,16 @@ def test_dip_known_answer(tmp_path, capsys):
     assert figure(out, "peak_v") == pytest.approx(1.32, abs=1e-3)
     assert figure(out, "low_v") == pytest.approx(0.55, abs=1e-3)
     assert figure(out, "vout_before_err_v") == pytest.approx(0.01, abs=1e-4)
+    assert figure(out, "vg_dip_v") == pytest.approx(0.02, abs=1e-4)
+
+
+def test_dip_gate_is_taken_at_the_depth_only(tmp_path, capsys):
+    # a spike late in the dip counts, vg before the dip and in the first 2 us at depth does not
+    gate = gate_trace(DIP_TIME, held=0.01, spike=0.25)
+    gate[(DIP_TIME >= BOTTOM) & (DIP_TIME < BOTTOM + 1.5e-6)] = 0.6
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6), gate)
+    benchpost.dip(tmp_path)
+    assert figure(capsys.readouterr().out, "vg_dip_v") == pytest.approx(0.25, abs=1e-4)
 
 
 def test_dip_peak_is_taken_from_the_dip_on(tmp_path, capsys):
