@@ -42,11 +42,12 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 
 set track_pitch 0.8
 
+# A dash in the list leaves a track empty.
 proc channel {name base nets} {
     global track
     set index 0
     foreach net $nets {
-        set track($name,$net) [expr {$base + $index * $::track_pitch}]
+        if {$net ne "-"} { set track($name,$net) [expr {$base + $index * $::track_pitch}] }
         incr index
     }
     return [expr {$base + ($index - 1) * $::track_pitch}]
@@ -358,8 +359,9 @@ proc bank_res {name width length count} {
 # FLOORPLAN
 # From the bottom: bottom channel, the NMOS row of ptat_gen hanging from its rail, the NMOS
 # row of ctat_gen, error_amp and startup, channel 2, the PMOS row, channel 3, the PTAT pair,
-# channel 4, the start-up PMOS stacks, channel 5. The resistor bank stands on the left,
-# with CH over it, then the spines.
+# channel 4, the start-up PMOS stacks with the start capacitor MCS beside them, channel 5.
+# The resistor bank stands on the left, with CH over it, then the spines. The error
+# amplifier keeps its own spines between its PMOS and the input pair.
 #
 # Track and spine order keeps the PTAT loop's two gate nets apart and each beside nets that
 # move with its own rail at 100 kHz: pg (PMOS gates, follows vdd) between sr, vcp, d2 and
@@ -372,9 +374,9 @@ set bottom_top [channel bottom 1.0 {start s1 s2 s3 sb sq ssense d1 d3 vcnm vcnm2
 set bank_y [expr {$bottom_top + 1.4}]
 set row_y(1) [expr {$bank_y + 11.26 + 0.6}]
 set row_y(2) [expr {$row_y(1) + 1.2}]
-set c2_top [channel c2 [expr {$row_y(2) + 12.3}] {nc1 nc2 mid casc mc3 x1 vdd x2 avcn apg vg u pgu ictat vctat x y}]
+set c2_top [channel c2 [expr {$row_y(2) + 12.3}] {nc1 nc2 mid casc mc3 x1 vdd x2 - avcn - vg - u pgu oe od apg ictat vctat x y}]
 set row_y(3) [expr {$c2_top + 1.2}]
-set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 idac fb_sense iamp x1 tail x2 avcn pgu apg vg u vctat ictat start vcn vcq vcp d2 pg vdd}]
+set c3_top [channel c3 [expr {$row_y(3) + 22.3}] {d3p d4 idac fb_sense iamp x1 tail x2 avcn - vg - u pgu oe od apg vctat ictat start vcn vcq vcp d2 pg vdd}]
 set row_y(4) [expr {$c3_top + 1.2}]
 set c4_top [channel c4 [expr {$row_y(4) + 12.3}] {pg sr d2}]
 set row_y(5) [expr {$c4_top + 1.2}]
@@ -385,7 +387,7 @@ set bank_right 58.0
 set spine_x(vss) [expr {$bank_right + 1.0}]
 set spine_x(vdd) [expr {$bank_right + 2.6}]
 set x [expr {$bank_right + 4.0}]
-foreach net {vdd_start sr pg vcp vcq iamp x d2 pgu vg u avcn ictat vctat vcn start y} {
+foreach net {vdd_start sr pg vcp vcq iamp x d2 ictat vctat vcn start y} {
     set spine_x($net) $x
     set x [expr {$x + 0.9}]
 }
@@ -516,13 +518,29 @@ proc ptat_gen {} {
 proc error_amp {} {
     global cursor row_y row_high pmos_end spine_x
 
-    # NMOS loads, cross-coupled pair, output stage and pull-up control
+    # NMOS bias, pull-up control, loads, cross-coupled pair and detector copies. The output
+    # device XMC2 comes last, nearest the spines, to keep vg short.
+    foreach {name model length drain gate} {XMD nfet_01v8 8 avcn avcn XMU1 nfet_01v8 1 u avcn
+                                           XMR nfet_01v8 1 apg u XMR2 nfet_01v8_lvt 0.5 pgu u} {
+        place 2 amp_$name $model 0.42 $length 1 {0}
+        drop [pin amp_$name 1] $drain c2
+        drop [gate amp_$name] $gate c2
+    }
     place 2 amp_XMC1 nfet_01v8 6 0.5 1
     drop [pin amp_XMC1 0] nc1 c2
     drop [pin amp_XMC1 1] apg c2
     drop [gate amp_XMC1] avcn c2
-    foreach {name width drain gate} {XMN1 7.56 nc1 x1 XML1 4.2 x1 x1 XMX1 2.31 x1 x2 XMX2 2.31 x2 x1 XML2 4.2 x2 x2 XMN2 7.56 nc2 x2} {
-        place 2 amp_$name nfet_01v8_lvt $width 0.7 1 {0}
+    foreach {name width length drain gate} {
+        XMN1 7.56 0.7 nc1 x1
+        XML1 4.2 0.7 x1 x1
+        XMX1 2.31 0.7 x1 x2
+        XMO1 2.1 1.75 od x1
+        XMO2 2.1 1.75 oe x2
+        XMX2 2.31 0.7 x2 x1
+        XML2 4.2 0.7 x2 x2
+        XMN2 7.56 0.7 nc2 x2
+    } {
+        place 2 amp_$name nfet_01v8_lvt $width $length 1 {0}
         drop [pin amp_$name 1] $drain c2
         drop [gate amp_$name] $gate c2
     }
@@ -530,22 +548,19 @@ proc error_amp {} {
     drop [pin amp_XMC2 0] nc2 c2
     drop [pin amp_XMC2 1] vg c2
     drop [gate amp_XMC2] avcn c2
-    foreach {name model length drain gate} {XMD nfet_01v8 8 avcn avcn XMU1 nfet_01v8 1 u avcn
-                                           XMR nfet_01v8 1 apg u XMR2 nfet_01v8_lvt 0.5 pgu u} {
-        place 2 amp_$name $model 0.42 $length 1 {0}
-        drop [pin amp_$name 1] $drain c2
-        drop [gate amp_$name] $gate c2
-    }
 
-    # PMOS bias, mirror and pull-up
+    # PMOS bias, mirror, pull-ups and detector mirror
     foreach {name model width length drain gate} {
         XMB pfet_01v8_lvt 8 4 iamp iamp
         XMT pfet_01v8_lvt 13 4 tail iamp
         XMS pfet_01v8_lvt 0.42 2 avcn iamp
         XMSU pfet_01v8_lvt 0.42 2 pgu iamp
+        XMU2 pfet_01v8 0.42 8 u avcn
+        XMOE pfet_01v8_lvt 4 4 oe oe
+        XMOD pfet_01v8_lvt 7 4 od oe
         XMP1 pfet_01v8 4 1 apg apg
         XMP2 pfet_01v8 4 1 vg apg
-        XMU2 pfet_01v8 0.42 8 u avcn
+        XMOF pfet_01v8 4 0.5 vg od
         XMPU pfet_01v8_lvt 1 1 vg pgu
     } {
         set pmos_end [place 3 amp_$name $model $width $length 1 {0}]
@@ -553,15 +568,19 @@ proc error_amp {} {
         drop [gate amp_$name] $gate c3
     }
 
-    # The spines of x1, x2 and apg run here, beside the input pair and over the NMOS half,
-    # and not with the others on the left. Their tracks stay short, which keeps the
-    # internal poles of the amplifier high.
-    foreach net {apg x1 x2} offset {1.2 2.1 3.0} {
-        set spine_x($net) [expr {$pmos_end + $offset}]
+    # The amplifier's spines run here, beside the input pair and over the NMOS half, and
+    # not with the others on the left. Their tracks stay short, which keeps the internal
+    # poles of the amplifier high and the wire on vg within its budget. Empty slots flank
+    # vg and part x1 from x2. od and oe sit between nets that rest near vdd, away from vg,
+    # whose swing would otherwise couple into the detector.
+    set offset 1.2
+    foreach net {vg - avcn u pgu oe od apg x1 - x2} {
+        if {$net ne "-"} { set spine_x($net) [expr {$pmos_end + $offset}] }
+        set offset [expr {$offset + 0.9}]
     }
 
     # input pair: XMIN (A) and XMIP (B), one finger each, common centroid, own n-well on tail
-    set left [expr {$pmos_end + 5.3}]
+    set left [expr {$pmos_end + $offset + 1.4}]
     set first [expr {$left + 0.57 + 0.645}]
     set index 0
     foreach kind {D A B B A D} {
@@ -639,11 +658,12 @@ proc ctat_gen {} {
 
 # A column of equal long PMOS in series, bottom one first: the source of each sits over
 # the drain of the one below, and the gates share an M2 bus on the right.
-proc stack {prefix names x} {
+proc stack {prefix names length x} {
     global row_y
     set count 0
+    set width [expr {$length + 1.43}]
     foreach name $names {
-        mos $prefix$name pfet_01v8_lvt 0.6 20 1 $x [expr {$row_y(5) + $count * 2.41}]
+        mos $prefix$name pfet_01v8_lvt 0.6 $length 1 $x [expr {$row_y(5) + $count * 2.41}]
         set bus [gate $prefix$name]
         if {$count == 0} {
             tie $prefix$name {0}
@@ -658,8 +678,8 @@ proc stack {prefix names x} {
         incr count
     }
     vwire metal2 [lindex $bus 0] [lindex $bus_low 1] [lindex $bus 1]
-    well 5 $x [expr {$x + 21.43}] [expr {($count - 1) * 2.41 + 1.91}]
-    list $bus [pin $prefix$below [expr {1 - ($count - 1) % 2}]] [expr {$x + 21.43}]
+    well 5 $x [expr {$x + $width}] [expr {($count - 1) * 2.41 + 1.91}]
+    list $bus [pin $prefix$below [expr {1 - ($count - 1) % 2}]] [expr {$x + $width}]
 }
 
 proc startup {} {
@@ -678,13 +698,13 @@ proc startup {} {
     # pull-up, hysteresis and injection stacks on vdd_start
     set pull {}
     for {set k 0} {$k < 16} {incr k} { lappend pull XMU$k }
-    lassign [stack startup_ $pull $x0] bus out right
+    lassign [stack startup_ $pull 20 $x0] bus out right
     drop $bus vss c5
     drop $out x c5
-    lassign [stack startup_ {XMH0 XMH1 XMH2 XMH3 XMH4 XMH5 XMH6 XMH7} [expr {$right + 2.0}]] bus out right
+    lassign [stack startup_ {XMH0 XMH1 XMH2 XMH3 XMH4 XMH5 XMH6 XMH7} 20 [expr {$right + 2.0}]] bus out right
     drop $bus y c5
     drop $out x c5
-    lassign [stack startup_ {XMJ0 XMJ1} [expr {$right + 2.0}]] bus out right
+    lassign [stack startup_ {XMJ0 XMJ1} 10 [expr {$right + 2.0}]] bus out right
     drop $bus y c5
     drop $out start c5
     set cursor(5) [expr {$right + 2.0}]
@@ -697,6 +717,27 @@ proc startup {} {
     lassign [mim startup_XCX 5 5 [expr {$right + 3.5}] [expr {$row_y(5) + 0.5}]] top_plate bottom_plate edge
     drop3 $top_plate vdd_start c5
     drop3 $bottom_plate x c5
+    set cursor(5) [expr {$edge + 1.2}]
+}
+
+# START CAPACITOR
+# MCS of ptat_gen fills the free end of the start-up band, just under the start and vss
+# tracks of c5, so that start gains no neighbour and little wire.
+
+proc start_cap {} {
+    global cursor track
+    lassign {36 20 4} width length nf
+    set height [expr {$width / double($nf) + 1.26}]
+    mos ptat_XMCS nfet_01v8 $width $length $nf $cursor(5) [expr {$track(c5,x) - 1.4 - $height}]
+    tie ptat_XMCS [lsort -integer [concat [evens ptat_XMCS] [odds ptat_XMCS]]]
+    drop [gate ptat_XMCS 0] start c5
+
+    # The ring has M1 on its bottom side only, so vss leaves there and rises over the last
+    # stripe.
+    set x [stripe ptat_XMCS $nf]
+    set y [ay ptat_XMCS [geo ptat_XMCS bottom]]
+    via1 $x $y
+    drop [list $x $y] vss c5
 }
 
 # BUILD
@@ -705,6 +746,7 @@ ptat_gen
 ctat_gen
 error_amp
 startup
+start_cap
 if {$cursor(bank) > $bank_right} { error "the resistor bank runs into the spines" }
 if {$row_y(1) - $row_high(1) < $bottom_top + 1.0} { error "row 1 runs into the bottom channel" }
 foreach {row chan first} {2 c2 nc1 3 c3 d3p 5 c5 x} {
@@ -728,6 +770,7 @@ foreach {net channels} {
     sr {bottom c4}  start {bottom c3 c5}  pg {bottom c3 c4}  vcn {bottom c3}  vcp {bottom c3}
     vcq {bottom c3}  iamp {bottom c3}  x {bottom c2 c5}  y {c2 c5}  d2 {c3 c4}  ictat {c2 c3}
     vctat {c2 c3}  x1 {c2 c3}  x2 {c2 c3}  apg {c2 c3}  vg {c2 c3}  avcn {c2 c3}  u {c2 c3}  pgu {c2 c3}
+    od {c2 c3}  oe {c2 c3}
 } {
     spine $net $spine_x($net) 0.4 $channels {}
 }
