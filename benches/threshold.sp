@@ -24,12 +24,13 @@ set num_threads=1
 op
 let vctat0 = v(xdut.vctat)
 let idac0 = i(vdac)*1e6
-let lo = vctat0 - 0.03
-let hi = vctat0 + 0.08
+let lo = vctat0 - 0.02
+let hi = vctat0 + 0.05
 echo "idac_ua = $&idac0"
 set vct = $&vctat0
 set idac = $&idac0
-dc vfb $&lo $&hi 0.1m
+* Each point of the sweep needs gmin stepping, so the step is kept at 0.5 mV.
+dc vfb $&lo $&hi 0.5m
 
 let iup = i(vhold)*1e6
 meas dc fb_zero find v(fb) when iup=0 rise=1
