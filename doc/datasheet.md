@@ -9,8 +9,8 @@ This edition combines the whole sign-off run with single-bench runs (`signoff si
 nukta-rail is a trimmed 1.2 V low-dropout voltage source on SKY130 for an always-on
 domain. One macro is both the reference and the regulator, so the rail comes up without a
 separate bandgap and LDO that must settle and agree. It runs from 1.5 to 1.98 V, drives
-0 to 2 mA into 100 pF of on-chip capacitance and is trimmed at test by two static 5-bit
-codes.
+0 to 5 mA into 100 pF of on-chip capacitance and is trimmed at test by two static 5-bit
+codes. Figures at 10 mA are given as goals only.
 
 The error amplifier compares a CTAT voltage from a current-driven NMOS generator with a
 tap of the output divider, and an NMOS mirror draws a PTAT current out of the top of the
@@ -50,7 +50,7 @@ as one flat cell. The pass device, divider, DAC and capacitors are schematics.
 |---|---|---|
 | vdd | supply | 1.5 to 1.98 V |
 | vss | supply | ground |
-| vout | output | 1.2 V, 0 to 2 mA, 100 pF on chip, no external capacitor |
+| vout | output | 1.2 V, 0 to 5 mA, 100 pF on chip, no external capacitor |
 | dtrim4..dtrim0 | input | absolute code, static CMOS levels referred to vdd, 16 is mid-scale |
 | ptrim4..ptrim0 | input | slope code, static CMOS levels referred to vdd, 16 is mid-scale |
 
@@ -77,9 +77,11 @@ Run: `signoff run signoff/nukta_rail.toml` of 2026-12-24 21:40 UTC, commit 1dae9
 
 Minimum and maximum are taken over the corners and, where a row has them, over the mismatch
 samples. Typical is the tt value, or the mean of the tt samples where the row runs with
-mismatch only. The limits are the specification's, except those of the trim-end margins
-and the start-up peak, which are our own rows. The status is the sign-off's own for each
-row. Errors are magnitudes in percent of 1.2 V.
+mismatch only. The specification's rows hold at 2 mA, and rows of our own hold the same
+limits at 5 mA. Further rows of our own cover the trim ends, three standard deviations of
+matching, the start-up peak, supply dips and the return to light load. Rows at 10 mA are
+goals. The status is the sign-off's own for each row. Errors are magnitudes in percent of
+1.2 V.
 
 | parameter | conditions | min | typ | max | limit | unit | where worst | status |
 |---|---|---|---|---|---|---|---|---|
