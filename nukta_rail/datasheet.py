@@ -6,6 +6,7 @@ import math
 import re
 import statistics
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -13,6 +14,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+
+from nukta_rail.dip_grid import PEAK_MAX, GridError, spice_number
 
 DATA = Path("doc/data")
 DOC = Path("doc")
@@ -377,11 +380,92 @@ def edges_section(path):
     return "\n".join(table)
 
 
+# SUPPLY DIPS
+
+DIP_LOADS = {"1g": "0 mA", "240": "5 mA"}
+DIP_COLUMNS = ("corner", "depth_v", "length", "rload", "peak_v", "status")
+DIP_RUN = re.compile(r"The figures come from `([^`]+)` and simulate ([^.]+)\.")
+
+
+def dip_peaks(path):
+    """Dip lengths, and the highest peak over the lengths at each depth by corner and load."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing, run `make dips` first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not set(DIP_COLUMNS) <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: expected the columns {', '.join(DIP_COLUMNS)}")
+        cells = {}
+        for number, entry in enumerate(reader, 2):
+            if None in entry or any(value is None for value in entry.values()):
+                raise DatasheetError(f"{path}: line {number} has the wrong number of fields")
+            corner, length, load = entry["corner"], entry["length"], entry["rload"]
+            if corner not in CORNERS or load not in DIP_LOADS:
+                raise DatasheetError(f"{path}: line {number}: corner {corner!r} and rload {load!r} "
+                                     "are not in the grid")
+            if entry["status"].startswith("error"):
+                raise DatasheetError(f"{path}: line {number}: the dip was not measured ({entry['status']})")
+            try:
+                depth, peak = float(entry["depth_v"]), float(entry["peak_v"])
+                spice_number(length)
+            except (ValueError, GridError):
+                raise DatasheetError(f"{path}: line {number}: depth {entry['depth_v']!r}, length "
+                                     f"{length!r} or peak {entry['peak_v']!r} is garbled")
+            if not (math.isfinite(depth) and math.isfinite(peak)):
+                raise DatasheetError(f"{path}: line {number}: depth or peak is not finite")
+            if (corner, load, depth, length) in cells:
+                raise DatasheetError(f"{path}: line {number} repeats an earlier dip")
+            cells[corner, load, depth, length] = peak
+
+    # a missing length would hide its peak, so every depth must hold every length
+    lengths = sorted({key[3] for key in cells}, key=spice_number)
+    peaks = {}
+    for corner in CORNERS:
+        for load in DIP_LOADS:
+            depths = sorted({key[2] for key in cells if key[:2] == (corner, load)})
+            if not depths:
+                raise DatasheetError(f"{path}: no dips at {corner} with rload {load}")
+            peaks[corner, load] = []
+            for depth in depths:
+                found = [cells.get((corner, load, depth, length)) for length in lengths]
+                if None in found:
+                    raise DatasheetError(f"{path}: {corner}, rload {load}, depth {depth:g} V "
+                                         f"lacks some of the lengths {', '.join(lengths)}")
+                peaks[corner, load].append((depth, max(found)))
+    return lengths, peaks
+
+
+def dip_run(path):
+    """The command and netlist named by the table that make dips writes with dips.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing, run `make dips` first")
+    match = DIP_RUN.search(" ".join(path.read_text().split()))
+    if not match:
+        raise DatasheetError(f"{path}: does not name the run of the dips")
+    return match.group(1), match.group(2)
+
+
+def duration_text(length):
+    seconds = spice_number(length)
+    for scale, unit in ((1e-3, "ms"), (1e-6, "µs"), (1e-9, "ns")):
+        if seconds >= scale:
+            return f"{seconds / scale:g} {unit}"
+    return f"{seconds:g} s"
+
+
+def series_text(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 # FIGURES
 
-def finish(figure, path, meta):
-    figure.text(0.01, 0.005, short_source(meta), fontsize=5.5, color="0.4", va="bottom")
-    figure.tight_layout(rect=(0, 0.025, 1, 1))
+def finish(figure, path, meta, note=None):
+    lines = (note or short_source(meta)).splitlines()
+    figure.text(0.01, 0.005, "\n".join(lines), fontsize=5.5, color="0.4", va="bottom")
+    figure.tight_layout(rect=(0, 0.025 * len(lines), 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
 
@@ -506,6 +590,23 @@ def plot_load_step(meta, rows, out):
     finish(figure, out / "load_step.png", meta)
 
 
+def plot_dips(peaks, note, out):
+    figure, panels = plt.subplots(1, 3, sharey=True, figsize=FIGURE_SIZE)
+    for axes, corner in zip(panels, CORNERS):
+        for load, style in (("1g", ":"), ("240", "-")):
+            depths, highest = zip(*peaks[corner, load])
+            axes.plot(depths, highest, style, marker="o", markersize=2.5, color=COLOURS[corner],
+                      label=DIP_LOADS[load])
+        axes.axhline(PEAK_MAX, color="0.2", linestyle="--", linewidth=0.8, label=f"{PEAK_MAX:g} V limit")
+        axes.set_title(corner, fontsize=8)
+        axes.set_xlabel("dip depth (V)")
+        axes.set_xticks([0, 0.5, 1.0, 1.5])
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("highest vout after the dip (V)")
+    panels[1].legend(fontsize=6, loc="upper left")
+    finish(figure, out / "dips.png", None, note)
+
+
 # PAGE
 
 def fill(template, fields):
@@ -546,6 +647,10 @@ def build(data, out, template):
     model_meta, model = read_table(data / "model.csv", ["folder", "figure", "value"], numeric=["value"],
                                    allow_empty=True)
 
+    # dips.csv has no header, so its run is read from the table that make dips writes with it
+    dip_lengths, dip_highest = dip_peaks(data / "dips.csv")
+    dip_command, dip_netlist = dip_run(data.parent / "dips.md")
+
     known = {r["row"] for r in rows}
     stray = {v["row"] for v in values} - known
     if stray:
@@ -569,6 +674,8 @@ def build(data, out, template):
                    out / "noise.png", logarithmic=True)
     plot_startup(startup_meta, startup, out)
     plot_load_step(step_meta, step, out)
+    dip_core = "extracted core" if "extracted" in dip_netlist else "schematic"
+    plot_dips(dip_highest, textwrap.fill(f"{dip_command}, {dip_core}", 140), out)
 
     tables = {"rows.csv, values.csv": rows_meta, "core.csv": core_meta, "trim_sweeps.csv": trim_meta,
               "trim_parts.csv": parts_meta, "loop_gain.csv": loop_meta, "psrr.csv": psrr_meta,
@@ -615,6 +722,9 @@ def build(data, out, template):
         "model": model_section(rows, model_meta, model),
         "yield": yield_section(data / "yield.csv"),
         "edges": edges_section(data / "edges.csv"),
+        "dip_lengths": series_text(duration_text(length) for length in dip_lengths),
+        "dip_limit": f"{PEAK_MAX:g}",
+        "dips_source": f"`{dip_command}`, which simulates {dip_netlist}",
         "sources": sources_table(tables),
     }
     page = fill(Path(template).read_text(), fields)

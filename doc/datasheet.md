@@ -256,6 +256,15 @@ Undershoot and overshoot for a step from 0.1 mA to the load and back, against th
 | 5 | 300 | 160 (fast_hot) | 185 (fast_hot) |
 | 5 | 1000 | 89 (fast_hot) | 111 (fast_hot) |
 
+![recovery from supply dips](dips.png)
+
+Highest output after a supply dip against the depth of the dip. The supply falls in 1 µs
+from the corner's level to the depth, stays there for the dip length and recovers in
+1 µs. Each point is the highest over the lengths 1 µs, 10 µs, 100 µs and 1 ms, with no load (dotted)
+and 5 mA drawn by a 240 Ω resistor (solid). The dashed line is the 1.26 V limit
+of the dip peak rows. Run: `signoff sim signoff/nukta_rail.toml dip --corner tt,slow_cold,fast_hot --at depth=0,0.5,0.9,1.0,1.1,1.2,1.3,1.4,1.5 --at length=1u,10u,100u,1m --at rload=1g,240 -j 8 --out build/dips`, which simulates the extracted reference core with the other blocks as schematics. The grid is tabulated in
+[Recovery from supply dips](dips.md).
+
 ## Model
 
 These figures come from the model and its command bench in `signoff run signoff/nukta_rail.toml` of 2026-12-24 21:40 UTC, where the model_agreement row is met. The deviation compares the trimmed model with the transistors at the same codes from -40 to 125 °C at the corner's supply with no load. The model's noise is a quadrature sum of the blocks' noise and is not held by any row. It reads above the noise testbench, because the PTAT generator's noise reaches the output through more than one block and is summed as if independent.
@@ -301,7 +310,8 @@ Icarus reset test and an OpenROAD flow therefore do not apply.
 ## Sources
 
 Every table and figure above comes from the files in doc/data/, each of which names its
-run in its first lines.
+run in its first lines. The supply-dip grid is the exception. It records neither a date nor
+a commit, and its run is the one named in Recovery from supply dips.
 
 | data | run | date | commit | inputs hashed by the run | netlist |
 |---|---|---|---|---|---|
