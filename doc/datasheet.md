@@ -9,8 +9,8 @@ This edition combines the whole sign-off run with single-bench runs (`signoff si
 nukta-rail is a trimmed 1.2 V low-dropout voltage source on SKY130 for an always-on
 domain. One macro is both the reference and the regulator, so the rail comes up without a
 separate bandgap and LDO that must settle and agree. It runs from 1.5 to 1.98 V, drives
-0 to 2 mA into 100 pF of on-chip capacitance and is trimmed at test by two static 5-bit
-codes.
+0 to 5 mA into 100 pF of on-chip capacitance and is trimmed at test by two static 5-bit
+codes. Figures at 10 mA are given as goals only.
 
 The error amplifier compares a CTAT voltage from a current-driven NMOS generator with a
 tap of the output divider, and an NMOS mirror draws a PTAT current out of the top of the
@@ -50,7 +50,7 @@ as one flat cell. The pass device, divider, DAC and capacitors are schematics.
 |---|---|---|
 | vdd | supply | 1.5 to 1.98 V |
 | vss | supply | ground |
-| vout | output | 1.2 V, 0 to 2 mA, 100 pF on chip, no external capacitor |
+| vout | output | 1.2 V, 0 to 5 mA, 100 pF on chip, no external capacitor |
 | dtrim4..dtrim0 | input | absolute code, static CMOS levels referred to vdd, 16 is mid-scale |
 | ptrim4..ptrim0 | input | slope code, static CMOS levels referred to vdd, 16 is mid-scale |
 
@@ -77,9 +77,11 @@ Run: `signoff run signoff/nukta_rail.toml` of 2026-12-24 21:40 UTC, commit 1dae9
 
 Minimum and maximum are taken over the corners and, where a row has them, over the mismatch
 samples. Typical is the tt value, or the mean of the tt samples where the row runs with
-mismatch only. The limits are the specification's, except those of the trim-end margins
-and the start-up peak, which are our own rows. The status is the sign-off's own for each
-row. Errors are magnitudes in percent of 1.2 V.
+mismatch only. The specification's rows hold at 2 mA, and rows of our own hold the same
+limits at 5 mA. Further rows of our own cover the trim ends, three standard deviations of
+matching, the start-up peak, supply dips and the return to light load. Rows at 10 mA are
+goals. The status is the sign-off's own for each row. Errors are magnitudes in percent of
+1.2 V.
 
 | parameter | conditions | min | typ | max | limit | unit | where worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -254,6 +256,15 @@ Undershoot and overshoot for a step from 0.1 mA to the load and back, against th
 | 5 | 300 | 160 (fast_hot) | 185 (fast_hot) |
 | 5 | 1000 | 89 (fast_hot) | 111 (fast_hot) |
 
+![recovery from supply dips](dips.png)
+
+Highest output after a supply dip against the depth of the dip. The supply falls in 1 µs
+from the corner's level to the depth, stays there for the dip length and recovers in
+1 µs. Each point is the highest over the lengths 1 µs, 10 µs, 100 µs and 1 ms, with no load (dotted)
+and 5 mA drawn by a 240 Ω resistor (solid). The dashed line is the 1.26 V limit
+of the dip peak rows. Run: `signoff sim signoff/nukta_rail.toml dip --corner tt,slow_cold,fast_hot --at depth=0,0.5,0.9,1.0,1.1,1.2,1.3,1.4,1.5 --at length=1u,10u,100u,1m --at rload=1g,240 -j 8 --out build/dips`, which simulates the extracted reference core with the other blocks as schematics. The grid is tabulated in
+[Recovery from supply dips](dips.md).
+
 ## Model
 
 These figures come from the model and its command bench in `signoff run signoff/nukta_rail.toml` of 2026-12-24 21:40 UTC, where the model_agreement row is met. The deviation compares the trimmed model with the transistors at the same codes from -40 to 125 °C at the corner's supply with no load. The model's noise is a quadrature sum of the blocks' noise and is not held by any row. It reads above the noise testbench, because the PTAT generator's noise reaches the output through more than one block and is summed as if independent.
@@ -299,7 +310,8 @@ Icarus reset test and an OpenROAD flow therefore do not apply.
 ## Sources
 
 Every table and figure above comes from the files in doc/data/, each of which names its
-run in its first lines.
+run in its first lines. The supply-dip grid is the exception. It records neither a date nor
+a commit, and its run is the one named in Recovery from supply dips.
 
 | data | run | date | commit | inputs hashed by the run | netlist |
 |---|---|---|---|---|---|
