@@ -8,7 +8,10 @@ nukta_rail threshold: tap voltage above the regulation point at which the oversh
 vsrc vsrc 0 {vdd}
 rsup vsrc vdd 1
 xdut vdd vdd 0 fb vg idac ref_core
-vfb fb 0 0.42
+
+* TAP: a start level set after the operating point, and a 70 mV ramp
+vramp fb base pwl(0 0 10u 0 80u 0.07)
+vbase base 0 0.42
 
 * OUTPUT HELD, CURRENT INTO THE SOURCE IS THE NET PULL-UP
 vhold vg vgset 0
@@ -25,16 +28,17 @@ op
 let vctat0 = v(xdut.vctat)
 let idac0 = i(vdac)*1e6
 let lo = vctat0 - 0.02
-let hi = vctat0 + 0.05
 echo "idac_ua = $&idac0"
 set vct = $&vctat0
 set idac = $&idac0
-* Each point of the sweep needs gmin stepping, so the step is kept at 0.5 mV.
-dc vfb $&lo $&hi 0.5m
 
+* A DC sweep needs gmin stepping at every point on the extracted core, so the tap is
+* ramped at 1 mV/us instead, far slower than the detector.
+alter vbase dc = $&lo
+tran 0.1u 80u 0 0.1u
 let iup = i(vhold)*1e6
-meas dc fb_zero find v(fb) when iup=0 rise=1
-meas dc fb_5u find v(fb) when iup=5 rise=1
+meas tran fb_zero find v(fb) when iup=0 rise=1 from=10u
+meas tran fb_5u find v(fb) when iup=5 rise=1 from=10u
 let offset = (fb_zero - $vct)*1000
 let above_vctat = (fb_5u - $vct)*1000
 let threshold = (fb_5u - fb_zero)*1000
@@ -43,7 +47,7 @@ let share = threshold/0.581/1200*100
 echo "offset_mv = $&offset"
 echo "threshold_tap_mv = $&above_vctat"
 
-* A core that did not start, or a sweep that never reaches 5 uA, gives no figure.
+* A core that did not start, or a ramp that never reaches 5 uA, gives no figure.
 if $idac > 1 & fb_5u > fb_zero
   echo "threshold_mv = $&threshold"
   echo "threshold_pct = $&share"

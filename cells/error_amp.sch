@@ -179,14 +179,14 @@ C {capa.sym} 1400 400 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1400 370 0 0 {name=l105 sig_type=std_logic lab=pgu}
 C {lab_pin.sym} 1400 430 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {OVERSHOOT DETECTOR} -100 500 0 0 0.4 0.4 {}
-T {W/L 2.1/1.75 lvt: about 0.25 uA copy of the x1 load, small gate so x1 keeps its pole} -80 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MO1 W=2.1 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 5.25/1.75 lvt: half the x1 load current. Less current leaves od too slow with its wiring, more gate costs x1 its pole} -80 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MO1 W=5.25 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l107 sig_type=std_logic lab=od}
 C {lab_pin.sym} -20 640 0 0 {name=l108 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 20 670 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 640 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {same as MO1, copy of the x2 load} 220 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 640 0 0 {name=MO2 W=2.1 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 640 0 0 {name=MO2 W=5.25 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 610 0 0 {name=l111 sig_type=std_logic lab=oe}
 C {lab_pin.sym} 280 640 0 0 {name=l112 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 320 670 0 0 {name=l113 sig_type=std_logic lab=vss}

@@ -534,8 +534,8 @@ proc error_amp {} {
         XMN1 7.56 0.7 nc1 x1
         XML1 4.2 0.7 x1 x1
         XMX1 2.31 0.7 x1 x2
-        XMO1 2.1 1.75 od x1
-        XMO2 2.1 1.75 oe x2
+        XMO1 5.25 1.75 od x1
+        XMO2 5.25 1.75 oe x2
         XMX2 2.31 0.7 x2 x1
         XML2 4.2 0.7 x2 x2
         XMN2 7.56 0.7 nc2 x2

@@ -252,6 +252,58 @@ doc/mismatch_split.md.
   while the supply ramps and leaves cs at -2.9 V, which no real load does. The
   power-up case uses a resistor.
 
+## Recovery from dropout
+
+These notes come from `signoff sim signoff/nukta_rail.toml dip` and `threshold` runs
+with `--schematic`, and from copies of their run folders with one netlist line changed,
+unless a note says the core was extracted.
+
+- **First detector threshold 3.6 % at tt and 5.1 % at fast_hot.** The detector compares
+  a copy of the x1 load current with a multiple k of the x2 copy. We sized k = 3 for a
+  +10 mV trip, taking the first stage's loads as weak-inversion diodes. They sit in
+  moderate inversion, x1 - x2 moves about twice the input, and the trip came at 25 mV
+  on the tap at tt. With k = 1.75 it is 15 mV at tt.
+- **Threshold spread of 0.54 % (σ, 3.8 mV on the tap).** Larger detector devices (x1 and
+  x2 copies at 3.7 µm², the mirror at 16 and 28 µm²) brought it to 0.46 %. The rest is
+  our estimate of the match of the output stage (MP1 to MP2 and MN1 to MN2), which
+  sets where the loop regulates while the detector does not see it. No run confined
+  the mismatch to those devices. With 8 samples a corner the rows between 1 and 4 % are
+  met, but not with three standard deviations on either side (README).
+- **The PTAT current overshot by a fifth after a dip.** With only the detector, tt still
+  peaked at 1.266 V with no load and slow_cold at 1.291 V. ptat_gen alone, with its
+  supply stepped from 1.0 to 1.5 V in 1 µs at slow_cold, went from 2.84 µA in the dip to
+  3.88 µA and settled at 3.21 µA. A step from 1.5 to 1.98 V gave only 1.5 %. The NMOS
+  mirrors sit in triode at a 1.0 V supply, and their gate charge lifts start as they
+  leave it. A capacitor from vdd to pg (2 and 6 pF) moved the peak by at most 4 mV.
+  In the same run 5 pF on start left 4 % and 20 pF none. In the whole circuit 10 pF
+  brought the tt dip at 5 mA to 1.249 V, but the start-up took 28.8 µs at slow_cold
+  (limit 30 µs). We kept 6 pF (a MOS capacitor) and shortened the injector stack to
+  L = 10 µm, so the start-up takes 21.8 µs and both no-load dip rows are met.
+- **The DAC's mirror gate is lifted after a dip under 5 mA.** With 240 Ω the rail falls
+  to 0.09 V at slow_cold and 0.22 V at tt during a dip to 0.9 to 1.0 V, so fb_force
+  falls too and the DAC legs (20 pF of gate) go into triode. On the recovery their gate
+  charge lifted idac by up to 40 mV and Isink by a third for about 2 µs, and the loop
+  regulated to that: at slow_cold the tap sat at Vctat while vout peaked at 1.37 V. A
+  20 pF MOS capacitor on the mirror gates brought tt from 1.277 to 1.205 V and slow_cold
+  from 1.336 to 1.303 V.
+- **slow_cold at 5 mA still peaks at 1.30 V (not fixed).** We tried, on top of the above:
+  an NMOS clamp from vdd holding fb_force up in the dip (gate on the DAC's diode, which
+  sits too low at ss and -40 °C to hold anything, 1.319 V); 40 pF on the DAC gate
+  (1.269 V); 40 pF with 10 pF on start (1.268 V, start-up too slow); an lvt pull-up
+  (1.303 V, no change, because the tap already sits at Vctat). What is left is the
+  PTAT current and Vctat, both about 10 mV high on their nodes for 1 to 2 µs while the
+  supply recovers. The row stays in signoff/pending.
+- **A proportional pull-up leaked at regulation.** The detector node as a diode with a
+  30/1 lvt mirror into vg gave 1.278 V at tt with no load, and at fast_hot it pulled
+  vg up at regulation and moved vout by 10 mV. An lvt switch for the pull-up did the
+  same at fast_hot and left a 216 mV undershoot at slow_cold. A 1/0.5 µm standard pull-up
+  was too weak (1.275 V at tt). The pull-up is a 4/0.5 µm pfet_01v8, off while its gate
+  sits at vdd.
+- **The recovery undershoots at no load.** The pull-up drives vg past its no-load level,
+  and with only the divider's 35 µA to discharge 100 pF the output falls to about 1.08 V
+  at tt before the amplifier brings vg back. It is within 1 % in under 1 µs, and no row
+  bounds the undershoot.
+
 ## Reference core layout
 
 - **Every device cell came out empty.** The layout script defined its own
