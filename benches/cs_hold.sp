@@ -1,9 +1,10 @@
-nukta_rail cs_hold: return to 0.1 mA after iload was held for 30 us, for long, or from power-up
+nukta_rail cs_hold: return to ireturn after iload was held for 30 us, for long, from power-up or through a supply dip
 .include netlist/ref_core.spice
 .include netlist/nukta_rail.spice
 .include benches/lib/trim_pins.spice
 
 .param iload=5m
+.param ireturn=0.1m
 .param tedge=1u
 .param history=0
 
@@ -13,21 +14,25 @@ nukta_rail cs_hold: return to 0.1 mA after iload was held for 30 us, for long, o
 * switched plate starts from its DC value, as after a hold of many seconds.
 * history 2: the rail powers up into a resistor that draws iload at 1.2 V. A
 * current source would pull vout below ground while the supply ramps.
+* history 3: the rail powers up at no load and holds iload from 21 us. The supply
+* dips to depth at 35 us (1 us fall, 20 us held, 1 us recovery) and is back from 57 us.
+.param depth=1.2
 .param heavy={iload}
 .param vstart={history == 1 ? vdd : 0}
 .param ifirst={history == 1 ? heavy : 0}
-.param ilight={history == 0 ? 0.1m : ifirst}
+.param ilight={history == 0 ? 0.1m : history == 3 ? heavy : ifirst}
 .param iheavy={history == 2 ? 0 : heavy}
 .param gload={history == 2 ? heavy/1.2 : 0}
+.param vdip={history == 3 ? depth : vdd}
 
 * SUPPLY AND PINS
-vsrc vsrc 0 pwl(0 {vstart} 1u {vdd})
+vsrc vsrc 0 pwl(0 {vstart} 1u {vdd} 35u {vdd} 36u {vdip} 56u {vdip} 57u {vdd})
 rsup vsrc vdd 1
 xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
 xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
-* LOAD: heavy until 90 us, 0.1 mA from 90 us + tedge
-iload vout 0 pwl(0 {ifirst} 20u {ifirst} 21u {ilight} 60u {ilight} {60u + tedge} {iheavy} 90u {iheavy} {90u + tedge} 0.1m)
+* LOAD: heavy until 90 us, ireturn from 90 us + tedge
+iload vout 0 pwl(0 {ifirst} 20u {ifirst} 21u {ilight} 60u {ilight} {60u + tedge} {iheavy} 90u {iheavy} {90u + tedge} {ireturn})
 vkeep keep 0 pwl(0 1 90u 1 {90u + tedge} 0)
 bres vout 0 i={gload}*v(vout)*v(keep)
 
