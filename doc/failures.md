@@ -252,6 +252,97 @@ doc/mismatch_split.md.
   while the supply ramps and leaves cs at -2.9 V, which no real load does. The
   power-up case uses a resistor.
 
+## Compensation switch
+
+CC2 (2.6 pF) is switched in parallel with CC below about 0.6 mA of load by MPS. MPS
+has its own gate node, sg. Under load MPU pulls sg up to isw. At light load MNS, a
+1/19 copy of the replica current in MND, pulls sg down into about 1 pF (MCS and the
+gate of MPS), so MPS turns on over several microseconds. MPS is a regular-threshold
+pfet_01v8.
+
+The figures below are from the schematic with the reference core extracted (the other
+blocks as schematics), from these runs:
+
+    signoff sim signoff/nukta_rail.toml cs_hold --corner tt,slow_cold,fast_hot --at history=0,1,2,3 --at iload=5m -j 2
+    signoff sim signoff/nukta_rail.toml load_step --corner tt,slow_cold,fast_hot -j 2
+    signoff sim signoff/nukta_rail.toml stability psrr --corner CORNER -j 2
+
+Before is the previous circuit run by the same commands. The tries were made by running
+the decks that these commands wrote again in ngspice, with only the miller_comp
+subcircuit changed.
+
+- **CC2 came back with the charge of the heavy phase.** MPS closed within about 0.3 us
+  of isw falling, while the load edge was still falling, and cs was wherever the heavy
+  phase had left it. On a return vg rises by 0.33 V at tt and 0.39 V at fast_hot and
+  carries the floating cs up by as much. After a short hold cs comes back to mid. After
+  a long hold (history 1) the keeper and the leakage of MPS have already brought cs to
+  mid, and at fast_hot 30 us is already a long hold. In a dip under load (history 3)
+  MPK holds cs at mid less a threshold while vg is at 0 V, and the recovery leaves it
+  0.15 V above mid. Closing MPS then moved up to 1 pC into vg within a few hundred ns.
+  MPS now turns on slowly. While cs is above mid it is the source of MPS, so cs follows
+  sg down, at 0.09 to 0.14 V/us at 0.1 mA, and CC2 draws 0.25 to 0.36 uA from vg. cs is
+  back at mid 4.5 to 13.4 us after the edge.
+  Return overshoot in mV, before and after:
+
+  | return | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | after 30 us at 5 mA (history 0) | 54.8, 49.8 | 48.3, 50.6 | 110.6, 64.3 |
+  | after a hold from the operating point (history 1) | 107.7, 49.9 | 121.5, 50.6 | 114.6, 64.6 |
+  | after a power-up into 240 Ohm (history 2) | 49.4, 50.4 | 23.1, 51.4 | 116.5, 65.0 |
+  | after a dip to 1.2 V at 5 mA (history 3) | 159.3, 49.8 | 22.8, 50.6 | 116.2, 69.8 |
+  | load_step, 2 mA | 40.5, 27.3 | 38.8, 27.7 | 58.9, 36.8 |
+  | load_step, 5 mA | 54.8, 49.8 | 48.3, 50.6 | 110.6, 64.3 |
+
+- **The first gate drive let sg follow isw down.** An inverter on isw, supplied from
+  vout, drove a PMOS from isw to sg. The inverter switches with isw near 0.5 V, below
+  the level at which MPS turns on, so sg followed isw down through that PMOS and MPS
+  closed as fast as before (97 and 150 mV at tt after histories 1 and 3). The pull-up
+  is now MPU, which conducts only while isw or sg is a threshold above its gate.
+- **A mirror of the replica current straight onto sg.** With MPU's gate on vout and a
+  1/20 copy of the current in MND on sg, the copy sank about 0.8 uA at 5 mA, so sg sat
+  at 1.1 V and MPS was partly on under load. On the return the pass current was still
+  high and pulled sg down at more than 1 V/us. MNX now enables MNS only while the
+  inverter on isw reads light load.
+- **The gate alone was too light.** With MNX but no capacitor, the 0.1 to 0.35 uA of
+  MNS moved about 0.2 pF of gate at 1 to 2 V/us, MPS passed up to 4.5 uA, and the return
+  after history 3 overshot by 136 mV at tt. MCS (0.85 pF) brought it to 52 mV. Without
+  MCS the final circuit overshoots by 82 mV at tt and 105 mV at fast_hot after
+  history 3.
+- **An lvt switch leaks at 125 C.** With MPU's gate on vout, sg stopped at vout plus an
+  lvt threshold (1.47 V at fast_hot) while cs would rise to 1.59 V, and the return after
+  history 1 overshot by 103 mV at fast_hot. With MPU's gate on cs, sg stays above cs,
+  but the lvt MPS still passed about 0.9 uA with its Vsg near zero (92 mV). The
+  regular-threshold MPS gives 65 mV. It sees a Vsg of 1.2 V when on, so its on
+  resistance stays small beside Rz.
+- **The lvt switch also held CC2 partly in under load at fast_hot.** At 1.5 V and 2 mA
+  isw reaches only 1.35 V, because the replica runs out of headroom, so the lvt
+  MPS had a Vsg of -0.16 V at 125 C and conducted enough to tie CC2 back in at 100 kHz.
+  This is the leakage that ruled out the lvt keeper diode above. The psrr deck of
+  fast_hot sample 2 gives 21.31 dB with the lvt switch and 24.89 dB with only its type
+  changed. Over the 8 samples a corner, before and after:
+
+  | row | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | psrr_100k (dB) | 25.44, 25.45 | 23.33, 23.34 | 21.31, 24.78 |
+  | psrr_100k_5ma (dB) | 24.84, 24.86 | 22.79, 22.82 | 21.82, 23.92 |
+  | psrr_100k_3sigma (dB) | 24.42, 24.43 | 22.09, 22.10 | 20.18, 24.35 |
+  | psrr_100k_5ma_3sigma (dB) | 23.62, 23.66 | 21.43, 21.46 | 20.59, 23.30 |
+  | phase_margin_dtrim0 (deg) | 59.27, 60.70 | 65.63, 67.88 | 58.08, 58.57 |
+  | gain_margin (dB) | 17.82, 18.03 | 19.92, 19.90 | 19.16, 18.95 |
+
+- **A plate below mid still reconnects within about 1 us.** After a power-up or a dip
+  under load at slow_cold, cs sits 0.56 V below mid. MPS's source is then mid, so it
+  does not follow sg, and once sg is a threshold below mid, about 12 us after the
+  return, cs rises at 0.43 V/us. The undershoot after history 2 is 31 mV at slow_cold
+  (128 mV before).
+- **The return to no load was near the limit before.** With the load taken to 0 after
+  a hold from the operating point (`signoff sim signoff/nukta_rail.toml cs_hold --corner
+  tt,slow_cold,fast_hot --at history=1 --at iload=5m --at ireturn=0 -j 2`) the return
+  overshot by 134, 147 and 141 mV at tt, slow_cold and fast_hot (the decks of this
+  command with the previous miller_comp), and now by 71, 71 and 89 mV. MNS then carries only the no-load current, and cs is back at mid 10 to 43 us
+  after the edge (the longest at slow_cold). From 2 us after the edge vout stays within
+  3.3 mV of its final level.
+
 ## Reference core layout
 
 - **Every device cell came out empty.** The layout script defined its own
