@@ -23,8 +23,14 @@ iprobe 0 fb_sense dc 0 ac {probe}
 set num_threads=1
 op
 let vout_op = v(vout)
+let input_error = v(fb_amp) - v(xdut.xcore.vctat)
 echo "vout_v = $&vout_op"
-if abs(vout_op - 1.2) < 0.12
+echo "input_error_v = $&input_error"
+
+* The loop regulates when the amplifier holds its inputs together. The output window is
+* the trim procedure's reading range, since trim-end codes with mismatch sit near 1.08 V
+* at slow_cold.
+if vout_op > 0.9 & vout_op < 1.5 & abs(input_error) < 0.03
   ac dec 40 10 1g
   wrdata voltage_run.txt v(fb_sense) i(vprobe)
   alterparam probe=1

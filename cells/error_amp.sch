@@ -203,9 +203,33 @@ C {lab_pin.sym} 920 610 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 640 0 0 {name=l120 sig_type=std_logic lab=oe}
 C {lab_pin.sym} 920 670 0 0 {name=l121 sig_type=std_logic lab=od}
 C {lab_pin.sym} 920 640 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {W/L 4/0.5: tens of uA into vg while od is low, off at regulation} 1120 560 0 0 0.2 0.2 {}
+T {W/L 4/0.5: pulls vg up while od is low, off at regulation} 1120 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=MOF W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 610 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 610 0 0 {name=l123 sig_type=std_logic lab=flim}
 C {lab_pin.sym} 1180 640 0 0 {name=l124 sig_type=std_logic lab=od}
 C {lab_pin.sym} 1220 670 0 0 {name=l125 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1220 640 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {W/L 10/1 lvt: limits the pull-up to about 8 uA while vdd is steady, so a return to light load does not drive vg past its level} 1420 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 640 0 0 {name=MOA W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 610 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 640 0 0 {name=l128 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 1520 670 0 0 {name=l129 sig_type=std_logic lab=flim}
+C {lab_pin.sym} 1520 640 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {W/L 1/4 lvt: arm lags a rising vdd by the charge of MCA, which opens MOA to tens of uA} 1720 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 640 0 0 {name=MDA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 610 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 640 0 0 {name=l132 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 1820 670 0 0 {name=l133 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 1820 640 0 0 {name=l134 sig_type=std_logic lab=vdd}
+T {W/L 0.42/8: copy of MD, 0.2 uA through MDA} 2020 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MSA W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 610 0 0 {name=l135 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 2080 640 0 0 {name=l136 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2120 670 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 640 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {W/L 300/4 lvt, 10 pF on arm: sets how much the pull-up opens per V/us of supply slope} 2320 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 640 0 0 {name=MCA W=300 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 610 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 640 0 0 {name=l140 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 2420 670 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 640 0 0 {name=l142 sig_type=std_logic lab=vss}

@@ -303,6 +303,7 @@ unless a note says the core was extracted.
   and with only the divider's 35 µA to discharge 100 pF the output falls to about 1.08 V
   at tt before the amplifier brings vg back. It is within 1 % in under 1 µs, and no row
   bounds the undershoot.
+
 ## Compensation switch
 
 CC2 (2.6 pF) is switched in parallel with CC below about 0.6 mA of load by MPS. MPS
