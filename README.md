@@ -16,6 +16,14 @@ where k is the tap that dtrim selects and Isink is set by ptrim. The technique f
 H. Aminzadeh, M. R. Nabavi and W. A. Serdijn, "Low-Dropout Voltage Source: An Alternative
 Approach for Low-Dropout Voltage Regulators", IEEE TCAS-II, 2014, sections II and III.
 
+When the supply falls below the output plus the dropout, the amplifier rails vg low and
+the pass device stays fully on, so the rail stays as high as the supply allows. On a fast
+recovery the output stage cannot slew vg as fast as the supply rises. An overshoot
+detector in the error amplifier compares copies of the first stage's two load currents
+and, once the tap is about 2 % above regulation, a pull-up brings vg back. Its current
+is limited to about 8 µA while the supply is steady and opens to tens of µA while the
+supply rises, so that a return to light load is not overcorrected.
+
 ## Block diagram
 
 ```

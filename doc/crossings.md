@@ -113,9 +113,9 @@ The plan gives no limit for the resistance alone, so the rows are stretch rows.
 
 <!-- results: written by crossings/table.py -->
 
-The run finished at 2026-12-24 10:35 UTC on the design of commit 4e2c2ec. It was made by `make crossings`, which runs the command below and then crossings/table.py.
+The run finished at 2026-12-25 01:45 UTC on the design of commit 56e52ee. It was made by `make crossings`, which runs the command below and then crossings/table.py.
 
-    signoff run crossings/crossings.toml -j 6 --out build/crossings
+    signoff run crossings/crossings.toml -j 2 --out build/crossings
 
 It ended in SIGNOFF FAIL. The values come from the schematic netlists of the leaf cells, and from the extracted core wherever a testbench reaches ref_core. The run's notes on netlists:
 
@@ -139,27 +139,28 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 
 ### Rows not met
 
-- `ptat_ictat_line` (fail): 2.14153 %/V (at least -1, at most 1) at slow_cold; 7 values from 0.86445 to 2.1415, 6 outside
-- `amp_gain` (fail): 46.0344 dB (at least 60) at fast_rc_high; 7 values from 46.034 to 62.012, 4 outside
-- `amp_gm` (fail): 87.269 uS (at least 100, at most 150) at fast_hot_1v5; 7 values from 87.269 to 93.663, 7 outside
-- `amp_pole` (fail): 34.8822 MHz (at least 40) at slow_rc_low; 7 values from 34.882 to 52.805, 4 outside
-- `amp_current` (fail): 10.2862 uA (at most 10) at fast_rc_high; 7 values from 9.1842 to 10.286, 3 outside
-- `amp_gain_low_input` (fail): 41.857 dB (at least 60) at fast_rc_high vctat=0.3; 2 values from 41.857 to 47.748, 2 outside
-- `amp_gm_low_input` (fail): 53.5757 uS (at least 100, at most 150) at fast_hot_1v5 vctat=0.3; 2 values from 53.576 to 54.006, 2 outside
-- `amp_gm_high_input` (fail): 87.6411 uS (at least 100, at most 150) at slow_cold vctat=0.55
-- `loop_pm` (fail): 44.8239 deg (at least 45) at slow_rc_low iload=0; 14 values from 44.824 to 126.83, 1 outside
+- `ptat_ictat_line` (fail): 2.13417 %/V (at least -1, at most 1) at slow_cold; 7 values from 0.86459 to 2.1342, 6 outside
+- `amp_gain` (fail): 52.7486 dB (at least 60) at fast_rc_high; 7 values from 52.749 to 62.369, 4 outside
+- `amp_gm` (fail): 67.1659 uS (at least 100, at most 150) at fast_hot_1v5; 7 values from 67.166 to 95.195, 7 outside
+- `amp_pole` (fail): 16.2675 MHz (at least 40) at slow_hot_1v98; 7 values from 16.267 to 20.83, 7 outside
+- `amp_current` (fail): 12.7397 uA (at most 10) at fast_cold_1v98; 7 values from 11.994 to 12.74, 7 outside
+- `amp_gain_low_input` (fail): 50.2505 dB (at least 60) at fast_rc_high vctat=0.3; 2 values from 50.251 to 51.042, 2 outside
+- `amp_gm_low_input` (fail): 50.5009 uS (at least 100, at most 150) at fast_hot_1v5 vctat=0.3; 2 values from 50.501 to 51.069, 2 outside
+- `amp_gm_high_input` (fail): 88.8812 uS (at least 100, at most 150) at slow_cold vctat=0.55
+- `pass_gate` (fail): 0.635176 pF (at most 0.52) at fast_cold_1v98; 7 values from 0.57779 to 0.63518, 7 outside
+- `pending/loop_pm` (fail): nothing fails under the pending row crossings:spec:loop_pm: remove the row
 
 ### Every figure
 
 | testbench | crossing | figure | value | limit | met |
 |---|---|---|---|---|---|
-| main | tt | vout_err_pct | 0.04033 % | at most 10 % | met |
-| main | slow_cold | vout_err_pct | 0.6677 % | at most 10 % | met |
-| main | fast_hot_1v5 | vout_err_pct | 1.235 % | at most 10 % | met |
-| main | slow_hot_1v98 | vout_err_pct | 1.755 % | at most 10 % | met |
-| main | fast_cold_1v98 | vout_err_pct | 0.6135 % | at most 10 % | met |
-| main | fast_rc_high | vout_err_pct | 5.188 % | at most 10 % | met |
-| main | slow_rc_low | vout_err_pct | 1.96 % | at most 10 % | met |
+| main | tt | vout_err_pct | 0.03825 % | at most 10 % | met |
+| main | slow_cold | vout_err_pct | 0.6663 % | at most 10 % | met |
+| main | fast_hot_1v5 | vout_err_pct | 1.238 % | at most 10 % | met |
+| main | slow_hot_1v98 | vout_err_pct | 1.75 % | at most 10 % | met |
+| main | fast_cold_1v98 | vout_err_pct | 0.6153 % | at most 10 % | met |
+| main | fast_rc_high | vout_err_pct | 5.215 % | at most 10 % | met |
+| main | slow_rc_low | vout_err_pct | 1.962 % | at most 10 % | met |
 | main | tt | vctat_v | 0.3955 V | 0.3 to 0.55 V | met |
 | main | slow_cold | vctat_v | 0.4637 V | 0.3 to 0.55 V | met |
 | main | fast_hot_1v5 | vctat_v | 0.3089 V | 0.3 to 0.55 V | met |
@@ -169,79 +170,79 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | main | slow_rc_low | vctat_v | 0.3428 V | 0.3 to 0.55 V | met |
 | main | tt | vout_noload_v | 1.2 V | reported | reported |
 | main | slow_cold | vout_noload_v | 1.208 V | reported | reported |
-| main | fast_hot_1v5 | vout_noload_v | 1.187 V | reported | reported |
+| main | fast_hot_1v5 | vout_noload_v | 1.186 V | reported | reported |
 | main | slow_hot_1v98 | vout_noload_v | 1.18 V | reported | reported |
 | main | fast_cold_1v98 | vout_noload_v | 1.193 V | reported | reported |
-| main | fast_rc_high | vout_noload_v | 1.14 V | reported | reported |
+| main | fast_rc_high | vout_noload_v | 1.139 V | reported | reported |
 | main | slow_rc_low | vout_noload_v | 1.224 V | reported | reported |
-| main | tt | tail_vsd_v | 0.9419 V | reported | reported |
-| main | slow_cold | tail_vsd_v | 0.3793 V | reported | reported |
-| main | fast_hot_1v5 | tail_vsd_v | 0.9521 V | reported | reported |
-| main | slow_hot_1v98 | tail_vsd_v | 1.266 V | reported | reported |
+| main | tt | tail_vsd_v | 0.9423 V | reported | reported |
+| main | slow_cold | tail_vsd_v | 0.3797 V | reported | reported |
+| main | fast_hot_1v5 | tail_vsd_v | 0.9561 V | reported | reported |
+| main | slow_hot_1v98 | tail_vsd_v | 1.267 V | reported | reported |
 | main | fast_cold_1v98 | tail_vsd_v | 1.041 V | reported | reported |
-| main | fast_rc_high | tail_vsd_v | 1.459 V | reported | reported |
-| main | slow_rc_low | tail_vsd_v | 1.24 V | reported | reported |
-| stability | tt | pm_deg (iload=0) | 52.52 deg | at least 45 deg | met |
-| stability | tt | pm_deg (iload=2m) | 113.6 deg | at least 45 deg | met |
-| stability | slow_cold | pm_deg (iload=0) | 58.51 deg | at least 45 deg | met |
-| stability | slow_cold | pm_deg (iload=2m) | 117.7 deg | at least 45 deg | met |
-| stability | fast_hot_1v5 | pm_deg (iload=0) | 60.01 deg | at least 45 deg | met |
-| stability | fast_hot_1v5 | pm_deg (iload=2m) | 114.1 deg | at least 45 deg | met |
-| stability | slow_hot_1v98 | pm_deg (iload=0) | 49.2 deg | at least 45 deg | met |
-| stability | slow_hot_1v98 | pm_deg (iload=2m) | 114 deg | at least 45 deg | met |
-| stability | fast_cold_1v98 | pm_deg (iload=0) | 57.43 deg | at least 45 deg | met |
-| stability | fast_cold_1v98 | pm_deg (iload=2m) | 114 deg | at least 45 deg | met |
-| stability | fast_rc_high | pm_deg (iload=0) | 54.57 deg | at least 45 deg | met |
-| stability | fast_rc_high | pm_deg (iload=2m) | 115.3 deg | at least 45 deg | met |
-| stability | slow_rc_low | pm_deg (iload=0) | 50.99 deg | at least 45 deg | met |
-| stability | slow_rc_low | pm_deg (iload=2m) | 107.8 deg | at least 45 deg | met |
-| stability | tt | gm_db (iload=0) | 31.85 dB | at least 10 dB | met |
-| stability | tt | gm_db (iload=2m) | 13.11 dB | at least 10 dB | met |
-| stability | slow_cold | gm_db (iload=0) | 34.05 dB | at least 10 dB | met |
-| stability | slow_cold | gm_db (iload=2m) | 15.49 dB | at least 10 dB | met |
-| stability | fast_hot_1v5 | gm_db (iload=0) | 35.59 dB | at least 10 dB | met |
-| stability | fast_hot_1v5 | gm_db (iload=2m) | 16.16 dB | at least 10 dB | met |
-| stability | slow_hot_1v98 | gm_db (iload=0) | 34.46 dB | at least 10 dB | met |
-| stability | slow_hot_1v98 | gm_db (iload=2m) | 12.59 dB | at least 10 dB | met |
-| stability | fast_cold_1v98 | gm_db (iload=0) | 30.18 dB | at least 10 dB | met |
-| stability | fast_cold_1v98 | gm_db (iload=2m) | 14.2 dB | at least 10 dB | met |
-| stability | fast_rc_high | gm_db (iload=0) | 39.26 dB | at least 10 dB | met |
-| stability | fast_rc_high | gm_db (iload=2m) | 15.06 dB | at least 10 dB | met |
-| stability | slow_rc_low | gm_db (iload=0) | 31.5 dB | at least 10 dB | met |
-| stability | slow_rc_low | gm_db (iload=2m) | 12.41 dB | at least 10 dB | met |
-| stability | slow_cold | pm_deg (dcode=0, iload=0, pcode=31) | 51.2 deg | at least 45 deg | met |
-| stability | slow_cold | gm_db (dcode=0, iload=0, pcode=31) | 33.3 dB | at least 10 dB | met |
+| main | fast_rc_high | tail_vsd_v | 1.463 V | reported | reported |
+| main | slow_rc_low | tail_vsd_v | 1.241 V | reported | reported |
+| stability | tt | pm_deg (iload=0) | 68.44 deg | at least 45 deg | met |
+| stability | tt | pm_deg (iload=2m) | 76.98 deg | at least 45 deg | met |
+| stability | slow_cold | pm_deg (iload=0) | 76.19 deg | at least 45 deg | met |
+| stability | slow_cold | pm_deg (iload=2m) | 79.64 deg | at least 45 deg | met |
+| stability | fast_hot_1v5 | pm_deg (iload=0) | 66.36 deg | at least 45 deg | met |
+| stability | fast_hot_1v5 | pm_deg (iload=2m) | 89.18 deg | at least 45 deg | met |
+| stability | slow_hot_1v98 | pm_deg (iload=0) | 69.25 deg | at least 45 deg | met |
+| stability | slow_hot_1v98 | pm_deg (iload=2m) | 82.44 deg | at least 45 deg | met |
+| stability | fast_cold_1v98 | pm_deg (iload=0) | 62.76 deg | at least 45 deg | met |
+| stability | fast_cold_1v98 | pm_deg (iload=2m) | 72.49 deg | at least 45 deg | met |
+| stability | fast_rc_high | pm_deg (iload=0) | 62.6 deg | at least 45 deg | met |
+| stability | fast_rc_high | pm_deg (iload=2m) | 91.27 deg | at least 45 deg | met |
+| stability | slow_rc_low | pm_deg (iload=0) | 67.65 deg | at least 45 deg | met |
+| stability | slow_rc_low | pm_deg (iload=2m) | 80.11 deg | at least 45 deg | met |
+| stability | tt | gm_db (iload=0) | 24.92 dB | at least 10 dB | met |
+| stability | tt | gm_db (iload=2m) | 20.3 dB | at least 10 dB | met |
+| stability | slow_cold | gm_db (iload=0) | 24.14 dB | at least 10 dB | met |
+| stability | slow_cold | gm_db (iload=2m) | 22.2 dB | at least 10 dB | met |
+| stability | fast_hot_1v5 | gm_db (iload=0) | 29.85 dB | at least 10 dB | met |
+| stability | fast_hot_1v5 | gm_db (iload=2m) | 20.28 dB | at least 10 dB | met |
+| stability | slow_hot_1v98 | gm_db (iload=0) | 26.72 dB | at least 10 dB | met |
+| stability | slow_hot_1v98 | gm_db (iload=2m) | 20.94 dB | at least 10 dB | met |
+| stability | fast_cold_1v98 | gm_db (iload=0) | 25.63 dB | at least 10 dB | met |
+| stability | fast_cold_1v98 | gm_db (iload=2m) | 19.28 dB | at least 10 dB | met |
+| stability | fast_rc_high | gm_db (iload=0) | 33.97 dB | at least 10 dB | met |
+| stability | fast_rc_high | gm_db (iload=2m) | 23.41 dB | at least 10 dB | met |
+| stability | slow_rc_low | gm_db (iload=0) | 24.72 dB | at least 10 dB | met |
+| stability | slow_rc_low | gm_db (iload=2m) | 17.91 dB | at least 10 dB | met |
+| stability | slow_cold | pm_deg (dcode=0, iload=0, pcode=31) | 70.38 deg | at least 45 deg | met |
+| stability | slow_cold | gm_db (dcode=0, iload=0, pcode=31) | 22.79 dB | at least 10 dB | met |
 | stability | slow_cold | vout_v (dcode=0, iload=0, pcode=31) | 1.109 V | reported | reported |
-| stability | slow_cold | pm_deg (dcode=31, iload=0, pcode=0) | 63.51 deg | at least 45 deg | met |
-| stability | slow_cold | gm_db (dcode=31, iload=0, pcode=0) | 34.81 dB | at least 10 dB | met |
+| stability | slow_cold | pm_deg (dcode=31, iload=0, pcode=0) | 80.02 deg | at least 45 deg | met |
+| stability | slow_cold | gm_db (dcode=31, iload=0, pcode=0) | 25.07 dB | at least 10 dB | met |
 | stability | slow_cold | vout_v (dcode=31, iload=0, pcode=0) | 1.289 V | reported | reported |
 | ptat_gen | tt | idac_ua | 4.509 uA | at least 2.5 uA | met |
 | ptat_gen | slow_cold | idac_ua | 3.208 uA | at least 2.5 uA | met |
-| ptat_gen | fast_hot_1v5 | idac_ua | 6.309 uA | at least 2.5 uA | met |
+| ptat_gen | fast_hot_1v5 | idac_ua | 6.31 uA | at least 2.5 uA | met |
 | ptat_gen | slow_hot_1v98 | idac_ua | 4.349 uA | at least 2.5 uA | met |
 | ptat_gen | fast_cold_1v98 | idac_ua | 4.612 uA | at least 2.5 uA | met |
-| ptat_gen | fast_rc_high | idac_ua | 4.458 uA | at least 2.5 uA | met |
+| ptat_gen | fast_rc_high | idac_ua | 4.459 uA | at least 2.5 uA | met |
 | ptat_gen | slow_rc_low | idac_ua | 6.148 uA | at least 2.5 uA | met |
 | ptat_gen | tt | idac_line_pct_per_v | 0.4402 %/V | -1 to 1 %/V | met |
-| ptat_gen | slow_cold | idac_line_pct_per_v | 0.7748 %/V | -1 to 1 %/V | met |
-| ptat_gen | fast_hot_1v5 | idac_line_pct_per_v | 0.6678 %/V | -1 to 1 %/V | met |
+| ptat_gen | slow_cold | idac_line_pct_per_v | 0.7384 %/V | -1 to 1 %/V | met |
+| ptat_gen | fast_hot_1v5 | idac_line_pct_per_v | 0.6681 %/V | -1 to 1 %/V | met |
 | ptat_gen | slow_hot_1v98 | idac_line_pct_per_v | 0.3972 %/V | -1 to 1 %/V | met |
 | ptat_gen | fast_cold_1v98 | idac_line_pct_per_v | 0.5116 %/V | -1 to 1 %/V | met |
-| ptat_gen | fast_rc_high | idac_line_pct_per_v | 0.3594 %/V | -1 to 1 %/V | met |
+| ptat_gen | fast_rc_high | idac_line_pct_per_v | 0.3595 %/V | -1 to 1 %/V | met |
 | ptat_gen | slow_rc_low | idac_line_pct_per_v | 0.7917 %/V | -1 to 1 %/V | met |
 | ptat_gen | tt | iamp_line_pct_per_v | 0.245 %/V | -1 to 1 %/V | met |
-| ptat_gen | slow_cold | iamp_line_pct_per_v | 0.4275 %/V | -1 to 1 %/V | met |
-| ptat_gen | fast_hot_1v5 | iamp_line_pct_per_v | 0.2871 %/V | -1 to 1 %/V | met |
-| ptat_gen | slow_hot_1v98 | iamp_line_pct_per_v | 0.2204 %/V | -1 to 1 %/V | met |
+| ptat_gen | slow_cold | iamp_line_pct_per_v | 0.4203 %/V | -1 to 1 %/V | met |
+| ptat_gen | fast_hot_1v5 | iamp_line_pct_per_v | 0.2872 %/V | -1 to 1 %/V | met |
+| ptat_gen | slow_hot_1v98 | iamp_line_pct_per_v | 0.2205 %/V | -1 to 1 %/V | met |
 | ptat_gen | fast_cold_1v98 | iamp_line_pct_per_v | 0.2871 %/V | -1 to 1 %/V | met |
-| ptat_gen | fast_rc_high | iamp_line_pct_per_v | 0.2004 %/V | -1 to 1 %/V | met |
+| ptat_gen | fast_rc_high | iamp_line_pct_per_v | 0.2005 %/V | -1 to 1 %/V | met |
 | ptat_gen | slow_rc_low | iamp_line_pct_per_v | 0.3442 %/V | -1 to 1 %/V | met |
 | ptat_gen | tt | ictat_line_pct_per_v | 1.32 %/V | -1 to 1 %/V | **missed** |
-| ptat_gen | slow_cold | ictat_line_pct_per_v | 2.142 %/V | -1 to 1 %/V | **missed** |
+| ptat_gen | slow_cold | ictat_line_pct_per_v | 2.134 %/V | -1 to 1 %/V | **missed** |
 | ptat_gen | fast_hot_1v5 | ictat_line_pct_per_v | 1.092 %/V | -1 to 1 %/V | **missed** |
 | ptat_gen | slow_hot_1v98 | ictat_line_pct_per_v | 1.038 %/V | -1 to 1 %/V | **missed** |
 | ptat_gen | fast_cold_1v98 | ictat_line_pct_per_v | 1.666 %/V | -1 to 1 %/V | **missed** |
-| ptat_gen | fast_rc_high | ictat_line_pct_per_v | 0.8645 %/V | -1 to 1 %/V | met |
+| ptat_gen | fast_rc_high | ictat_line_pct_per_v | 0.8646 %/V | -1 to 1 %/V | met |
 | ptat_gen | slow_rc_low | ictat_line_pct_per_v | 1.834 %/V | -1 to 1 %/V | **missed** |
 | ptat_gen | tt | i_branch_ua | 2.032 uA | reported | reported |
 | ptat_gen | slow_cold | i_branch_ua | 1.485 uA | reported | reported |
@@ -255,14 +256,14 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | ptat_gen | fast_hot_1v5 | ictat_ua | 1.369 uA | reported | reported |
 | ptat_gen | slow_hot_1v98 | ictat_ua | 0.9398 uA | reported | reported |
 | ptat_gen | fast_cold_1v98 | ictat_ua | 0.9983 uA | reported | reported |
-| ptat_gen | fast_rc_high | ictat_ua | 0.9697 uA | reported | reported |
+| ptat_gen | fast_rc_high | ictat_ua | 0.9698 uA | reported | reported |
 | ptat_gen | slow_rc_low | ictat_ua | 1.328 uA | reported | reported |
-| ptat_gen | tt | idac_tc_ppm | 1817 ppm/C | reported | reported |
+| ptat_gen | tt | idac_tc_ppm | 1818 ppm/C | reported | reported |
 | ptat_gen | slow_cold | idac_tc_ppm | 1792 ppm/C | reported | reported |
 | ptat_gen | fast_hot_1v5 | idac_tc_ppm | 1871 ppm/C | reported | reported |
 | ptat_gen | slow_hot_1v98 | idac_tc_ppm | 1783 ppm/C | reported | reported |
-| ptat_gen | fast_cold_1v98 | idac_tc_ppm | 1877 ppm/C | reported | reported |
-| ptat_gen | fast_rc_high | idac_tc_ppm | 1828 ppm/C | reported | reported |
+| ptat_gen | fast_cold_1v98 | idac_tc_ppm | 1878 ppm/C | reported | reported |
+| ptat_gen | fast_rc_high | idac_tc_ppm | 1829 ppm/C | reported | reported |
 | ptat_gen | slow_rc_low | idac_tc_ppm | 1858 ppm/C | reported | reported |
 | ctat_gen | tt | vctat_mv | 395.5 mV | 300 to 550 mV | met |
 | ctat_gen | slow_cold | vctat_mv | 463.7 mV | 300 to 550 mV | met |
@@ -279,7 +280,7 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | ctat_gen | fast_rc_high | headroom_mv | 922.8 mV | reported | reported |
 | ctat_gen | slow_rc_low | headroom_mv | 770.3 mV | reported | reported |
 | ctat_gen | tt | slope_mv_per_k | -0.7491 mV/K | reported | reported |
-| ctat_gen | slow_cold | slope_mv_per_k | -0.7482 mV/K | reported | reported |
+| ctat_gen | slow_cold | slope_mv_per_k | -0.7481 mV/K | reported | reported |
 | ctat_gen | fast_hot_1v5 | slope_mv_per_k | -0.7509 mV/K | reported | reported |
 | ctat_gen | slow_hot_1v98 | slope_mv_per_k | -0.7486 mV/K | reported | reported |
 | ctat_gen | fast_cold_1v98 | slope_mv_per_k | -0.7511 mV/K | reported | reported |
@@ -290,7 +291,7 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | ctat_gen | fast_hot_1v5 | dvctat_mv | 2.711 mV | reported | reported |
 | ctat_gen | slow_hot_1v98 | dvctat_mv | 4.001 mV | reported | reported |
 | ctat_gen | fast_cold_1v98 | dvctat_mv | 4.609 mV | reported | reported |
-| ctat_gen | fast_rc_high | dvctat_mv | 4.748 mV | reported | reported |
+| ctat_gen | fast_rc_high | dvctat_mv | 4.747 mV | reported | reported |
 | ctat_gen | slow_rc_low | dvctat_mv | 1.762 mV | reported | reported |
 | ctat_gen | tt | vctat_line_mv_per_v | 0.327 mV/V | reported | reported |
 | ctat_gen | slow_cold | vctat_line_mv_per_v | 0.4242 mV/V | reported | reported |
@@ -306,48 +307,48 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | ctat_gen | fast_cold_1v98 | vctat_noise_uvrms | 19.32 uVrms | reported | reported |
 | ctat_gen | fast_rc_high | vctat_noise_uvrms | 26.71 uVrms | reported | reported |
 | ctat_gen | slow_rc_low | vctat_noise_uvrms | 30.55 uVrms | reported | reported |
-| error_amp | tt | dc_gain_db | 60.34 dB | at least 60 dB | met |
-| error_amp | slow_cold | dc_gain_db | 62.01 dB | at least 60 dB | met |
-| error_amp | fast_hot_1v5 | dc_gain_db | 51.99 dB | at least 60 dB | **missed** |
-| error_amp | slow_hot_1v98 | dc_gain_db | 56.07 dB | at least 60 dB | **missed** |
-| error_amp | fast_cold_1v98 | dc_gain_db | 61.69 dB | at least 60 dB | met |
-| error_amp | fast_rc_high | dc_gain_db | 46.03 dB | at least 60 dB | **missed** |
-| error_amp | slow_rc_low | dc_gain_db | 56.07 dB | at least 60 dB | **missed** |
-| error_amp | tt | gm_us | 92.7 uS | 100 to 150 uS | **missed** |
-| error_amp | slow_cold | gm_us | 89.31 uS | 100 to 150 uS | **missed** |
-| error_amp | fast_hot_1v5 | gm_us | 87.27 uS | 100 to 150 uS | **missed** |
-| error_amp | slow_hot_1v98 | gm_us | 92.26 uS | 100 to 150 uS | **missed** |
-| error_amp | fast_cold_1v98 | gm_us | 93.66 uS | 100 to 150 uS | **missed** |
-| error_amp | fast_rc_high | gm_us | 87.69 uS | 100 to 150 uS | **missed** |
-| error_amp | slow_rc_low | gm_us | 92.26 uS | 100 to 150 uS | **missed** |
-| error_amp | tt | gm_f3db_mhz | 43.66 MHz | at least 40 MHz | met |
-| error_amp | slow_cold | gm_f3db_mhz | 52.81 MHz | at least 40 MHz | met |
-| error_amp | fast_hot_1v5 | gm_f3db_mhz | 34.89 MHz | at least 40 MHz | **missed** |
-| error_amp | slow_hot_1v98 | gm_f3db_mhz | 34.88 MHz | at least 40 MHz | **missed** |
-| error_amp | fast_cold_1v98 | gm_f3db_mhz | 51.84 MHz | at least 40 MHz | met |
-| error_amp | fast_rc_high | gm_f3db_mhz | 35.41 MHz | at least 40 MHz | **missed** |
-| error_amp | slow_rc_low | gm_f3db_mhz | 34.88 MHz | at least 40 MHz | **missed** |
-| error_amp | tt | iq_ua | 9.601 uA | at most 10 uA | met |
-| error_amp | slow_cold | iq_ua | 9.184 uA | at most 10 uA | met |
-| error_amp | fast_hot_1v5 | iq_ua | 9.828 uA | at most 10 uA | met |
-| error_amp | slow_hot_1v98 | iq_ua | 10.19 uA | at most 10 uA | **missed** |
-| error_amp | fast_cold_1v98 | iq_ua | 9.31 uA | at most 10 uA | met |
-| error_amp | fast_rc_high | iq_ua | 10.29 uA | at most 10 uA | **missed** |
-| error_amp | slow_rc_low | iq_ua | 10.19 uA | at most 10 uA | **missed** |
-| error_amp | tt | vout_unbiased_peak_v | 0.1047 V | at most 1.26 V | met |
-| error_amp | slow_cold | vout_unbiased_peak_v | 0.06024 V | at most 1.26 V | met |
-| error_amp | fast_hot_1v5 | vout_unbiased_peak_v | 0.2774 V | at most 1.26 V | met |
-| error_amp | slow_hot_1v98 | vout_unbiased_peak_v | 0.209 V | at most 1.26 V | met |
-| error_amp | fast_cold_1v98 | vout_unbiased_peak_v | 0.07135 V | at most 1.26 V | met |
-| error_amp | fast_rc_high | vout_unbiased_peak_v | 0.4328 V | at most 1.26 V | met |
-| error_amp | slow_rc_low | vout_unbiased_peak_v | 0.2064 V | at most 1.26 V | met |
-| error_amp | tt | offset_mv | 0.3467 mV | reported | reported |
-| error_amp | slow_cold | offset_mv | 0.2239 mV | reported | reported |
-| error_amp | fast_hot_1v5 | offset_mv | 0.573 mV | reported | reported |
-| error_amp | slow_hot_1v98 | offset_mv | 0.5203 mV | reported | reported |
-| error_amp | fast_cold_1v98 | offset_mv | 0.3133 mV | reported | reported |
-| error_amp | fast_rc_high | offset_mv | 0.8556 mV | reported | reported |
-| error_amp | slow_rc_low | offset_mv | 0.5203 mV | reported | reported |
+| error_amp | tt | dc_gain_db | 60.05 dB | at least 60 dB | met |
+| error_amp | slow_cold | dc_gain_db | 62.37 dB | at least 60 dB | met |
+| error_amp | fast_hot_1v5 | dc_gain_db | 53.54 dB | at least 60 dB | **missed** |
+| error_amp | slow_hot_1v98 | dc_gain_db | 55.54 dB | at least 60 dB | **missed** |
+| error_amp | fast_cold_1v98 | dc_gain_db | 62.36 dB | at least 60 dB | met |
+| error_amp | fast_rc_high | dc_gain_db | 52.75 dB | at least 60 dB | **missed** |
+| error_amp | slow_rc_low | dc_gain_db | 55.54 dB | at least 60 dB | **missed** |
+| error_amp | tt | gm_us | 80.1 uS | 100 to 150 uS | **missed** |
+| error_amp | slow_cold | gm_us | 90.59 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_hot_1v5 | gm_us | 67.17 uS | 100 to 150 uS | **missed** |
+| error_amp | slow_hot_1v98 | gm_us | 70.06 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_cold_1v98 | gm_us | 95.19 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_rc_high | gm_us | 67.94 uS | 100 to 150 uS | **missed** |
+| error_amp | slow_rc_low | gm_us | 70.06 uS | 100 to 150 uS | **missed** |
+| error_amp | tt | gm_f3db_mhz | 18.91 MHz | at least 40 MHz | **missed** |
+| error_amp | slow_cold | gm_f3db_mhz | 20.83 MHz | at least 40 MHz | **missed** |
+| error_amp | fast_hot_1v5 | gm_f3db_mhz | 16.31 MHz | at least 40 MHz | **missed** |
+| error_amp | slow_hot_1v98 | gm_f3db_mhz | 16.27 MHz | at least 40 MHz | **missed** |
+| error_amp | fast_cold_1v98 | gm_f3db_mhz | 20.44 MHz | at least 40 MHz | **missed** |
+| error_amp | fast_rc_high | gm_f3db_mhz | 16.5 MHz | at least 40 MHz | **missed** |
+| error_amp | slow_rc_low | gm_f3db_mhz | 16.27 MHz | at least 40 MHz | **missed** |
+| error_amp | tt | iq_ua | 12.41 uA | at most 10 uA | **missed** |
+| error_amp | slow_cold | iq_ua | 12.32 uA | at most 10 uA | **missed** |
+| error_amp | fast_hot_1v5 | iq_ua | 11.99 uA | at most 10 uA | **missed** |
+| error_amp | slow_hot_1v98 | iq_ua | 12.49 uA | at most 10 uA | **missed** |
+| error_amp | fast_cold_1v98 | iq_ua | 12.74 uA | at most 10 uA | **missed** |
+| error_amp | fast_rc_high | iq_ua | 12.62 uA | at most 10 uA | **missed** |
+| error_amp | slow_rc_low | iq_ua | 12.49 uA | at most 10 uA | **missed** |
+| error_amp | tt | vout_unbiased_peak_v | 0.06397 V | at most 1.26 V | met |
+| error_amp | slow_cold | vout_unbiased_peak_v | 0.04649 V | at most 1.26 V | met |
+| error_amp | fast_hot_1v5 | vout_unbiased_peak_v | 0.08661 V | at most 1.26 V | met |
+| error_amp | slow_hot_1v98 | vout_unbiased_peak_v | 0.1152 V | at most 1.26 V | met |
+| error_amp | fast_cold_1v98 | vout_unbiased_peak_v | 0.0661 V | at most 1.26 V | met |
+| error_amp | fast_rc_high | vout_unbiased_peak_v | 0.1172 V | at most 1.26 V | met |
+| error_amp | slow_rc_low | vout_unbiased_peak_v | 0.1147 V | at most 1.26 V | met |
+| error_amp | tt | offset_mv | 0.3325 mV | reported | reported |
+| error_amp | slow_cold | offset_mv | 0.2134 mV | reported | reported |
+| error_amp | fast_hot_1v5 | offset_mv | 0.436 mV | reported | reported |
+| error_amp | slow_hot_1v98 | offset_mv | 0.5394 mV | reported | reported |
+| error_amp | fast_cold_1v98 | offset_mv | 0.247 mV | reported | reported |
+| error_amp | fast_rc_high | offset_mv | 0.4883 mV | reported | reported |
+| error_amp | slow_rc_low | offset_mv | 0.5394 mV | reported | reported |
 | error_amp | tt | vg_unbiased_v | 1.8 V | reported | reported |
 | error_amp | slow_cold | vg_unbiased_v | 1.5 V | reported | reported |
 | error_amp | fast_hot_1v5 | vg_unbiased_v | 1.5 V | reported | reported |
@@ -355,82 +356,82 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | error_amp | fast_cold_1v98 | vg_unbiased_v | 1.98 V | reported | reported |
 | error_amp | fast_rc_high | vg_unbiased_v | 1.98 V | reported | reported |
 | error_amp | slow_rc_low | vg_unbiased_v | 1.98 V | reported | reported |
-| error_amp | fast_hot_1v5 | dc_gain_db (vctat=0.3) | 47.75 dB | at least 60 dB | **missed** |
-| error_amp | fast_rc_high | dc_gain_db (vctat=0.3) | 41.86 dB | at least 60 dB | **missed** |
-| error_amp | fast_hot_1v5 | gm_us (vctat=0.3) | 53.58 uS | 100 to 150 uS | **missed** |
-| error_amp | fast_rc_high | gm_us (vctat=0.3) | 54.01 uS | 100 to 150 uS | **missed** |
-| error_amp | slow_cold | dc_gain_db (vctat=0.55) | 61.97 dB | at least 60 dB | met |
-| error_amp | slow_cold | gm_us (vctat=0.55) | 87.64 uS | 100 to 150 uS | **missed** |
-| loop | tt | pm_deg (iload=0) | 54.64 deg | at least 45 deg | met |
-| loop | tt | pm_deg (iload=2m) | 126.8 deg | at least 45 deg | met |
-| loop | slow_cold | pm_deg (iload=0) | 63.3 deg | at least 45 deg | met |
-| loop | slow_cold | pm_deg (iload=2m) | 117.9 deg | at least 45 deg | met |
-| loop | fast_hot_1v5 | pm_deg (iload=0) | 48.22 deg | at least 45 deg | met |
-| loop | fast_hot_1v5 | pm_deg (iload=2m) | 121.4 deg | at least 45 deg | met |
-| loop | slow_hot_1v98 | pm_deg (iload=0) | 49.6 deg | at least 45 deg | met |
-| loop | slow_hot_1v98 | pm_deg (iload=2m) | 97.38 deg | at least 45 deg | met |
-| loop | fast_cold_1v98 | pm_deg (iload=0) | 62.15 deg | at least 45 deg | met |
-| loop | fast_cold_1v98 | pm_deg (iload=2m) | 115.2 deg | at least 45 deg | met |
-| loop | fast_rc_high | pm_deg (iload=0) | 52.91 deg | at least 45 deg | met |
-| loop | fast_rc_high | pm_deg (iload=2m) | 109.4 deg | at least 45 deg | met |
-| loop | slow_rc_low | pm_deg (iload=0) | 44.82 deg | at least 45 deg | **missed** |
-| loop | slow_rc_low | pm_deg (iload=2m) | 116.8 deg | at least 45 deg | met |
-| loop | tt | gm_db (iload=0) | 39.03 dB | at least 10 dB | met |
-| loop | tt | gm_db (iload=2m) | 13.35 dB | at least 10 dB | met |
-| loop | slow_cold | gm_db (iload=0) | 39.32 dB | at least 10 dB | met |
-| loop | slow_cold | gm_db (iload=2m) | 16.75 dB | at least 10 dB | met |
-| loop | fast_hot_1v5 | gm_db (iload=0) | 39.93 dB | at least 10 dB | met |
-| loop | fast_hot_1v5 | gm_db (iload=2m) | 14.19 dB | at least 10 dB | met |
-| loop | slow_hot_1v98 | gm_db (iload=0) | 39.2 dB | at least 10 dB | met |
-| loop | slow_hot_1v98 | gm_db (iload=2m) | 10.96 dB | at least 10 dB | met |
-| loop | fast_cold_1v98 | gm_db (iload=0) | 38.45 dB | at least 10 dB | met |
-| loop | fast_cold_1v98 | gm_db (iload=2m) | 15.84 dB | at least 10 dB | met |
-| loop | fast_rc_high | gm_db (iload=0) | 39.45 dB | at least 10 dB | met |
-| loop | fast_rc_high | gm_db (iload=2m) | 11.36 dB | at least 10 dB | met |
-| loop | slow_rc_low | gm_db (iload=0) | 39.71 dB | at least 10 dB | met |
-| loop | slow_rc_low | gm_db (iload=2m) | 12.71 dB | at least 10 dB | met |
-| loop | tt | psrr_db (iload=2m, vdd=1.5) | 26.45 dB | at least 20 dB | met |
-| loop | slow_cold | psrr_db (iload=2m, vdd=1.5) | 22.75 dB | at least 20 dB | met |
-| loop | fast_hot_1v5 | psrr_db (iload=2m, vdd=1.5) | 28.53 dB | at least 20 dB | met |
-| loop | slow_hot_1v98 | psrr_db (iload=2m, vdd=1.5) | 22.16 dB | at least 20 dB | met |
-| loop | fast_cold_1v98 | psrr_db (iload=2m, vdd=1.5) | 25.62 dB | at least 20 dB | met |
-| loop | fast_rc_high | psrr_db (iload=2m, vdd=1.5) | 20.54 dB | at least 20 dB | met |
-| loop | slow_rc_low | psrr_db (iload=2m, vdd=1.5) | 29.95 dB | at least 20 dB | met |
-| loop | tt | ugf_mhz (iload=0) | 1.41 MHz | reported | reported |
-| loop | tt | ugf_mhz (iload=2m) | 4.268 MHz | reported | reported |
-| loop | slow_cold | ugf_mhz (iload=0) | 1.164 MHz | reported | reported |
-| loop | slow_cold | ugf_mhz (iload=2m) | 1.693 MHz | reported | reported |
-| loop | fast_hot_1v5 | ugf_mhz (iload=0) | 1.51 MHz | reported | reported |
-| loop | fast_hot_1v5 | ugf_mhz (iload=2m) | 4.472 MHz | reported | reported |
-| loop | slow_hot_1v98 | ugf_mhz (iload=0) | 1.296 MHz | reported | reported |
-| loop | slow_hot_1v98 | ugf_mhz (iload=2m) | 14.6 MHz | reported | reported |
-| loop | fast_cold_1v98 | ugf_mhz (iload=0) | 1.496 MHz | reported | reported |
-| loop | fast_cold_1v98 | ugf_mhz (iload=2m) | 2.511 MHz | reported | reported |
-| loop | fast_rc_high | ugf_mhz (iload=0) | 1.188 MHz | reported | reported |
-| loop | fast_rc_high | ugf_mhz (iload=2m) | 11.85 MHz | reported | reported |
-| loop | slow_rc_low | ugf_mhz (iload=0) | 1.652 MHz | reported | reported |
-| loop | slow_rc_low | ugf_mhz (iload=2m) | 8.528 MHz | reported | reported |
-| pass_dev | tt | id_ma | 6.697 mA | at least 2 mA | met |
-| pass_dev | slow_cold | id_ma | 3.655 mA | at least 2 mA | met |
-| pass_dev | fast_hot_1v5 | id_ma | 5.738 mA | at least 2 mA | met |
-| pass_dev | slow_hot_1v98 | id_ma | 6.837 mA | at least 2 mA | met |
-| pass_dev | fast_cold_1v98 | id_ma | 8.327 mA | at least 2 mA | met |
-| pass_dev | fast_rc_high | id_ma | 8.067 mA | at least 2 mA | met |
-| pass_dev | slow_rc_low | id_ma | 6.837 mA | at least 2 mA | met |
-| pass_dev | tt | cgate_pf | 0.2005 pF | at most 0.52 pF | met |
-| pass_dev | slow_cold | cgate_pf | 0.1866 pF | at most 0.52 pF | met |
-| pass_dev | fast_hot_1v5 | cgate_pf | 0.1994 pF | at most 0.52 pF | met |
-| pass_dev | slow_hot_1v98 | cgate_pf | 0.2009 pF | at most 0.52 pF | met |
-| pass_dev | fast_cold_1v98 | cgate_pf | 0.2032 pF | at most 0.52 pF | met |
-| pass_dev | fast_rc_high | cgate_pf | 0.2034 pF | at most 0.52 pF | met |
-| pass_dev | slow_rc_low | cgate_pf | 0.2009 pF | at most 0.52 pF | met |
-| pass_dev | tt | leak_na | 0.4745 nA | reported | reported |
-| pass_dev | slow_cold | leak_na | 0.0003029 nA | reported | reported |
-| pass_dev | fast_hot_1v5 | leak_na | 729 nA | reported | reported |
-| pass_dev | slow_hot_1v98 | leak_na | 71.77 nA | reported | reported |
-| pass_dev | fast_cold_1v98 | leak_na | 0.01694 nA | reported | reported |
-| pass_dev | fast_rc_high | leak_na | 2037 nA | reported | reported |
-| pass_dev | slow_rc_low | leak_na | 71.77 nA | reported | reported |
+| error_amp | fast_hot_1v5 | dc_gain_db (vctat=0.3) | 51.04 dB | at least 60 dB | **missed** |
+| error_amp | fast_rc_high | dc_gain_db (vctat=0.3) | 50.25 dB | at least 60 dB | **missed** |
+| error_amp | fast_hot_1v5 | gm_us (vctat=0.3) | 50.5 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_rc_high | gm_us (vctat=0.3) | 51.07 uS | 100 to 150 uS | **missed** |
+| error_amp | slow_cold | dc_gain_db (vctat=0.55) | 62.32 dB | at least 60 dB | met |
+| error_amp | slow_cold | gm_us (vctat=0.55) | 88.88 uS | 100 to 150 uS | **missed** |
+| loop | tt | pm_deg (iload=0) | 67.88 deg | at least 45 deg | met |
+| loop | tt | pm_deg (iload=2m) | 83.47 deg | at least 45 deg | met |
+| loop | slow_cold | pm_deg (iload=0) | 76.95 deg | at least 45 deg | met |
+| loop | slow_cold | pm_deg (iload=2m) | 86.57 deg | at least 45 deg | met |
+| loop | fast_hot_1v5 | pm_deg (iload=0) | 59.28 deg | at least 45 deg | met |
+| loop | fast_hot_1v5 | pm_deg (iload=2m) | 81.46 deg | at least 45 deg | met |
+| loop | slow_hot_1v98 | pm_deg (iload=0) | 68.55 deg | at least 45 deg | met |
+| loop | slow_hot_1v98 | pm_deg (iload=2m) | 83.37 deg | at least 45 deg | met |
+| loop | fast_cold_1v98 | pm_deg (iload=0) | 65.41 deg | at least 45 deg | met |
+| loop | fast_cold_1v98 | pm_deg (iload=2m) | 81.22 deg | at least 45 deg | met |
+| loop | fast_rc_high | pm_deg (iload=0) | 59.43 deg | at least 45 deg | met |
+| loop | fast_rc_high | pm_deg (iload=2m) | 83.63 deg | at least 45 deg | met |
+| loop | slow_rc_low | pm_deg (iload=0) | 64.52 deg | at least 45 deg | met |
+| loop | slow_rc_low | pm_deg (iload=2m) | 79.8 deg | at least 45 deg | met |
+| loop | tt | gm_db (iload=0) | 27.2 dB | at least 10 dB | met |
+| loop | tt | gm_db (iload=2m) | 21.28 dB | at least 10 dB | met |
+| loop | slow_cold | gm_db (iload=0) | 26.06 dB | at least 10 dB | met |
+| loop | slow_cold | gm_db (iload=2m) | 23.7 dB | at least 10 dB | met |
+| loop | fast_hot_1v5 | gm_db (iload=0) | 29.25 dB | at least 10 dB | met |
+| loop | fast_hot_1v5 | gm_db (iload=2m) | 19.67 dB | at least 10 dB | met |
+| loop | slow_hot_1v98 | gm_db (iload=0) | 26.9 dB | at least 10 dB | met |
+| loop | slow_hot_1v98 | gm_db (iload=2m) | 19.75 dB | at least 10 dB | met |
+| loop | fast_cold_1v98 | gm_db (iload=0) | 28.32 dB | at least 10 dB | met |
+| loop | fast_cold_1v98 | gm_db (iload=2m) | 22.25 dB | at least 10 dB | met |
+| loop | fast_rc_high | gm_db (iload=0) | 31.33 dB | at least 10 dB | met |
+| loop | fast_rc_high | gm_db (iload=2m) | 21.14 dB | at least 10 dB | met |
+| loop | slow_rc_low | gm_db (iload=0) | 25.89 dB | at least 10 dB | met |
+| loop | slow_rc_low | gm_db (iload=2m) | 18.27 dB | at least 10 dB | met |
+| loop | tt | psrr_db (iload=2m, vdd=1.5) | 30.42 dB | at least 20 dB | met |
+| loop | slow_cold | psrr_db (iload=2m, vdd=1.5) | 28.32 dB | at least 20 dB | met |
+| loop | fast_hot_1v5 | psrr_db (iload=2m, vdd=1.5) | 31.97 dB | at least 20 dB | met |
+| loop | slow_hot_1v98 | psrr_db (iload=2m, vdd=1.5) | 27.88 dB | at least 20 dB | met |
+| loop | fast_cold_1v98 | psrr_db (iload=2m, vdd=1.5) | 30.87 dB | at least 20 dB | met |
+| loop | fast_rc_high | psrr_db (iload=2m, vdd=1.5) | 26.65 dB | at least 20 dB | met |
+| loop | slow_rc_low | psrr_db (iload=2m, vdd=1.5) | 32.55 dB | at least 20 dB | met |
+| loop | tt | ugf_mhz (iload=0) | 1.129 MHz | reported | reported |
+| loop | tt | ugf_mhz (iload=2m) | 4.26 MHz | reported | reported |
+| loop | slow_cold | ugf_mhz (iload=0) | 1.047 MHz | reported | reported |
+| loop | slow_cold | ugf_mhz (iload=2m) | 3.12 MHz | reported | reported |
+| loop | fast_hot_1v5 | ugf_mhz (iload=0) | 1.148 MHz | reported | reported |
+| loop | fast_hot_1v5 | ugf_mhz (iload=2m) | 4.899 MHz | reported | reported |
+| loop | slow_hot_1v98 | ugf_mhz (iload=0) | 1.055 MHz | reported | reported |
+| loop | slow_hot_1v98 | ugf_mhz (iload=2m) | 4.483 MHz | reported | reported |
+| loop | fast_cold_1v98 | ugf_mhz (iload=0) | 1.262 MHz | reported | reported |
+| loop | fast_cold_1v98 | ugf_mhz (iload=2m) | 4.332 MHz | reported | reported |
+| loop | fast_rc_high | ugf_mhz (iload=0) | 0.8972 MHz | reported | reported |
+| loop | fast_rc_high | ugf_mhz (iload=2m) | 4.141 MHz | reported | reported |
+| loop | slow_rc_low | ugf_mhz (iload=0) | 1.311 MHz | reported | reported |
+| loop | slow_rc_low | ugf_mhz (iload=2m) | 5.565 MHz | reported | reported |
+| pass_dev | tt | id_ma | 15.21 mA | at least 2 mA | met |
+| pass_dev | slow_cold | id_ma | 7.908 mA | at least 2 mA | met |
+| pass_dev | fast_hot_1v5 | id_ma | 12.25 mA | at least 2 mA | met |
+| pass_dev | slow_hot_1v98 | id_ma | 15.8 mA | at least 2 mA | met |
+| pass_dev | fast_cold_1v98 | id_ma | 19.63 mA | at least 2 mA | met |
+| pass_dev | fast_rc_high | id_ma | 18.19 mA | at least 2 mA | met |
+| pass_dev | slow_rc_low | id_ma | 15.8 mA | at least 2 mA | met |
+| pass_dev | tt | cgate_pf | 0.6253 pF | at most 0.52 pF | **missed** |
+| pass_dev | slow_cold | cgate_pf | 0.5778 pF | at most 0.52 pF | **missed** |
+| pass_dev | fast_hot_1v5 | cgate_pf | 0.6168 pF | at most 0.52 pF | **missed** |
+| pass_dev | slow_hot_1v98 | cgate_pf | 0.6272 pF | at most 0.52 pF | **missed** |
+| pass_dev | fast_cold_1v98 | cgate_pf | 0.6352 pF | at most 0.52 pF | **missed** |
+| pass_dev | fast_rc_high | cgate_pf | 0.6337 pF | at most 0.52 pF | **missed** |
+| pass_dev | slow_rc_low | cgate_pf | 0.6272 pF | at most 0.52 pF | **missed** |
+| pass_dev | tt | leak_na | 0.01422 nA | reported | reported |
+| pass_dev | slow_cold | leak_na | 0.0003 nA | reported | reported |
+| pass_dev | fast_hot_1v5 | leak_na | 59.19 nA | reported | reported |
+| pass_dev | slow_hot_1v98 | leak_na | 9.928 nA | reported | reported |
+| pass_dev | fast_cold_1v98 | leak_na | 0.0008042 nA | reported | reported |
+| pass_dev | fast_rc_high | leak_na | 96.35 nA | reported | reported |
+| pass_dev | slow_rc_low | leak_na | 9.928 nA | reported | reported |
 | divider_tree | tt | tree_kohm_code0 | 12.09 kOhm | reported | reported |
 | divider_tree | slow_cold | tree_kohm_code0 | 18.68 kOhm | reported | reported |
 | divider_tree | fast_hot_1v5 | tree_kohm_code0 | 26.07 kOhm | reported | reported |

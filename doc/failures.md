@@ -299,6 +299,22 @@ unless a note says the core was extracted.
   same at fast_hot and left a 216 mV undershoot at slow_cold. A 1/0.5 µm standard pull-up
   was too weak (1.275 V at tt). The pull-up is a 4/0.5 µm pfet_01v8, off while its gate
   sits at vdd.
+- **The detector was slow once drawn.** The first drawn core put 35 fF of wiring on od
+  and 38 fF on oe, which the schematic had no estimate for. With the core extracted the
+  dip peaks rose from 1.251 to 1.295 V at tt and from 1.241 to 1.291 V at fast_hot with
+  no load. The x1 and x2 copies now carry half the load current (5.25/1.75 µm), and in
+  copies of the extracted netlists the peaks fell to 1.255 and 1.248 V. A pair of
+  inverters between od and the pull-up gained only 4 to 6 mV more, and copies with a
+  short channel (2.52/0.7 µm) gained less, so neither was kept.
+- **The pull-up drove a return to light load 200 mV low.** With the reconnection of CC2
+  fixed, a return from 5 to 0.1 mA still overshoots by 48 mV at tt, which is past the
+  threshold. The unlimited pull-up then took vg to vdd, the pass device turned off, and
+  the output fell 150 to 212 mV below its level (load_return_undershoot, extracted core).
+  A fixed current limit of 20 or 40 µA kept the undershoot at 133 to 167 mV and raised
+  the tt dip peak to 1.30 V. The limit now follows the supply's slope: MOA passes about
+  8 µA while vdd is steady, and while vdd rises its gate lags on a 10 pF capacitor, so it
+  passes tens of µA. In copies of the extracted netlists the return undershoot fell to
+  90 mV at tt and every dip peak but slow_cold at 5 mA stayed under 1.257 V.
 - **The recovery undershoots at no load.** The pull-up drives vg past its no-load level,
   and with only the divider's 35 µA to discharge 100 pF the output falls to about 1.08 V
   at tt before the amplifier brings vg back. It is within 1 % in under 1 µs, and no row
@@ -441,6 +457,13 @@ subcircuit changed.
   is met, but not the 50 deg aim.
 
 ## Testbenches
+
+- **A trim-end sample gave no stability figure.** The testbench printed a figure only
+  with vout within 0.12 V of 1.2 V. At slow_cold, dtrim 0 with ptrim 31 puts vout near
+  1.11 V, and new mismatch draws (the overshoot detector added devices) put one sample
+  at 1.079 V while it regulated normally. The testbench now asks what the window stood
+  for: the amplifier holds its inputs within 30 mV of each other (8 mV worst over those
+  samples) and vout lies in the trim procedure's reading range, 0.9 to 1.5 V.
 
 - **Divider block testbench voided.** Its feedback-pole measure looked for a
   3 dB drop from vout to fb_sense, which the feed-forward capacitor from vout to
