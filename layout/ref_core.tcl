@@ -361,7 +361,9 @@ proc bank_res {name width length count} {
 # row of ctat_gen, error_amp and startup, channel 2, the PMOS row, channel 3, the PTAT pair,
 # channel 4, the start-up PMOS stacks with the start capacitor MCS beside them, channel 5.
 # The resistor bank stands on the left, with CH over it, then the spines. The error
-# amplifier keeps its own spines between its PMOS and the input pair.
+# amplifier keeps its own spines between its PMOS and the input pair. XCU fills the free
+# end of the PTAT row and MCA that of the start-up band, both tied to the amplifier by
+# the right edge.
 #
 # Track and spine order keeps the PTAT loop's two gate nets apart and each beside nets that
 # move with its own rail at 100 kHz: pg (PMOS gates, follows vdd) between sr, vcp, d2 and
@@ -381,6 +383,11 @@ set row_y(4) [expr {$c3_top + 1.2}]
 set c4_top [channel c4 [expr {$row_y(4) + 12.3}] {pg sr d2}]
 set row_y(5) [expr {$c4_top + 1.2}]
 channel c5 [expr {$row_y(5) + 39.6}] {x y start vss vdd_start}
+
+# arm shares the pg track in channel 3. pg ends over the PTAT mirrors and arm starts at
+# the amplifier, so that both keep vdd as their only neighbour there.
+set track(c3,arm) $track(c3,pg)
+
 array set row_flip {1 1 2 0 3 0 4 0 5 0}
 
 set bank_right 58.0
@@ -516,7 +523,13 @@ proc ptat_gen {} {
 # ERROR_AMP
 
 proc error_amp {} {
-    global cursor row_y row_high pmos_end spine_x
+    global cursor row_y row_high pmos_end spine_x gap arm_x
+
+    # MDA and MOA widen the PMOS row above, and the spines with it. The NMOS half moves
+    # right by as much, so that its channel 2 tracks to the spines keep their length.
+    foreach {length nf} {4 1 1 1} {
+        set cursor(2) [expr {$cursor(2) + $nf * ($length + 0.29) + 1.14 + $gap}]
+    }
 
     # NMOS bias, pull-up control, loads, cross-coupled pair and detector copies. The output
     # device XMC2 comes last, nearest the spines, to keep vg short.
@@ -549,7 +562,7 @@ proc error_amp {} {
     drop [pin amp_XMC2 1] vg c2
     drop [gate amp_XMC2] avcn c2
 
-    # PMOS bias, mirror, pull-ups and detector mirror
+    # PMOS bias and detector mirror
     foreach {name model width length drain gate} {
         XMB pfet_01v8_lvt 8 4 iamp iamp
         XMT pfet_01v8_lvt 13 4 tail iamp
@@ -558,9 +571,36 @@ proc error_amp {} {
         XMU2 pfet_01v8 0.42 8 u avcn
         XMOE pfet_01v8_lvt 4 4 oe oe
         XMOD pfet_01v8_lvt 7 4 od oe
-        XMP1 pfet_01v8 4 1 apg apg
+    } {
+        place 3 amp_$name $model $width $length 1 {0}
+        drop [pin amp_$name 1] $drain c3
+        drop [gate amp_$name] $gate c3
+    }
+
+    # pull-up limiter: MDA, MOA and MOF side by side, MOF's source on MOA's drain
+    place 3 amp_XMDA pfet_01v8_lvt 1 4 1 {0}
+    place 3 amp_XMOA pfet_01v8_lvt 10 1 1 {0}
+    place 3 amp_XMOF pfet_01v8 4 0.5 1
+    lassign [pin amp_XMOA 1 0.2] x1 y
+    lassign [pin amp_XMOF 0 0.5] x2
+    hwire metal2 $y $x1 $x2
+    drop [pin amp_XMOF 1] vg c3
+    drop [gate amp_XMOF] od c3
+
+    # arm leaves from MOA's gate alone. MDA's drain and gate join it on M2, which spares
+    # two more drops across the od and oe tracks.
+    lassign [pin amp_XMDA 1] x1 y1
+    lassign [gate amp_XMDA] x2
+    lassign [gate amp_XMOA 0] x3 y3
+    hwire metal2 $y1 $x1 $x2
+    vwire metal2 $x2 [expr {$y1 - 0.15}] [expr {$y3 + 0.15}]
+    hwire metal2 $y3 $x2 $x3
+    drop [list $x3 $y3] arm c3
+
+    # main mirror and slow pull-up, with the vg drains nearest the spines
+    foreach {name model width length drain gate} {
         XMP2 pfet_01v8 4 1 vg apg
-        XMOF pfet_01v8 4 0.5 vg od
+        XMP1 pfet_01v8 4 1 apg apg
         XMPU pfet_01v8_lvt 1 1 vg pgu
     } {
         set pmos_end [place 3 amp_$name $model $width $length 1 {0}]
@@ -607,11 +647,22 @@ proc error_amp {} {
     via1 [expr {$left + 0.4}] $top
     drop [list [expr {$left + 0.4}] $top] tail c3
 
+    set cursor(3) [expr {$right + 1.2}]
+
+    # The arm riser runs up the right edge, from MSA in row 2 past the input pair to MCA in
+    # the start-up band. It keeps 2 um from the input pair's ring, which holds its coupling
+    # to x1 near 0.3 fF.
+    set arm_x [expr {$right + 2.0}]
+
     # compensation capacitor XCU: vdd on the top plate, u on the bottom plate
-    lassign [mim amp_XCU 5 5 [expr {$right + 3.5}] [expr {$row_y(3) + 1.0}]] top_plate bottom_plate edge
+    # It sits in the free end of the PTAT row, so that the PMOS row alone sets the core's
+    # width. u drops from there past the arm track.
+    set x [expr {$arm_x - 8.06}]
+    if {$x - 2.2 < $cursor(4)} { error "XCU runs into the PTAT pair" }
+    lassign [mim amp_XCU 5 5 $x [expr {$row_y(4) + 1.0}]] top_plate bottom_plate edge
     drop3 $top_plate vdd c3
     drop3 $bottom_plate u c3
-    set cursor(3) [expr {$edge + 1.2}]
+    set cursor(4) [expr {$edge + 1.2}]
 }
 
 # CTAT_GEN
@@ -725,10 +776,10 @@ proc startup {} {
 # tracks of c5, so that start gains no neighbour and little wire.
 
 proc start_cap {} {
-    global cursor track
+    global cursor track gap
     lassign {36 20 4} width length nf
     set height [expr {$width / double($nf) + 1.26}]
-    mos ptat_XMCS nfet_01v8 $width $length $nf $cursor(5) [expr {$track(c5,x) - 1.4 - $height}]
+    set right [mos ptat_XMCS nfet_01v8 $width $length $nf $cursor(5) [expr {$track(c5,x) - 1.4 - $height}]]
     tie ptat_XMCS [lsort -integer [concat [evens ptat_XMCS] [odds ptat_XMCS]]]
     drop [gate ptat_XMCS 0] start c5
 
@@ -738,6 +789,53 @@ proc start_cap {} {
     set y [ay ptat_XMCS [geo ptat_XMCS bottom]]
     via1 $x $y
     drop [list $x $y] vss c5
+    set cursor(5) [expr {$right + $gap}]
+}
+
+# OVERSHOOT ARM
+# arm follows vdd through MDA and lags it by the charge of MCA. Its wire is one M3 riser
+# at the right edge and one track in channel 3, clear of x1, x2, vg, od and start.
+
+proc overshoot_arm {} {
+    global cursor row_y track gap arm_x
+
+    # MSA at the right end of row 2, its drain on the riser
+    set x [expr {$arm_x - 0.3 - (8 + 0.29 + 1.14)}]
+    if {$x < $cursor(2)} { error "MSA runs into row 2" }
+    set cursor(2) $x
+    place 2 amp_XMSA nfet_01v8 0.42 8 1 {0}
+    lassign [pin amp_XMSA 1] x y
+    hwire metal2 $y $x $arm_x
+    drop [list $arm_x $y] arm c3
+    drop [gate amp_XMSA 0] avcn c2
+
+    # MCA upside down at the right end of the start-up band, gate down to the riser
+    # It hangs from the top of the band, as MCS does, to keep its gate strip clear of pg
+    # on the PTAT pair below. Its 30 um fingers leave the middle ones of a single ring
+    # more than 15 um from any tap (LU.2), so it is drawn as two rings of five fingers.
+    lassign {150 4 5} width length nf
+    set ring_w [expr {$nf * ($length + 0.29) + 1.14}]
+    set height [expr {$width / double($nf) + 1.26}]
+    set x [expr {$arm_x - 0.18 - 2 * $ring_w - $gap}]
+    if {$x < $cursor(5)} { error "MCA runs into MCS" }
+    set y [expr {$track(c5,x) - 1.4 - $height}]
+    foreach half {0 1} {
+        set name amp_XMCA_$half
+        mos $name nfet_01v8_lvt $width $length $nf [expr {$x + $half * ($ring_w + $gap)}] $y 1
+        tie $name [lsort -integer [concat [evens $name] [odds $name]]]
+        lappend gates [gate $name]
+    }
+    lassign [lindex $gates 0] x1 y1
+    lassign [lindex $gates 1] x2
+    hwire metal2 $y1 $x1 $x2
+    drop [lindex $gates 1] arm c3
+
+    # vss leaves the rings' M1 sides, now on top, over the first stripe
+    set top [ay amp_XMCA_0 [geo amp_XMCA_0 bottom]]
+    hwire metal1 $top [stripe amp_XMCA_0 $nf] [stripe amp_XMCA_1 0] 0.23
+    set x [stripe amp_XMCA_0 0]
+    via1 $x $top
+    drop [list $x $top] vss c5
 }
 
 # BUILD
@@ -747,8 +845,12 @@ ctat_gen
 error_amp
 startup
 start_cap
+overshoot_arm
 if {$cursor(bank) > $bank_right} { error "the resistor bank runs into the spines" }
 if {$row_y(1) - $row_high(1) < $bottom_top + 1.0} { error "row 1 runs into the bottom channel" }
+if {[lindex [lsort -real $reach(c3,pg)] end] + 2.0 > [lindex [lsort -real $reach(c3,arm)] 0]} {
+    error "arm and pg meet on their shared track"
+}
 foreach {row chan first} {2 c2 nc1 3 c3 d3p 5 c5 x} {
     if {$row_y($row) + $row_high($row) > $track($chan,$first) - 0.8} { error "row $row runs into channel $chan" }
 }

@@ -176,7 +176,7 @@ The Rz bias and the replicas scale with the pass device's current, and take 2.0 
 ## Layout
 
 The reference core (ptat_gen, startup, ctat_gen and error_amp) is drawn as one flat cell,
-ref_core, of 278.9 × 170.7 µm (47,603 µm², the drawn layout's area as reported by
+ref_core, of 280.9 × 170.7 µm (47,955 µm², the drawn layout's area as reported by
 `signoff run signoff/ref_core.toml`). layout/ref_core.tcl places every device with Magic's
 kit generators and draws every wire, and `make layout` writes build/layout/ref_core.gds.
 The PTAT pair is interdigitated with dummies in its own guard ring, the input pair is a
@@ -184,10 +184,21 @@ one-row common centroid (D A B B A D), and the NMOS mirrors and their degenerati
 resistors sit side by side in one orientation. The overshoot detector's copies MO1 and MO2
 sit side by side between the cross-coupled loads, its mirror (MOE and MOD) sits in the
 PMOS row, and the fast pull-up MOF is placed next to MP2, where its drain joins vg. The
-error amplifier has its own spines between its PMOS and the input pair, so that x1, x2
-and vg stay short. The start capacitor MCS fills the free end of the start-up band under
-the start track. The start-up branch has its own supply pin, vdd_start, which the macro
-ties to vdd. The pass device, divider, DAC and capacitors stay schematic.
+limiter MOA and its diode MDA sit beside MOF, so that flim stays within the two devices.
+The error amplifier has its own spines between its PMOS and the input pair, so that x1,
+x2 and vg stay short. The start capacitor MCS fills the free end of the start-up band
+under the start track.
+
+The slope capacitor MCA is drawn as two guard rings of five fingers at the far end of the
+start-up band, because its 30 µm fingers would otherwise leave the middle ones too far
+from a tap. The compensation capacitor XCU sits at the free end of the PTAT row. arm
+reaches MCA, MSA and MOA by one riser at the right edge and one track in channel 3,
+which it shares with pg far from pg's own end. In the extracted layout arm couples at
+most 0.5 fF to x1, x2, vg or od, and vg carries 28.5 fF of wire (`signoff extract
+signoff/ref_core.toml`).
+
+The start-up branch has its own supply pin, vdd_start, which the macro ties to vdd. The
+pass device, divider, DAC and capacitors stay schematic.
 
 ![ref_core layout](doc/ref_core_layout.png)
 
