@@ -305,3 +305,85 @@ netlists.
      - 8 samples on the fast testbenches, phase and gain rows sharing each run, and one
        worst dip a corner in CI with the grid as a make target.
      - CI time on a clean clone (README).
+
+Review of the margins, the 5 mA range and the supply dips
+---------------------------------------------------------
+
+The landed macro was run whole on a clean clone and then outside CI on fresh seeds, at
+loads through the CC2 switch point, and with line steps, fast load edges and supply dips.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A dip to 0.9 to 1.3 V recovered in 1 µs drives vout to 1.38 to 1.49 V, because the
+       output stage slews vg at about 1 V/µs and the output follows the supply until vg
+       catches up.
+     - serious
+     - An overshoot detector in error_amp compares copies of the two load currents of the
+       first stage and fires a 4/0.5 µm pull-up on vg once the tap is about 2 % above
+       regulation. Two faults of the reference showed up once it acted and were fixed:
+       the PTAT generator overshot after a dip (6 pF on start) and the DAC's mirror gate
+       was lifted as its legs left triode (20 pF on the gate). RESULT_DIPS
+     - The six dip-peak rows, the dip grid (`make dips`, doc/dips.md) and its plot in the
+       datasheet.
+   * - CC2's switched plate keeps the charge of the last event, so a return to light load
+       kicks vg and overshoots by up to 111 mV (175 mV after a dip under load).
+     - serious
+     - MPS has its own gate node, which falls slowly at light load, so CC2 is reconnected
+       over several microseconds and draws at most about 0.4 µA from vg. RESULT_RETURN
+     - load_return_overshoot and load_return_undershoot after four histories,
+       load_step_overshoot at 2 and 5 mA, and the edge sweep (`make edges`).
+   * - The crossings rows in signoff/pending carried figures from before the amplifier was
+       resized.
+     - minor
+     - `make crossings` was run again on this circuit, and every crossings row in
+       signoff/pending carries its new figure.
+     - signoff/pending and doc/crossings.md.
+   * - The datasheet gave the load as 0 to 2 mA.
+     - minor
+     - The datasheet follows the README, 0 to 5 mA.
+     - The datasheet's introduction and pin table.
+
+Review of the plan for dropout recovery and the drawn macro
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One weak-inversion pair with a built-in offset is either partly on at regulation or
+       too weak at 1.26 V, because its tanh spans about 140 mV.
+     - blocking
+     - The detector takes its input from the first stage's loads, so it has the gain of
+       that stage, and compares a copy of the x1 load current with 1.75 times the x2 copy.
+       The node between them swings rail to rail. Its pull-up is limited to about 8 µA
+       while the supply is steady and opens to tens of µA while the supply rises, so a
+       return to light load does not drive vg past its level. RESULT_THRESHOLD
+     - overshoot_threshold_min and overshoot_threshold_max with 8 samples a corner,
+       quiescent_current, the dip-peak rows and load_return_undershoot.
+   * - A row holding vout at a fixed drop below the dip depth cannot be met by a pfet_01v8
+       pass device at slow_cold.
+     - serious
+     - The row holds vg within 50 mV of vss during the dip instead. At fast_hot the rail
+       still regulates with the supply at 1.3 V and 5 mA (vg 0.17 V), so there the row
+       stops at 1.2 V. RESULT_VG
+     - dip_vg_5ma (tt and slow_cold, 0.9 to 1.3 V) and dip_vg_5ma_fast_hot (0.9 to 1.2 V).
+   * - The loop testbenches break the loop through nukta_rail_open, which a drawn macro
+       with one fb_sense net would hide.
+     - serious
+     - Not built yet. The macro is not drawn, and signoff/pending lists it.
+     - layout_nukta_rail in signoff/pending.
+   * - Drawn leaves run one after another would take CI past 30 minutes.
+     - minor
+     - Not built yet, because no leaf outside ref_core is drawn. The two configurations
+       run one after another today.
+     - CI time on a clean clone.

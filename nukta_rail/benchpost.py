@@ -218,10 +218,9 @@ def dip_record(path):
     peak = float(value[after].max())
 
     # The amplifier is given VG_DELAY after the source reaches the depth to rail vg.
+    # A dip too short for that has no vg figure, so a row on vg fails to be measured.
     held = (time >= low_start + VG_DELAY) & (time < rise)
-    if not held.any():
-        raise MeasurementError(f"{path.name}: the dip is shorter than {VG_DELAY * 1e6:.3g} us at its depth")
-    gate_high = float(gate[held].max())
+    gate_high = float(gate[held].max()) if held.any() else None
 
     # Settling counts from the moment the source is back at its level, as the
     # start-up row counts from the source reaching 1.5 V.
@@ -240,7 +239,10 @@ def dip(folder):
     emit("low_v", low)
     emit("peak_v", peak)
     emit("settle_us", settle * 1e6)
-    emit("vg_dip_v", gate_high)
+    if gate_high is None:
+        print(f"no vg figure: the dip is shorter than {VG_DELAY * 1e6:.3g} us at its depth")
+    else:
+        emit("vg_dip_v", gate_high)
 
 
 BENCHES = ("stability", "noise", "startup", "ptat_start", "dip")

@@ -328,3 +328,15 @@ def test_dip_timing_outside_the_record_fails(tmp_path):
     write_dip(tmp_path / "dip.txt", short, dip_trace(short, 1.22, 1e-6))
     with pytest.raises(MeasurementError):
         benchpost.dip(tmp_path)
+
+
+def test_dip_too_short_for_vg_gives_no_vg_figure(tmp_path, capsys):
+    write_dip(tmp_path / "dip.txt", DIP_TIME, dip_trace(DIP_TIME, 1.22, 1e-6),
+              gate_trace(DIP_TIME))
+    columns = np.loadtxt(tmp_path / "dip.txt")
+    columns[:, 11] = RECOVERY - 1e-6   # the source reaches the depth 1 us before the recovery
+    np.savetxt(tmp_path / "dip.txt", columns, fmt="%.9e")
+    benchpost.dip(tmp_path)
+    out = capsys.readouterr().out
+    assert "vg_dip_v" not in out
+    assert figure(out, "peak_v") == pytest.approx(1.22, abs=1e-3)

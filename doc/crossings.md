@@ -113,7 +113,7 @@ The plan gives no limit for the resistance alone, so the rows are stretch rows.
 
 <!-- results: written by crossings/table.py -->
 
-The run finished at 2026-12-25 01:45 UTC on the design of commit 56e52ee. It was made by `make crossings`, which runs the command below and then crossings/table.py.
+The run finished at 2026-12-25 02:33 UTC on the design of commit 5a54b4f. It was made by `make crossings`, which runs the command below and then crossings/table.py.
 
     signoff run crossings/crossings.toml -j 2 --out build/crossings
 
@@ -182,38 +182,38 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | main | fast_cold_1v98 | tail_vsd_v | 1.041 V | reported | reported |
 | main | fast_rc_high | tail_vsd_v | 1.463 V | reported | reported |
 | main | slow_rc_low | tail_vsd_v | 1.241 V | reported | reported |
-| stability | tt | pm_deg (iload=0) | 68.44 deg | at least 45 deg | met |
-| stability | tt | pm_deg (iload=2m) | 76.98 deg | at least 45 deg | met |
-| stability | slow_cold | pm_deg (iload=0) | 76.19 deg | at least 45 deg | met |
-| stability | slow_cold | pm_deg (iload=2m) | 79.64 deg | at least 45 deg | met |
-| stability | fast_hot_1v5 | pm_deg (iload=0) | 66.36 deg | at least 45 deg | met |
-| stability | fast_hot_1v5 | pm_deg (iload=2m) | 89.18 deg | at least 45 deg | met |
-| stability | slow_hot_1v98 | pm_deg (iload=0) | 69.25 deg | at least 45 deg | met |
-| stability | slow_hot_1v98 | pm_deg (iload=2m) | 82.44 deg | at least 45 deg | met |
-| stability | fast_cold_1v98 | pm_deg (iload=0) | 62.76 deg | at least 45 deg | met |
-| stability | fast_cold_1v98 | pm_deg (iload=2m) | 72.49 deg | at least 45 deg | met |
-| stability | fast_rc_high | pm_deg (iload=0) | 62.6 deg | at least 45 deg | met |
-| stability | fast_rc_high | pm_deg (iload=2m) | 91.27 deg | at least 45 deg | met |
-| stability | slow_rc_low | pm_deg (iload=0) | 67.65 deg | at least 45 deg | met |
-| stability | slow_rc_low | pm_deg (iload=2m) | 80.11 deg | at least 45 deg | met |
-| stability | tt | gm_db (iload=0) | 24.92 dB | at least 10 dB | met |
-| stability | tt | gm_db (iload=2m) | 20.3 dB | at least 10 dB | met |
+| stability | tt | pm_deg (iload=0) | 68.47 deg | at least 45 deg | met |
+| stability | tt | pm_deg (iload=2m) | 76.91 deg | at least 45 deg | met |
+| stability | slow_cold | pm_deg (iload=0) | 76.23 deg | at least 45 deg | met |
+| stability | slow_cold | pm_deg (iload=2m) | 79.53 deg | at least 45 deg | met |
+| stability | fast_hot_1v5 | pm_deg (iload=0) | 66.39 deg | at least 45 deg | met |
+| stability | fast_hot_1v5 | pm_deg (iload=2m) | 89.16 deg | at least 45 deg | met |
+| stability | slow_hot_1v98 | pm_deg (iload=0) | 69.29 deg | at least 45 deg | met |
+| stability | slow_hot_1v98 | pm_deg (iload=2m) | 82.4 deg | at least 45 deg | met |
+| stability | fast_cold_1v98 | pm_deg (iload=0) | 62.79 deg | at least 45 deg | met |
+| stability | fast_cold_1v98 | pm_deg (iload=2m) | 72.38 deg | at least 45 deg | met |
+| stability | fast_rc_high | pm_deg (iload=0) | 62.64 deg | at least 45 deg | met |
+| stability | fast_rc_high | pm_deg (iload=2m) | 91.26 deg | at least 45 deg | met |
+| stability | slow_rc_low | pm_deg (iload=0) | 67.68 deg | at least 45 deg | met |
+| stability | slow_rc_low | pm_deg (iload=2m) | 80.02 deg | at least 45 deg | met |
+| stability | tt | gm_db (iload=0) | 24.93 dB | at least 10 dB | met |
+| stability | tt | gm_db (iload=2m) | 20.34 dB | at least 10 dB | met |
 | stability | slow_cold | gm_db (iload=0) | 24.14 dB | at least 10 dB | met |
-| stability | slow_cold | gm_db (iload=2m) | 22.2 dB | at least 10 dB | met |
-| stability | fast_hot_1v5 | gm_db (iload=0) | 29.85 dB | at least 10 dB | met |
-| stability | fast_hot_1v5 | gm_db (iload=2m) | 20.28 dB | at least 10 dB | met |
-| stability | slow_hot_1v98 | gm_db (iload=0) | 26.72 dB | at least 10 dB | met |
-| stability | slow_hot_1v98 | gm_db (iload=2m) | 20.94 dB | at least 10 dB | met |
-| stability | fast_cold_1v98 | gm_db (iload=0) | 25.63 dB | at least 10 dB | met |
-| stability | fast_cold_1v98 | gm_db (iload=2m) | 19.28 dB | at least 10 dB | met |
-| stability | fast_rc_high | gm_db (iload=0) | 33.97 dB | at least 10 dB | met |
-| stability | fast_rc_high | gm_db (iload=2m) | 23.41 dB | at least 10 dB | met |
-| stability | slow_rc_low | gm_db (iload=0) | 24.72 dB | at least 10 dB | met |
-| stability | slow_rc_low | gm_db (iload=2m) | 17.91 dB | at least 10 dB | met |
-| stability | slow_cold | pm_deg (dcode=0, iload=0, pcode=31) | 70.38 deg | at least 45 deg | met |
+| stability | slow_cold | gm_db (iload=2m) | 22.24 dB | at least 10 dB | met |
+| stability | fast_hot_1v5 | gm_db (iload=0) | 29.87 dB | at least 10 dB | met |
+| stability | fast_hot_1v5 | gm_db (iload=2m) | 20.09 dB | at least 10 dB | met |
+| stability | slow_hot_1v98 | gm_db (iload=0) | 26.73 dB | at least 10 dB | met |
+| stability | slow_hot_1v98 | gm_db (iload=2m) | 20.96 dB | at least 10 dB | met |
+| stability | fast_cold_1v98 | gm_db (iload=0) | 25.65 dB | at least 10 dB | met |
+| stability | fast_cold_1v98 | gm_db (iload=2m) | 19.32 dB | at least 10 dB | met |
+| stability | fast_rc_high | gm_db (iload=0) | 34 dB | at least 10 dB | met |
+| stability | fast_rc_high | gm_db (iload=2m) | 23.45 dB | at least 10 dB | met |
+| stability | slow_rc_low | gm_db (iload=0) | 24.74 dB | at least 10 dB | met |
+| stability | slow_rc_low | gm_db (iload=2m) | 17.63 dB | at least 10 dB | met |
+| stability | slow_cold | pm_deg (dcode=0, iload=0, pcode=31) | 70.4 deg | at least 45 deg | met |
 | stability | slow_cold | gm_db (dcode=0, iload=0, pcode=31) | 22.79 dB | at least 10 dB | met |
 | stability | slow_cold | vout_v (dcode=0, iload=0, pcode=31) | 1.109 V | reported | reported |
-| stability | slow_cold | pm_deg (dcode=31, iload=0, pcode=0) | 80.02 deg | at least 45 deg | met |
+| stability | slow_cold | pm_deg (dcode=31, iload=0, pcode=0) | 80.08 deg | at least 45 deg | met |
 | stability | slow_cold | gm_db (dcode=31, iload=0, pcode=0) | 25.07 dB | at least 10 dB | met |
 | stability | slow_cold | vout_v (dcode=31, iload=0, pcode=0) | 1.289 V | reported | reported |
 | ptat_gen | tt | idac_ua | 4.509 uA | at least 2.5 uA | met |

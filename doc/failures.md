@@ -315,6 +315,23 @@ unless a note says the core was extracted.
   8 µA while vdd is steady, and while vdd rises its gate lags on a 10 pF capacitor, so it
   passes tens of µA. In copies of the extracted netlists the return undershoot fell to
   90 mV at tt and every dip peak but slow_cold at 5 mA stayed under 1.257 V.
+- **Short dips keep the pull-up at its steady limit (not fixed).** The limit's gate (arm)
+  sits on 10 pF and is pulled down by only 0.2 µA, so it takes about 40 µs to follow the
+  supply down. After a dip shorter than that, arm is still above the supply when it
+  recovers, MOA stays at its 8 µA steady limit, and the output follows the supply as
+  before the detector. The dip grid (`make dips`, doc/dips.md) has its worst cases there
+  now: 1.404 V at tt for a dip to 1.1 V lasting 1 µs with no load, 1.381 V at fast_hot and
+  1.280 V at slow_cold. A ten times stronger pull-down on arm, with MOA cut to keep the
+  steady limit, brought that tt case to 1.286 V but raised the 1 ms dip to 1.270 V (copies
+  of the grid's extracted netlists). The rise of the supply can only open the limit as
+  far as the fall can close it again, so arm needs a path that follows the supply down
+  without a threshold's loss. The no-load dip-peak rows stay open.
+- **The detector draws 3.6 µA at ff (2 µA planned).** Disconnecting MO1, MO2 and MSA in a
+  copy of the extracted iq run at fast_hot lowers the supply current from 75.9 to
+  72.3 µA. The copies carry half the load current so that od is fast enough with its
+  wiring, and at 0.35 of it the no-load dip peaks rose to 1.264 V at tt. The
+  quiescent_current row is met, with 1.1 µA left after the compensation branch's planned
+  3 µA.
 - **The recovery undershoots at no load.** The pull-up drives vg past its no-load level,
   and with only the divider's 35 µA to discharge 100 pF the output falls to about 1.08 V
   at tt before the amplifier brings vg back. It is within 1 % in under 1 µs, and no row
