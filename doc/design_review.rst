@@ -311,6 +311,8 @@ Review of the margins, the 5 mA range and the supply dips
 
 The landed macro was run whole on a clean clone and then outside CI on fresh seeds, at
 loads through the CC2 switch point, and with line steps, fast load edges and supply dips.
+The figures in the fix column come from the whole `signoff run` named in the README,
+with the core extracted, and from the dip grid (doc/dips.md).
 
 .. list-table::
    :header-rows: 1
@@ -328,14 +330,18 @@ loads through the CC2 switch point, and with line steps, fast load edges and sup
        first stage and fires a 4/0.5 µm pull-up on vg once the tap is about 2 % above
        regulation. Two faults of the reference showed up once it acted and were fixed:
        the PTAT generator overshot after a dip (6 pF on start) and the DAC's mirror gate
-       was lifted as its legs left triode (20 pF on the gate). RESULT_DIPS
+       was lifted as its legs left triode (20 pF on the gate). With the core extracted, the grid's worst
+       dips at 5 mA peak at 1.257 V (tt) and 1.254 V (fast_hot), and every dip of 100 µs or
+       longer with no load stays under 1.26 V. Short dips with no load (1.404 V at tt for
+       1 µs) and slow_cold at 5 mA (1.324 V) still miss and stand in signoff/pending.
      - The six dip-peak rows, the dip grid (`make dips`, doc/dips.md) and its plot in the
        datasheet.
    * - CC2's switched plate keeps the charge of the last event, so a return to light load
        kicks vg and overshoots by up to 111 mV (175 mV after a dip under load).
      - serious
      - MPS has its own gate node, which falls slowly at light load, so CC2 is reconnected
-       over several microseconds and draws at most about 0.4 µA from vg. RESULT_RETURN
+       over several microseconds and draws at most about 0.4 µA from vg. After the four histories the return
+       overshoots by at most 68 mV and undershoots by at most 91 mV.
      - load_return_overshoot and load_return_undershoot after four histories,
        load_step_overshoot at 2 and 5 mA, and the edge sweep (`make edges`).
    * - The crossings rows in signoff/pending carried figures from before the amplifier was
@@ -367,7 +373,10 @@ Review of the plan for dropout recovery and the drawn macro
        that stage, and compares a copy of the x1 load current with 1.75 times the x2 copy.
        The node between them swings rail to rail. Its pull-up is limited to about 8 µA
        while the supply is steady and opens to tens of µA while the supply rises, so a
-       return to light load does not drive vg past its level. RESULT_THRESHOLD
+       return to light load does not drive vg past its level. Over 8 samples a corner the threshold
+       lies between 1.03 and 3.55 %, but its spread (σ about 0.43 %) does not hold 1 to 4 %
+       at three σ, and the detector draws 3.6 µA at ff against the 2 µA planned. Both stand
+       in signoff/pending or the design failures.
      - overshoot_threshold_min and overshoot_threshold_max with 8 samples a corner,
        quiescent_current, the dip-peak rows and load_return_undershoot.
    * - A row holding vout at a fixed drop below the dip depth cannot be met by a pfet_01v8
@@ -375,7 +384,7 @@ Review of the plan for dropout recovery and the drawn macro
      - serious
      - The row holds vg within 50 mV of vss during the dip instead. At fast_hot the rail
        still regulates with the supply at 1.3 V and 5 mA (vg 0.17 V), so there the row
-       stops at 1.2 V. RESULT_VG
+       stops at 1.2 V. vg stays within 41 mV of vss.
      - dip_vg_5ma (tt and slow_cold, 0.9 to 1.3 V) and dip_vg_5ma_fast_hot (0.9 to 1.2 V).
    * - The loop testbenches break the loop through nukta_rail_open, which a drawn macro
        with one fb_sense net would hide.

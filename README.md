@@ -168,18 +168,24 @@ one block or device group, doc/mismatch_split.md).
 The specification allows 80 µA at 1.8 V, 27 °C and no load. The budget below is the
 split at the ff process, where the current is highest, from the settled transient of the
 iq testbench with the core extracted (`signoff sim signoff/nukta_rail.toml iq --corner
-fast_hot`, with ammeters added to a copy of the macro's netlist).
+fast_hot`). The overshoot detector's share was found by disconnecting its branches in a
+copy of that run. The other branches were split with ammeters in a copy of the macro's
+netlist before the detector was added, and were not measured again. They add up to the
+whole figure of the run named under Results.
 
 | branch, by its supply current | ff process |
 |---|---|
-| reference core (PTAT generator, start-up, CTAT generator, error amplifier) | 25.8 µA |
+| reference core without the overshoot detector (PTAT generator, start-up, CTAT generator, error amplifier) | 25.8 µA |
+| overshoot detector (its two copies and the bias of its pull-up limit) | 3.6 µA |
 | pass device: the divider with the PTAT DAC's sink, and the Rz bias (1.8 µA) | 43.3 µA |
 | pass-device replicas for Rz and the CC2 switch | 2.5 µA |
 | divider switches and DAC supply | 0.5 µA |
-| total | 72.3 µA |
-| left for the line-voltage compensation branch (3 µA planned) and margin | 7.7 µA |
+| total | 75.9 µA |
+| left for the line-voltage compensation branch (3 µA planned) and margin | 4.1 µA |
 
-The Rz bias and the replicas scale with the pass device's current, and take 2.0 µA at tt.
+The detector was planned at 2 µA. Its copies carry half the first stage's load current,
+because less leaves its output node too slow with its wiring (doc/failures.md). The Rz
+bias and the replicas scale with the pass device's current, and take 2.0 µA at tt.
 
 ## Layout
 
@@ -260,8 +266,12 @@ of the sign-off depends on it.
 The macro needs vdd, vss and the ten trim pins. vout carries its own 100 pF, so no
 capacitor is added outside, and the load may be anywhere from 0 to 5 mA. The
 specification's rows hold at 2 mA, and rows of our own hold the same figures at 5 mA.
-Load steps with edges faster than about 500 ns undershoot by more than 150 mV at 5 mA,
-and the return from 5 mA overshoots by 111 mV with 1 µs edges (doc/edges.md). The trim pins
+Load steps with edges faster than about 500 ns undershoot by more than 150 mV at 5 mA
+(doc/edges.md), and the return from 5 mA overshoots by at most 68 mV with 1 µs edges,
+whatever the load's history. A supply dip below regulation leaves the rail as high as the
+pass device allows. With no load the recovery peaks at most 1.26 V after dips of 100 µs
+or longer, but up to 1.40 V after a dip of 1 µs. At 5 mA it peaks at 1.26 V at tt and
+fast_hot and at 1.32 V at slow_cold (doc/dips.md). The trim pins
 are static CMOS levels referred to vdd. They are meant to be tied to fuses or to
 always-on registers, and they must not change while the rail is in use.
 

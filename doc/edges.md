@@ -17,26 +17,26 @@ extracted, and were made by `make edges`, which runs
 
 | Load | Edge | Undershoot, worst corner | Overshoot, worst corner |
 |---|---|---|---|
-| 2 mA | 10 ns | 274 mV (fast_hot) | 192 mV (fast_hot) |
-| 2 mA | 100 ns | 171 mV (fast_hot) | 151 mV (fast_hot) |
-| 2 mA | 300 ns | 102 mV (fast_hot) | 114 mV (fast_hot) |
-| 2 mA | 1 us | 52 mV (fast_hot) | 59 mV (fast_hot) |
-| 5 mA | 10 ns | 459 mV (fast_hot) | 315 mV (fast_hot) |
-| 5 mA | 100 ns | 256 mV (fast_hot) | 231 mV (fast_hot) |
-| 5 mA | 300 ns | 160 mV (fast_hot) | 185 mV (fast_hot) |
-| 5 mA | 1 us | 89 mV (fast_hot) | 111 mV (fast_hot) |
+| 2 mA | 10 ns | 258 mV (fast_hot) | 187 mV (fast_hot) |
+| 2 mA | 100 ns | 171 mV (fast_hot) | 116 mV (fast_hot) |
+| 2 mA | 300 ns | 101 mV (fast_hot) | 72 mV (fast_hot) |
+| 2 mA | 1 us | 51 mV (fast_hot) | 36 mV (fast_hot) |
+| 5 mA | 10 ns | 441 mV (fast_hot) | 318 mV (fast_hot) |
+| 5 mA | 100 ns | 258 mV (fast_hot) | 154 mV (slow_cold) |
+| 5 mA | 300 ns | 160 mV (fast_hot) | 85 mV (slow_cold) |
+| 5 mA | 1 us | 88 mV (fast_hot) | 63 mV (fast_hot) |
 
 - An undershoot of at most 150 mV, the bound of the 1 us rows, holds at every corner
   for edges of 300 ns and slower at 2 mA, and needs edges of about 500 ns or slower at
   5 mA (160 mV at fast_hot with 300 ns).
-- The overshoot on the return to 0.1 mA is now larger than the undershoot from about
-  300 ns up (111 mV at 5 mA and 1 us, against 56 mV in the earlier recording). Between
-  the two recordings the amplifier was resized for matching and CC2's switched plate
-  gained its keeper, and the two changes were not run apart. No row bounds the
-  overshoot.
+- The overshoot on the return to 0.1 mA fell from 111 to 63 mV at 5 mA and 1 us, and
+  from 192 to 154 mV at 5 mA and 100 ns, since CC2 is reconnected over several
+  microseconds. The overshoot detector also acts on returns that rise more than about
+  2 % above the output. load_step_overshoot and load_step_overshoot_5ma bound the 1 us
+  case at 150 mV.
 - Between 10 and 30 ns the undershoot changes little, because the loop has not yet
   responded and the output capacitor carries the step alone.
-- fast_hot is the worst corner at every load and edge time.
+- fast_hot is the worst corner for the undershoot at every load and edge time.
 
 Loads with edges faster than about 500 ns would need more output capacitance than
 100 pF, or a tolerance wider than 150 mV.
