@@ -65,39 +65,37 @@ plan states no number are stretch rows, printed only.
 
 ## Findings
 
-The table gives the rows that the last run below misses. The first run (on the design
-before the trim-end and start-up repairs) missed the same amplifier and ptat_gen rows.
+The table gives the rows that the last run below misses. The overshoot detector, whose
+copies load the first stage's x1 and x2, went into error_amp between the previous run and
+this one, so the amplifier's Gm, roll-off and current moved.
 
 | block | row | limit | worst | where | tt |
 |---|---|---|---|---|---|
-| error_amp | DC gain, input 0.42 V | at least 60 dB | 46.0 dB | fast_rc_high | 60.3 dB |
-| error_amp | DC gain, input 0.3 V | at least 60 dB | 41.9 dB | fast_rc_high | not run |
-| error_amp | Gm, input 0.42 V | 100 to 150 µS | 87.3 µS | fast_hot_1v5 | 92.7 µS |
-| error_amp | Gm, input 0.3 V | 100 to 150 µS | 53.6 µS | fast_hot_1v5 | not run |
-| error_amp | Gm, input 0.55 V | 100 to 150 µS | 87.6 µS | slow_cold | not run |
-| error_amp | Gm -3 dB frequency | at least 40 MHz | 34.9 MHz | slow_rc_low | 43.7 MHz |
-| error_amp | supply current | at most 10 µA | 10.29 µA | fast_rc_high | 9.60 µA |
-| ptat_gen | ictat supply sensitivity | within ±1 %/V | 2.14 %/V | slow_cold | 1.32 %/V |
-| loop | phase margin, no load | at least 45° | 44.8° | slow_rc_low | 54.6° |
+| error_amp | DC gain, input 0.42 V | at least 60 dB | 52.7 dB | fast_rc_high | 60.1 dB |
+| error_amp | DC gain, input 0.3 V | at least 60 dB | 50.3 dB | fast_rc_high | not run |
+| error_amp | Gm, input 0.42 V | 100 to 150 µS | 67.2 µS | fast_hot_1v5 | 80.1 µS |
+| error_amp | Gm, input 0.3 V | 100 to 150 µS | 50.5 µS | fast_hot_1v5 | not run |
+| error_amp | Gm, input 0.55 V | 100 to 150 µS | 88.9 µS | slow_cold | not run |
+| error_amp | Gm -3 dB frequency | at least 40 MHz | 16.3 MHz | slow_hot_1v98 | 18.9 MHz |
+| error_amp | supply current | at most 10 µA | 12.74 µA | fast_cold_1v98 | 12.41 µA |
+| ptat_gen | ictat supply sensitivity | within ±1 %/V | 2.13 %/V | slow_cold | 1.32 %/V |
+| pass_dev | gate capacitance on vg | at most 0.52 pF | 0.635 pF | fast_cold_1v98 | 0.625 pF |
 
-- The amplifier's DC gain misses at every 125 °C crossing. At ff and 125 °C the output
+- The amplifier's DC gain misses at the 125 °C crossings. At ff and 125 °C the output
   pull-up MP2 has only about 0.25 V across it, and its output conductance takes the gain.
   Three resizing attempts, recorded in the design failures, did not restore 60 dB without
-  losing the supply rejection row or the 40 MHz roll-off, so these rows are listed as open
-  in signoff/pending. Gm is 87 to 94 µS at every crossing and at tt.
-- ptat_gen's ictat output moves by more than 1 %/V at every crossing but fast_rc_high. Its
-  effect on Vctat is under 0.4 mV/V, and ctat_gen's own line figure is at most 0.42 %/V.
-- The loop testbench (amplifier, pass device and Miller network with bench sources for the
-  rest) drops to 44.8° at slow_rc_low with no load. The whole circuit at the same crossing
-  keeps 51.0° in the stability testbench, and at least 49.2° at every crossing
-  (slow_hot_1v98). Its 2 mA gain margin is at least 12.4 dB.
-- Close to their limits but met: the ptat_dac overdrive (248.1 mV against 250 mV at
-  slow_rc_low) and the loop testbench's 2 mA gain margin (10.96 dB at slow_hot_1v98).
-
-The whole circuit works at every crossing. The untrimmed error stays within 5.19 %
-(fast_rc_high), and at slow_cold the trim ends hold 51.2° (dtrim 0 with ptrim 31) and
-63.5° (dtrim 31 with ptrim 0) with no load, so the switch tree keeps the loop stable at
-slow_cold at both trim ends.
+  losing the supply rejection row or the 40 MHz roll-off.
+- Gm and its roll-off fell with the detector's copies (about 9 µm² of gate on each of x1
+  and x2 in the block testbench, which carries estimated wire loads only). The whole
+  circuit keeps at least 62.6° and 17.9 dB at every crossing in the stability testbench,
+  and its own rows hold 57.7° and 18.8 dB over mismatch with the core extracted (README).
+- The amplifier's current includes about 3.4 µA for the detector.
+- ptat_gen's ictat output moves by more than 1 %/V at most crossings. Its effect on Vctat
+  is under 0.4 mV/V.
+- The 400/0.18 µm pass device, sized for 5 mA and for the amplifier's headroom at
+  fast_hot, loads vg with more than the first cut's planned fifth of its Miller
+  capacitor. The loop rows are met with it.
+- The loop testbench now meets its 45° at every crossing.
 
 ## Switch tree testbench
 
