@@ -197,7 +197,7 @@ C {lab_pin.sym} 620 610 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 640 0 0 {name=l116 sig_type=std_logic lab=oe}
 C {lab_pin.sym} 620 670 0 0 {name=l117 sig_type=std_logic lab=oe}
 C {lab_pin.sym} 620 640 0 0 {name=l118 sig_type=std_logic lab=vdd}
-T {W/L 7/4 lvt: 1.75 x the x2 copy. od falls once the x1 copy wins, about +1.5 % of vout above regulation} 820 560 0 0 0.2 0.2 {}
+T {W/L 7/4 lvt: 1.75 x the x2 copy. od falls once the x1 copy wins, about 2 % of vout above regulation} 820 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 640 0 0 {name=MOD W=7 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 610 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 640 0 0 {name=l120 sig_type=std_logic lab=oe}

@@ -282,7 +282,7 @@ capacitor is added outside, and the load may be anywhere from 0 to 5 mA. The
 specification's rows hold at 2 mA, and rows of our own hold the same figures at 5 mA.
 Load steps with edges faster than about 500 ns undershoot by more than 150 mV at 5 mA
 (doc/edges.md), and the return from 5 mA overshoots by at most 68 mV with 1 µs edges,
-whatever the load's history. A supply dip below regulation leaves the rail as high as the
+whatever the load's history (load_return_overshoot in the run under Results). A supply dip below regulation leaves the rail as high as the
 pass device allows. With no load the recovery peaks at most 1.26 V after dips of 100 µs
 or longer, but up to 1.40 V after a dip of 1 µs. At 5 mA it peaks at 1.26 V at tt and
 fast_hot and at 1.32 V at slow_cold (doc/dips.md). The trim pins

@@ -273,8 +273,9 @@ unless a note says the core was extracted.
   peaked at 1.266 V with no load and slow_cold at 1.291 V. ptat_gen alone, with its
   supply stepped from 1.0 to 1.5 V in 1 µs at slow_cold, went from 2.84 µA in the dip to
   3.88 µA and settled at 3.21 µA. A step from 1.5 to 1.98 V gave only 1.5 %. The NMOS
-  mirrors sit in triode at a 1.0 V supply, and their gate charge lifts start as they
-  leave it. A capacitor from vdd to pg (2 and 6 pF) moved the peak by at most 4 mV.
+  mirrors sit in triode at a 1.0 V supply, and we take their gate charge, released as
+  they leave it, to be what lifts start. No run isolated that cause. A capacitor from
+  vdd to pg (2 and 6 pF) moved the peak by at most 4 mV.
   In the same run 5 pF on start left 4 % and 20 pF none. In the whole circuit 10 pF
   brought the tt dip at 5 mA to 1.249 V, but the start-up took 28.8 µs at slow_cold
   (limit 30 µs). We kept 6 pF (a MOS capacitor) and shortened the injector stack to
