@@ -203,8 +203,8 @@ C {lab_pin.sym} 920 610 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 640 0 0 {name=l120 sig_type=std_logic lab=oe}
 C {lab_pin.sym} 920 670 0 0 {name=l121 sig_type=std_logic lab=od}
 C {lab_pin.sym} 920 640 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {W/L 4/0.5: pulls vg up while od is low, off at regulation} 1120 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=MOF W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 4/0.25: pulls vg up while od is low, off at regulation; 0.25 um for a lower threshold at a 1.2 V supply, still off at 125 C} 1120 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=MOF W=4 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l123 sig_type=std_logic lab=flim}
 C {lab_pin.sym} 1180 640 0 0 {name=l124 sig_type=std_logic lab=od}
 C {lab_pin.sym} 1220 670 0 0 {name=l125 sig_type=std_logic lab=vg}
@@ -233,3 +233,57 @@ C {lab_pin.sym} 2420 610 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 640 0 0 {name=l140 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 2420 670 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 640 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {W/L 0.5/4 lvt: MDA at half size and half current, so hb1 sits at arm's steady level and follows vdd down within a fraction of a us} 2620 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 640 0 0 {name=MH1 W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 610 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 640 0 0 {name=l144 sig_type=std_logic lab=hb1}
+C {lab_pin.sym} 2720 670 0 0 {name=l145 sig_type=std_logic lab=hb1}
+C {lab_pin.sym} 2720 640 0 0 {name=l146 sig_type=std_logic lab=vdd}
+T {W/L 0.42/16: half of MSA, 0.1 uA for MH1} 2920 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 640 0 0 {name=MHS W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 610 0 0 {name=l147 sig_type=std_logic lab=hb1}
+C {lab_pin.sym} 2980 640 0 0 {name=l148 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3020 670 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 640 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {W/L 1/4 lvt: a quarter of MHR, so the hold acts only with arm some 50 mV above hb1 and stays off at rest over mismatch} 3220 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 640 0 0 {name=MHP W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 610 0 0 {name=l151 sig_type=std_logic lab=hc1}
+C {lab_pin.sym} 3280 640 0 0 {name=l152 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 3320 670 0 0 {name=l153 sig_type=std_logic lab=hct}
+C {lab_pin.sym} 3320 640 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {W/L 4/4 lvt: reference side of the hold comparator} 3520 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 640 0 0 {name=MHR W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 610 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 640 0 0 {name=l156 sig_type=std_logic lab=hb1}
+C {lab_pin.sym} 3620 670 0 0 {name=l157 sig_type=std_logic lab=hct}
+C {lab_pin.sym} 3620 640 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {W/L 0.42/8: 0.2 uA tail, a copy of MD} 3820 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 640 0 0 {name=MHT W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 610 0 0 {name=l159 sig_type=std_logic lab=hct}
+C {lab_pin.sym} 3880 640 0 0 {name=l160 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3920 670 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3920 640 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {W/L 1/2 lvt: load diode of MHP} 4120 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 640 0 0 {name=MHL W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 610 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 640 0 0 {name=l164 sig_type=std_logic lab=hc1}
+C {lab_pin.sym} 4220 670 0 0 {name=l165 sig_type=std_logic lab=hc1}
+C {lab_pin.sym} 4220 640 0 0 {name=l166 sig_type=std_logic lab=vdd}
+T {W/L 1/2 lvt: copies MHP's current onto gf} 4420 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 640 0 0 {name=MHM W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4520 610 0 0 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4480 640 0 0 {name=l168 sig_type=std_logic lab=hc1}
+C {lab_pin.sym} 4520 670 0 0 {name=l169 sig_type=std_logic lab=gf}
+C {lab_pin.sym} 4520 640 0 0 {name=l170 sig_type=std_logic lab=vdd}
+T {W/L 0.42/16: 0.1 uA, so gf rises only once MHP carries more than half the tail} 4720 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 640 0 0 {name=MHG W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 610 0 0 {name=l171 sig_type=std_logic lab=gf}
+C {lab_pin.sym} 4780 640 0 0 {name=l172 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 4820 670 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 640 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {W/L 2/1: tens of uA, takes arm down with a falling vdd in well under 1 us, so the pull-up opens again when vdd returns after a short dip} 5020 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 640 0 0 {name=MHB W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 610 0 0 {name=l175 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 5080 640 0 0 {name=l176 sig_type=std_logic lab=gf}
+C {lab_pin.sym} 5120 670 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5120 640 0 0 {name=l178 sig_type=std_logic lab=vss}
