@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ptat_gen startup ctat_gen error_amp pass_dev miller_comp divider ptat_dac cout
+CELLS := ptat_gen startup ctat_gen error_amp pass_dev miller_comp divider ptat_dac cout line_comp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORE_CELLS := ptat_gen startup ctat_gen error_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

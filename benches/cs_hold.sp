@@ -7,6 +7,7 @@ nukta_rail cs_hold: return to ireturn after iload was held for 30 us, for long, 
 .param ireturn=0.1m
 .param tedge=1u
 .param history=0
+.param lcen=0
 
 * HISTORY OF THE HEAVY PHASE
 * history 0: the rail starts at no load and holds iload from 60 us.
@@ -28,8 +29,8 @@ nukta_rail cs_hold: return to ireturn after iload was held for 30 us, for long, 
 * SUPPLY AND PINS
 vsrc vsrc 0 pwl(0 {vstart} 1u {vdd} 35u {vdd} 36u {vdip} 56u {vdip} 57u {vdd})
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 * LOAD: heavy until 90 us, ireturn from 90 us + tedge
 iload vout 0 pwl(0 {ifirst} 20u {ifirst} 21u {ilight} 60u {ilight} {60u + tedge} {iheavy} 90u {iheavy} {90u + tedge} {ireturn})

@@ -6,6 +6,7 @@ nukta_rail dip: supply dip after regulation, recovered in 1 us, resistive load
 .param depth=1.0
 .param length=30u
 .param rload=1g
+.param lcen=0
 
 * DIP TIMING
 * length is the time spent at depth, between the 1 us fall and the 1 us recovery
@@ -17,8 +18,8 @@ nukta_rail dip: supply dip after regulation, recovered in 1 us, resistive load
 * SUPPLY AND PINS
 vsrc vsrc 0 pwl(0 0 1u {vdd} {tdip} {vdd} {tlow} {depth} {trec} {depth} {tback} {vdd})
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 * LOAD: a resistor, since a current source would pull vout below ground in the dip
 rload vout 0 {rload}

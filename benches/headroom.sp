@@ -5,12 +5,13 @@ nukta_rail headroom: vdd - vg at no load, mid-scale codes and every pair of trim
 
 .param dcode=16
 .param pcode=16
+.param lcen=0
 
 * SUPPLY AND PINS
 vsrc vsrc 0 dc {vdd}
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={dcode} pcode={pcode}
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={dcode} pcode={pcode} lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 .control
 set num_threads=1

@@ -3,13 +3,15 @@ nukta_rail iq: supply current at no load, settled
 .include netlist/nukta_rail.spice
 .include benches/lib/trim_pins.spice
 
+.param lcen=0
+
 * SUPPLY AND PINS
 * The trim pins have their own sources, so vsrc carries only the macro's current.
 vsrc vsrc 0 pwl(0 0 1u {vdd})
 vpins vpins 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 1
-xtrim vpins 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vpins 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 .control
 set num_threads=1

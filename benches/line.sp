@@ -4,13 +4,14 @@ nukta_rail line: iload (2 mA unless set), supply held at 1.5 V, at the corner's 
 .include benches/lib/trim_pins.spice
 
 .param iload=2m
+.param lcen=0
 
 * SUPPLY AND PINS
 * The supply moves slowly between plateaus so that each is a settled DC point.
 vsrc vsrc 0 pwl(0 0 1u 1.5 60u 1.5 70u {vdd} 120u {vdd} 130u 1.98)
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 * LOAD: iload once the rail is up
 iload vout 0 pwl(0 0 20u 0 21u {iload})

@@ -5,14 +5,15 @@ nukta_rail load_reg: output from no load to iload and to iload_high, DC (5 and 1
 
 .param iload=5m
 .param iload_high=10m
+.param lcen=0
 .csparam load_point={iload}
 .csparam load_high={iload_high}
 
 * SUPPLY AND PINS
 vsrc vsrc 0 dc {vdd}
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 iload vout 0 dc 0
 
 .control

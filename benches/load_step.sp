@@ -5,12 +5,13 @@ nukta_rail load_step: 0.1 mA to iload and back, edges of tedge (2 mA and 1 us un
 
 .param iload=2m
 .param tedge=1u
+.param lcen=0
 
 * SUPPLY AND PINS
 vsrc vsrc 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 * LOAD: 0.1 mA once up, iload from 60 us, 0.1 mA again from 90 us
 iload vout 0 pwl(0 0 20u 0 21u 0.1m 60u 0.1m {60u + tedge} {iload} 90u {iload} {90u + tedge} 0.1m)

@@ -4,12 +4,13 @@ nukta_rail main: power-up on a 1 us ramp, mid-scale codes, 0 then 2 mA
 .include benches/lib/trim_pins.spice
 
 .param ramp=1u
+.param lcen=0
 
 * SUPPLY AND PINS
 vsrc vsrc 0 pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 * The core is simulated extracted, as one flat cell, so the amplifier's tail is the
 * net labelled xamp_tail in its top cell.

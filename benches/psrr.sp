@@ -4,13 +4,14 @@ nukta_rail psrr: supply rejection under load (2 mA unless the row sets iload)
 .include benches/lib/trim_pins.spice
 
 .param iload=2m
+.param lcen=0
 
 * SUPPLY AND PINS
 * The trim pins follow the same supply, ripple included.
 vsrc vsrc 0 dc {vdd} ac 1
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 iload vout 0 dc {iload}
 
 .control

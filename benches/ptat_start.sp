@@ -5,15 +5,16 @@ nukta_rail ptat_start: PTAT generator and start-up branch inside the macro on a 
 
 .param ramp=1u
 .param rload=1g
+.param lcen=0
 
 * SUPPLY AND PINS
 vsrc vsrc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
 
 * The macro with ammeters on the start-up branch's supply pin and on the PTAT
 * current that the core hands to the DAC.
-xdut vdd vdd_start 0 vout fb_sense fb_sense idac idac_dac
+xdut vdd vdd_start 0 vout fb_sense fb_sense idac idac_dac lc
 + d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail_open
 vbranch vdd vdd_start 0
 vidac idac idac_dac 0

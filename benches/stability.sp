@@ -7,12 +7,13 @@ nukta_rail stability: loop gain by Tian's injection between the tap and the ampl
 .param probe=0
 .param dcode=16
 .param pcode=16
+.param lcen=0
 
 * SUPPLY AND PINS
 vsrc vsrc 0 dc {vdd}
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={dcode} pcode={pcode}
-xdut vdd vdd 0 vout fb_sense fb_amp idac idac d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail_open
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={dcode} pcode={pcode} lcen={lcen}
+xdut vdd vdd 0 vout fb_sense fb_amp idac idac lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail_open
 iload vout 0 dc {iload}
 
 * PROBE: fb_sense drives, the amplifier input loads

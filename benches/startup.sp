@@ -6,12 +6,13 @@ nukta_rail startup: supply ramp from 0 V, no load then rload (600 Ohm, 2 mA, unl
 .param ramp=1u
 .param rload=600
 .param loaded=0
+.param lcen=0
 
 * SUPPLY AND PINS
 vsrc vsrc 0 pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode=16 pcode=16 lcen={lcen}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 
 * LOAD: a resistor, since a current source would pull vout below ground at power-up
 rload vout 0 {loaded ? rload : 1g}

@@ -28,6 +28,7 @@ BLOCKS = {
     "xdiv": "divider",
     "xdac": "ptat_dac",
     "xcout": "cout",
+    "xlc": "line_comp",
 }
 
 # The extracted core is one flat cell whose devices are renumbered, so its noise

@@ -23,7 +23,7 @@ SWITCH = re.compile(r"\bmc_mm_switch\b", re.IGNORECASE)
 QUIET = "_quiet"
 
 CELLS = ["ptat_gen", "startup", "ctat_gen", "error_amp", "pass_dev", "miller_comp",
-         "divider", "ptat_dac", "cout"]
+         "divider", "ptat_dac", "cout", "line_comp"]
 CORE_CELLS = CELLS[:4]
 EVERY = "*"
 

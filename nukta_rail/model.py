@@ -31,6 +31,8 @@ class CoreSweep:
 
     sink_on and sink_off are the DAC leg currents with every bit on and off, at
     force_low. sink_high is the total at code 31 with the DAC output at force_high.
+    comp is the current line_comp sources into fb_force at force_low, in the mode of
+    the run (its off current with lcen low).
     """
     supply: float
     temperature: np.ndarray
@@ -41,6 +43,7 @@ class CoreSweep:
     sink_high: np.ndarray
     force_low: float
     force_high: float
+    comp: np.ndarray
 
 
 @dataclass
@@ -73,6 +76,7 @@ class SupplyParameters:
     sink_off: tuple
     sink_slope: np.ndarray   # 1/V, relative change of Isink per volt on fb_force
     force_ref: float         # V, fb_force at which the leg currents hold
+    comp: np.ndarray         # A, line_comp's current into fb_force
     vg_ref: np.ndarray       # V, gate voltage of pass_dev at i_ref
     vg_log_slope: np.ndarray  # V per unit of ln(pass current)
     i_ref: float
@@ -132,10 +136,13 @@ def fit_core(sweep):
     on = _array(sweep.sink_on, "legs on", n)
     off = _array(sweep.sink_off, "legs off", n)
     high = _array(sweep.sink_high, "code 31 at the high force voltage", n)
+    comp = _array(sweep.comp, "compensation current", n)
     if on.shape != (5, n) or off.shape != (5, n):
         raise ModelError("DAC legs need five rows")
     if np.any(fixed <= 0) or np.any(on <= 0):
         raise ModelError("DAC leg currents must be positive sinks")
+    if np.any(comp < -1e-9):
+        raise ModelError("line_comp must source current into fb_force")
     if not sweep.force_high > sweep.force_low:
         raise ModelError("force_high must lie above force_low")
     scale = float(np.mean(fixed))
@@ -149,6 +156,7 @@ def fit_core(sweep):
         sink_off=tuple(polyfit(t, leg, DEGREE, f"leg {bit} off", scale) for bit, leg in enumerate(off)),
         sink_slope=polyfit(t, slope, DEGREE, "DAC output conductance", 1.0),
         force_ref=float(sweep.force_low),
+        comp=polyfit(t, comp, DEGREE, "compensation current", scale),
     )
 
 
@@ -267,7 +275,8 @@ class Model:
         legs = np.polyval(s.sink_fixed, x)
         for bit, on in enumerate(_bits(ptrim)):
             legs += np.polyval(s.sink_on[bit] if on else s.sink_off[bit], x)
-        return legs * (1 + np.polyval(s.sink_slope, x) * (force - s.force_ref))
+        legs = legs * (1 + np.polyval(s.sink_slope, x) * (force - s.force_ref))
+        return legs - np.polyval(s.comp, x)
 
     @staticmethod
     def _vfb(s, temperature, ipass):
@@ -324,7 +333,8 @@ class Model:
         """Gain from each block's output to vout: voltage at the amplifier input, or current into fb_force."""
         r1, r2 = self.r1(temperature), self.r2(temperature)
         voltage = (1 + r2 / r1) / self.k(temperature, dtrim)
-        return {"ctat_gen": voltage, "error_amp": voltage, "divider": voltage, "ptat_dac": r2}
+        return {"ctat_gen": voltage, "error_amp": voltage, "divider": voltage, "ptat_dac": r2,
+                "line_comp": r2}
 
 
 def output_noise(gains, sources):

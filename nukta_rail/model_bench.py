@@ -31,7 +31,8 @@ NOISE_SINK = 26e-6         # A
 
 # The core is run without the loop: the amplifier input is driven through the
 # divider's resistance, vg is loaded by pass_dev and miller_comp with the drain held,
-# and idac feeds ptat_dac with its output held. The DAC bits have their own sources,
+# and idac feeds ptat_dac with its output held. line_comp sources into its own held
+# node, so that its current is not mixed with the DAC's legs. The DAC bits have their own sources,
 # so that a code change needs no reset.
 CORE_DECK = """\
 nukta_rail model: reference core with its loads
@@ -49,6 +50,11 @@ vout vout 0 dc {vout}
 xdac vdd 0 idac force p4 p3 p2 p1 p0 ptat_dac
 vforce force 0 dc {force}
 hsense isense 0 vforce 1
+xlc vdd 0 lcen comp line_comp
+vlcen lcsrc 0 dc {lcen}
+rlcen lcsrc lcen 1k
+vcomp comp 0 dc {force}
+hcomp icomp 0 vcomp 1
 {bits}
 {save}
 .end
@@ -92,13 +98,14 @@ def set_bits(session, prefix, code, supply):
                           for bit in range(5)))
 
 
-def write_core_deck(folder, header, netlist, supply, noise=False):
+def write_core_deck(folder, header, netlist, supply, noise=False, mode=0):
     """Core deck; the noise deck keeps the default solver and saves every vector."""
     trim_bench.check_netlist(Path(netlist).read_text())
     deck = Path(folder) / f"core_{'noise_' if noise else ''}{supply:.2f}.sp"
-    save = ".save v(xcore.vctat) v(vg) i(vout) i(vforce) " + " ".join(probe(d) for d in DAC_DEVICES)
+    save = ".save v(xcore.vctat) v(vg) i(vout) i(vforce) i(vcomp) " + " ".join(probe(d) for d in DAC_DEVICES)
     deck.write_text(CORE_DECK.format(
         header=header, netlist=netlist, supply=supply, fb=0.8, fb_ohms=FB_SOURCE_OHMS,
+        lcen=supply * trim_bench.check_mode(mode),
         vout=VOUT_HOLD, force=FORCE[0], bits=bit_sources("p", "p", 31, supply),
         solver="" if noise else "klu ", save="" if noise else save))
     return deck
@@ -131,7 +138,7 @@ def temperature_sweep(session, folder, name, vectors):
 # CORE
 
 def core_sweep(session, folder, supply):
-    vectors = ["v(xcore.vctat)", "i(vforce)"] + [probe(d) for d in DAC_DEVICES]
+    vectors = ["v(xcore.vctat)", "i(vforce)"] + [probe(d) for d in DAC_DEVICES] + ["i(vcomp)"]
     tag = f"{supply:.2f}"
 
     # every bit on, then off, at the low force voltage
@@ -147,13 +154,13 @@ def core_sweep(session, folder, supply):
 
     # The legs must add up to the current drawn from fb_force, or a probe name is wrong.
     for columns, what in ((on, "on"), (off, "off")):
-        legs = np.sum(columns[2:], axis=0)
+        legs = np.sum(columns[2:-1], axis=0)
         if not np.allclose(legs, -columns[1], rtol=1e-3, atol=1e-9):
             raise MeasurementError(f"DAC legs ({what}) do not add up to the sunk current")
     return model.CoreSweep(
         supply=supply, temperature=temperature, vctat=on[0],
-        sink_fixed=on[2], sink_on=np.array(on[3:]), sink_off=np.array(off[3:]),
-        sink_high=-high[1], force_low=FORCE[0], force_high=FORCE[1])
+        sink_fixed=on[2], sink_on=np.array(on[3:-1]), sink_off=np.array(off[3:-1]),
+        sink_high=-high[1], force_low=FORCE[0], force_high=FORCE[1], comp=on[-1])
 
 
 def input_point(session, folder, fb):
@@ -203,8 +210,8 @@ def amp_point(session, folder, supply, temperature, centre):
     return model.AmpPoint(float(temperature), fb, vg, ipass), reference
 
 
-def core_runs(folder, header, netlist, supply):
-    session = Session(write_core_deck(folder, header, netlist, supply))
+def core_runs(folder, header, netlist, supply, mode=0):
+    session = Session(write_core_deck(folder, header, netlist, supply, mode=mode))
     try:
         sweep = core_sweep(session, folder, supply)
         points = []
@@ -239,7 +246,8 @@ def divider_run(folder, header, netlist, supply):
 
 # NOISE
 
-NOISE_BAND = "dec 10 0.1 10k"
+# The specification's band, 0.1 to 10 kHz, read as the noise testbench reads it
+NOISE_BAND = "dec 20 100 10k"
 
 
 def read_totals(path, names):
@@ -265,9 +273,9 @@ def read_totals(path, names):
     return [found[name] for name in names]
 
 
-def noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim):
-    """Block noise, 0.1 Hz to 10 kHz, at the corner's temperature with the amplifier input at vfb."""
-    session = Session(write_core_deck(folder, header, netlist, supply, noise=True))
+def noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim, mode=0):
+    """Block noise, 100 Hz to 10 kHz, at the corner's temperature with the amplifier input at vfb."""
+    session = Session(write_core_deck(folder, header, netlist, supply, noise=True, mode=mode))
     try:
         set_bits(session, "p", ptrim, supply)
         vg, ipass = input_point(session, folder, vfb)
@@ -275,6 +283,7 @@ def noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim):
             raise MeasurementError(f"noise run: pass current {ipass:.3g} A, the amplifier is saturated")
         session.run(f"noise v(xcore.vctat) vsrc {NOISE_BAND}\nprint onoise_total > noise_ctat.txt\n"
                     f"noise v(isense) vsrc {NOISE_BAND}\nprint onoise_total > noise_dac.txt\n"
+                    f"noise v(icomp) vsrc {NOISE_BAND}\nprint onoise_total > noise_comp.txt\n"
                     f"noise v(vg) vin {NOISE_BAND}\nprint inoise_total > noise_amp.txt")
     finally:
         session.close()
@@ -285,6 +294,7 @@ def noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim):
         session.close()
     (ctat,) = read_totals(folder / "noise_ctat.txt", ["onoise_total"])
     (dac,) = read_totals(folder / "noise_dac.txt", ["onoise_total"])
+    (comp,) = read_totals(folder / "noise_comp.txt", ["onoise_total"])
     (amp,) = read_totals(folder / "noise_amp.txt", ["inoise_total"])
     (divider,) = read_totals(folder / "noise_divider.txt", ["onoise_total"])
 
@@ -292,13 +302,13 @@ def noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim):
     if amp < ctat:
         raise MeasurementError("amplifier input noise below the Vctat noise it contains")
     return {"ctat_gen": ctat, "ptat_dac": dac, "error_amp": math.sqrt(amp ** 2 - ctat ** 2),
-            "divider": divider}
+            "divider": divider, "line_comp": comp}
 
 
 # WHOLE CIRCUIT
 
-def whole_circuit(folder, header, netlist, root, supply, dtrim, ptrim):
-    setup = (header, netlist, root)
+def whole_circuit(folder, header, netlist, root, supply, dtrim, ptrim, mode=0):
+    setup = (header, netlist, root, mode)
     solved = trim_bench.solve(folder, setup, "whole_start", dtrim, ptrim)
     session = Session(trim_bench.write_deck(folder, *setup, name="whole", codes=(dtrim, ptrim),
                                             nodeset=folder / "whole_start_nodeset.spice"))
@@ -324,30 +334,31 @@ def largest_deviation(modelled, simulated):
     return float(np.max(np.abs(modelled - simulated)))
 
 
-def run(folder, header, netlist, root, supply):
+def run(folder, header, netlist, root, supply, mode=0):
     started = time.monotonic()
     supplies = sorted({model.READ_SUPPLY, supply})
-    runs = [core_runs(folder, header, netlist, s) for s in supplies]
+    runs = [core_runs(folder, header, netlist, s, mode) for s in supplies]
     divider = divider_run(folder, header, netlist, supply)
     parameters = model.fit([r[0] for r in runs], [r[1] for r in runs], divider)
     part = model.Model(parameters)
     blocks_s = time.monotonic() - started
 
     dtrim, ptrim = trim.trim(DESIGN, part.read)
-    temperature, simulated = whole_circuit(folder, header, netlist, root, supply, dtrim, ptrim)
+    temperature, simulated = whole_circuit(folder, header, netlist, root, supply, dtrim, ptrim, mode)
     modelled = np.array([part.vout(t, supply, dtrim, ptrim) for t in temperature])
     deviation = largest_deviation(modelled, simulated)
     model_error, model_tc = model.box(modelled)
     error, tc = model.box(simulated)
     temperature_corner = float(os.environ.get("SIGNOFF_TEMP", "27"))
     vfb, _, _ = part.operating_point(temperature_corner, supply, dtrim, ptrim)
-    sources = noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim)
+    sources = noise_runs(folder, header, netlist, supply, vfb, dtrim, ptrim, mode)
     gains = part.noise_gains(temperature_corner, dtrim)
     noise = model.output_noise(gains, sources)
 
     np.savetxt(folder / "comparison.txt", np.column_stack([temperature, modelled, simulated]),
                header="temperature_c vout_model_v vout_transistors_v")
 
+    print(f"lcen = {mode}")
     print(f"dtrim = {dtrim}")
     print(f"ptrim = {ptrim}")
     print(f"max_dev_mv = {deviation * 1e3:.4f}")
@@ -372,7 +383,8 @@ def main():
               file=sys.stderr)
         return 2
     try:
-        run(Path(folder), header, netlist, Path.cwd(), float(supply))
+        run(Path(folder), header, netlist, Path.cwd(), float(supply),
+            trim_bench.check_mode(os.environ.get("SIGNOFF_LCEN", "0")))
     except (MeasurementError, ModelError, trim.TrimError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

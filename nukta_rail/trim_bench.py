@@ -39,11 +39,12 @@ nukta_rail trim
 .param vsup={supply}
 .param dcode={dtrim}
 .param pcode={ptrim}
+.param lcen={mode}
 .option klu reltol=1e-4
 vsrc vsrc 0 dc {{vsup}}
 rsup vsrc vdd 1
-xtrim vsrc 0 d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={{dcode}} pcode={{pcode}}
-xdut vdd 0 vout d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
+xtrim vsrc 0 lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 trim_pins dcode={{dcode}} pcode={{pcode}} lcen={{lcen}}
+xdut vdd 0 vout lc d4 d3 d2 d1 d0 p4 p3 p2 p1 p0 nukta_rail
 .save v(vout)
 .end
 """
@@ -60,13 +61,24 @@ def check_netlist(text):
         raise MeasurementError(f"the netlist defines ref_core {count} times, expected once")
 
 
-def write_deck(folder, header, netlist, root, name="trim", codes=(16, 16), nodeset=None):
+def check_mode(text):
+    """lcen as the sign-off passes it: 0 for the mode without the branch, 1 with it."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"lcen must be 0 or 1, not {text!r}")
+    if value not in (0.0, 1.0):
+        raise MeasurementError(f"lcen must be 0 or 1, not {text!r}")
+    return int(value)
+
+
+def write_deck(folder, header, netlist, root, mode=0, name="trim", codes=(16, 16), nodeset=None):
     check_netlist(Path(netlist).read_text())
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=root,
                                 nodeset=f".include {nodeset}" if nodeset else "",
                                 supply=READ_SUPPLY, dtrim=trim.check_code(codes[0]),
-                                ptrim=trim.check_code(codes[1])))
+                                ptrim=trim.check_code(codes[1]), mode=check_mode(mode)))
     return deck
 
 
@@ -200,8 +212,8 @@ def same_part(vout, solved, what):
                                "so the ngspice processes do not see the same part")
 
 
-def run(folder, header, netlist, root):
-    setup = (header, netlist, root)
+def run(folder, header, netlist, root, mode=0):
+    setup = (header, netlist, root, mode)
     mid = trim.MID_CODE
 
     # readings, fresh reading and untrimmed sweeps, started from the mid-scale point
@@ -246,7 +258,7 @@ def main():
         print("trim bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
-        run(Path(folder), header, netlist, Path.cwd())
+        run(Path(folder), header, netlist, Path.cwd(), check_mode(os.environ.get("SIGNOFF_LCEN", "0")))
     except (MeasurementError, trim.TrimError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

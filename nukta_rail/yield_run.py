@@ -123,17 +123,17 @@ def sample_header(header_text, seed):
     return text
 
 
-def block_parameters(folder, header, netlist):
+def block_parameters(folder, header, netlist, mode=0):
     folder.mkdir(parents=True, exist_ok=True)
-    runs = [model_bench.core_runs(folder, header, netlist, supply) for supply in SUPPLIES]
+    runs = [model_bench.core_runs(folder, header, netlist, supply, mode) for supply in SUPPLIES]
     divider = model_bench.divider_run(folder, header, netlist, 1.8)
     return model.fit([r[0] for r in runs], [r[1] for r in runs], divider)
 
 
 def _sample(job):
-    run, seed, out = job
+    run, seed, out, mode = job
     run = run.resolve()
-    folder = (out / f"{run.name}_seed_{seed}").resolve()
+    folder = (out / f"{run.name}_lcen_{mode}_seed_{seed}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     # ngspice reads the kit's settings from .spiceinit in its working folder
@@ -146,7 +146,7 @@ def _sample(job):
         header.write_text((run / "header.spice").read_text())
     else:
         header.write_text(sample_header((run / "header.spice").read_text(), seed))
-    return block_parameters(folder, str(header), str(run / "cells.spice"))
+    return block_parameters(folder, str(header), str(run / "cells.spice"), mode)
 
 
 def corner_name(run):
@@ -186,23 +186,28 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=Path("build/yield"))
     parser.add_argument("--out", type=Path, default=Path("doc/data/yield.csv"))
     parser.add_argument("--report", type=Path, default=Path("doc/yield.md"))
+    parser.add_argument("--modes", type=int, nargs="+", choices=(0, 1), default=[0, 1],
+                        help="lcen levels; each part is trimmed in the mode it runs in")
     args = parser.parse_args(argv)
 
-    rows = []
     for run in args.runs:
         if not (run / "header.spice").is_file() or not (run / "cells.spice").is_file():
             raise MeasurementError(f"{run}: no header.spice and cells.spice of a model run")
-        corner = corner_name(run)
-        seeds = [None] + [SAMPLE_SEED_BASE + s for s in range(1, args.samples + 1)]
-        with ProcessPoolExecutor(args.jobs) as pool:
-            fitted = list(pool.map(_sample, [(run, seed, args.work) for seed in seeds]))
-        nominal, samples = fitted[0], fitted[1:]
-        vectors = draw(flatten(nominal), [flatten(p) for p in samples], args.parts,
-                       np.random.default_rng(SEED))
-        with ProcessPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(_part, [(nominal, v) for v in vectors], chunksize=200))
-        rows.append((corner, summary(results)))
-        print(f"{corner}: {rows[-1][1]['inside']}, worst {rows[-1][1]['worst']:.3f} %", flush=True)
+    rows = []
+    for mode in args.modes:
+        for run in args.runs:
+            corner = corner_name(run)
+            seeds = [None] + [SAMPLE_SEED_BASE + s for s in range(1, args.samples + 1)]
+            with ProcessPoolExecutor(args.jobs) as pool:
+                fitted = list(pool.map(_sample, [(run, seed, args.work, mode) for seed in seeds]))
+            nominal, samples = fitted[0], fitted[1:]
+            vectors = draw(flatten(nominal), [flatten(p) for p in samples], args.parts,
+                           np.random.default_rng(SEED))
+            with ProcessPoolExecutor(args.jobs) as pool:
+                results = list(pool.map(_part, [(nominal, v) for v in vectors], chunksize=200))
+            rows.append((mode, corner, summary(results)))
+            print(f"lcen {mode}, {corner}: {rows[-1][2]['inside']}, worst {rows[-1][2]['worst']:.3f} %",
+                  flush=True)
 
     command = write(args.out, rows, args)
     report(args.report, rows, command, args)
@@ -212,15 +217,16 @@ def main(argv=None):
 def write(path, rows, args):
     path.parent.mkdir(parents=True, exist_ok=True)
     command = "python3 -m nukta_rail.yield_run " + " ".join(
-        [str(r) for r in args.runs] + [f"--samples {args.samples}", f"--parts {args.parts}"])
+        [str(r) for r in args.runs] + [f"--samples {args.samples}", f"--parts {args.parts}",
+                                       "--modes " + " ".join(map(str, args.modes))])
     lines = [f"# made by {command}",
              f"# on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
              "# model parts trimmed by nukta_rail.trim, error over -40 to 125 C in 5 C steps at 1.5, 1.8 and 1.98 V, no load",
-             "corner,parts,failed,inside_2pct,inside_1pct,worst_pct,median_pct,p99_pct,"
+             "lcen,corner,parts,failed,inside_2pct,inside_1pct,worst_pct,median_pct,p99_pct,"
              "dtrim_histogram,ptrim_histogram,error_histogram_-3_to_3_by_0.25"]
-    for corner, s in rows:
+    for mode, corner, s in rows:
         lines.append(",".join([
-            corner, str(s["parts"]), str(s["failed"]), f"{s['inside'][2.0]:.4f}", f"{s['inside'][1.0]:.4f}",
+            str(mode), corner, str(s["parts"]), str(s["failed"]), f"{s['inside'][2.0]:.4f}", f"{s['inside'][1.0]:.4f}",
             f"{s['worst']:.4f}", f"{s['p50']:.4f}", f"{s['p99']:.4f}",
             " ".join(map(str, s["dtrim"])), " ".join(map(str, s["ptrim"])),
             " ".join(map(str, s["histogram"]))]))
@@ -242,18 +248,19 @@ def report(path, rows, command, args):
              "blocks that the samples show. Every part is trimmed by nukta_rail.trim and its "
              "error is the largest |Vout - 1.2 V| from -40 to 125 C in 5 C steps at the three "
              "supplies with no load. With only a few samples a corner, the spread itself is "
-             "uncertain by roughly 1/sqrt(2N), about 30 % at N = 6.", "",
-             "| corner | parts | not trimmed | inside ±2 % | inside ±1 % | median | 99th percentile | worst |",
-             "|---|---|---|---|---|---|---|---|"]
-    for corner, s in rows:
-        lines.append(f"| {corner} | {s['parts']} | {s['failed']} | {s['inside'][2.0] * 100:.2f} % | "
+             "uncertain by roughly 1/sqrt(2N), about 30 % at N = 6. Parts with lcen high "
+             "have their block runs, their trim and their sweep with the compensation branch on.", "",
+             "| lcen | corner | parts | not trimmed | inside ±2 % | inside ±1 % | median | 99th percentile | worst |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for mode, corner, s in rows:
+        lines.append(f"| {'high' if mode else 'low'} | {corner} | {s['parts']} | {s['failed']} | {s['inside'][2.0] * 100:.2f} % | "
                      f"{s['inside'][1.0] * 100:.2f} % | {s['p50']:.3f} % | {s['p99']:.3f} % | "
                      f"{s['worst']:.3f} % |")
-    lines += ["", "Codes chosen (code: parts), by corner:", ""]
-    for corner, s in rows:
+    lines += ["", "Codes chosen (code: parts), by mode and corner:", ""]
+    for mode, corner, s in rows:
         for name in ("dtrim", "ptrim"):
             used = ", ".join(f"{code}: {count}" for code, count in enumerate(s[name]) if count)
-            lines.append(f"- {corner} {name}: {used}")
+            lines.append(f"- lcen {'high' if mode else 'low'}, {corner} {name}: {used}")
     lines += ["", "The signed error histograms (bins of 0.25 % from -3 to 3 %) are in doc/data/yield.csv."]
     path.write_text("\n".join(lines) + "\n")
 

@@ -159,6 +159,21 @@ def test_noise_groups_devices_by_block(tmp_path, capsys):
     assert "vn_uvrms = 50" in out
 
 
+def test_noise_of_the_compensation_branch_has_its_own_block(tmp_path, capsys):
+    (tmp_path / "noise_totals.txt").write_text(
+        "onoise_total = 5.0e-05\n"
+        "onoise_total.m.xdut.xloop.xlc.xmpo.msky130_fd_pr__pfet_01v8 = 3.0e-06\n"
+        "onoise_total_r.xdut.xloop.xlc.xr4_0.rbody = 4.0e-06\n"
+        "onoise_total_r.xdut.xloop.xlc.xr4_0.rbody_thermal = 4.0e-06\n"
+        "onoise_total_r.xdut.xloop.xdiv.xr2.rbody = 1.0e-05\n"
+        "onoise_total_r.xdut.xloop.xdiv.xr2.rbody_thermal = 1.0e-05\n")
+    benchpost.noise(tmp_path)
+    out = capsys.readouterr().out
+    assert "noise_line_comp_uvrms = 5" in out
+    assert "noise_divider_uvrms = 10" in out
+    assert "noise_testbench_uvrms" not in out
+
+
 def test_noise_of_the_extracted_core_goes_to_ref_core(tmp_path, capsys):
     (tmp_path / "noise_totals.txt").write_text(
         "onoise_total = 5.0e-05\n"

@@ -29,7 +29,7 @@ def typed_model():
         sink_on=tuple(constant(2 ** bit * unit) for bit in range(5)),
         sink_off=tuple(constant(0.0) for _ in range(5)), sink_slope=constant(0.0), force_ref=0.5,
         vg_ref=constant(1.2), vg_log_slope=constant(-0.05), i_ref=35e-6,
-        offset=constant(case["offset"]), inverse_gain=constant(0.0))
+        offset=constant(case["offset"]), inverse_gain=constant(0.0), comp=constant(0.0))
         for level, vctat in zip(case["supplies"], case["vctat"]))
     k = [case["k16"]] * 32
     parameters = model.Parameters(
@@ -84,14 +84,15 @@ def test_trim_runs_on_the_model():
 TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
 
 
-def synthetic_core(supply, vctat_27=0.40):
+def synthetic_core(supply, vctat_27=0.40, comp=1e-12):
     x = TEMPERATURES - 27
     unit = 26e-6 / 77 * (TEMPERATURES + 273.15) / 300.15
     on = np.array([2 ** bit * unit for bit in range(5)])
     return model.CoreSweep(
         supply=supply, temperature=TEMPERATURES, vctat=vctat_27 - 1e-3 * x,
         sink_fixed=61 * unit, sink_on=on, sink_off=np.zeros_like(on) + 1e-12,
-        sink_high=92 * unit * (1 + 0.02 * 0.15), force_low=0.45, force_high=0.60)
+        sink_high=92 * unit * (1 + 0.02 * 0.15), force_low=0.45, force_high=0.60,
+        comp=comp + 0 * x)
 
 
 def synthetic_amp(vctat_27=0.40, offset=1.5e-3, gain=500.0, log_slope=-0.05):
@@ -222,6 +223,26 @@ def test_bumpy_sweep_fails_the_fit():
         model.fit([core], [synthetic_amp()], synthetic_divider())
 
 
+def test_compensation_current_lowers_the_output_through_r2():
+    plain = model.Model(synthetic_parameters())
+    sweeps = [synthetic_core(1.5, comp=0.10e-6), synthetic_core(1.98, comp=0.18e-6)]
+    compensated = model.Model(model.fit(sweeps, [synthetic_amp(), synthetic_amp()], synthetic_divider()))
+    flat = model.Model(model.fit([synthetic_core(1.5), synthetic_core(1.98)], [synthetic_amp(), synthetic_amp()],
+                                 synthetic_divider()))
+    # 0.16 uA/V against R2 of 20 kOhm: 3.2 mV/V lower slope, and 2.6 mV lower at 1.8 V
+    slope = ((compensated.vout(27.0, 1.98, 16, 16) - compensated.vout(27.0, 1.5, 16, 16))
+             - (flat.vout(27.0, 1.98, 16, 16) - flat.vout(27.0, 1.5, 16, 16))) / 0.48
+    assert slope == pytest.approx(-20e3 * 0.08e-6 / 0.48, rel=0.02)
+    drop = compensated.vout(27.0, 1.8, 16, 16) - flat.vout(27.0, 1.8, 16, 16)
+    assert drop == pytest.approx(-20e3 * (0.10e-6 + 0.08e-6 * 0.3 / 0.48), rel=0.02)
+    assert plain.vout(27.0, 1.8, 16, 16) == pytest.approx(flat.vout(27.0, 1.8, 16, 16), abs=1e-6)
+
+
+def test_compensation_current_of_the_wrong_sign_fails():
+    with pytest.raises(ModelError):
+        model.fit([synthetic_core(1.8, comp=-0.1e-6)], [synthetic_amp()], synthetic_divider())
+
+
 def test_two_runs_at_one_supply_fail():
     with pytest.raises(ModelError):
         model.fit([synthetic_core(1.8), synthetic_core(1.8)], [synthetic_amp(), synthetic_amp()],
@@ -242,6 +263,7 @@ def test_noise_gains_follow_the_divider():
     gains = part.noise_gains(27.0, 16)
     assert gains["ctat_gen"] == pytest.approx((4 / 3) / 0.8)
     assert gains["ptat_dac"] == pytest.approx(20e3)
+    assert gains["line_comp"] == pytest.approx(20e3)
 
 
 def test_noise_missing_or_garbled_source_fails():

@@ -25,6 +25,27 @@ def test_deck_takes_the_core_from_the_given_netlist(tmp_path):
     assert ".save v(vout)" in text
 
 
+def test_deck_runs_in_the_given_mode(tmp_path):
+    netlist = write_netlist(tmp_path, LEAF + CORE)
+    low = trim_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, "/project", name="low").read_text()
+    high = trim_bench.write_deck(tmp_path, tmp_path / "header.spice", netlist, "/project", "1",
+                                 name="high").read_text()
+    assert ".param lcen=0\n" in low
+    assert ".param lcen=1\n" in high
+    assert "lcen={lcen}" in high
+
+
+@pytest.mark.parametrize("text, mode", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_mode_from_the_signoff_parameter(text, mode):
+    assert trim_bench.check_mode(text) == mode
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "", "high", None])
+def test_garbled_mode_fails(text):
+    with pytest.raises(MeasurementError):
+        trim_bench.check_mode(text)
+
+
 def test_netlist_without_the_core_fails(tmp_path):
     netlist = write_netlist(tmp_path, LEAF)
     with pytest.raises(MeasurementError):

@@ -1,7 +1,9 @@
-* Static trim pins: each bit follows the supply source and reaches the pin
+* Static trim and mode pins: each bit follows the supply source and reaches the pin
 * through 1 kOhm, as a CMOS driver in the always-on domain would.
-.subckt trim_pins vsup vss dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
-+ ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 params: dcode=16 pcode=16
+.subckt trim_pins vsup vss lc dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
++ ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 params: dcode=16 pcode=16 lcen=0
+el nl vss vsup vss {lcen}
+rl nl lc 1k
 ed4 nd4 vss vsup vss {floor(dcode/16) - 2*floor(dcode/32)}
 ed3 nd3 vss vsup vss {floor(dcode/8) - 2*floor(dcode/16)}
 ed2 nd2 vss vsup vss {floor(dcode/4) - 2*floor(dcode/8)}
