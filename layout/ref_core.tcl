@@ -363,7 +363,8 @@ proc bank_res {name width length count} {
 # The resistor bank stands on the left, with CH over it, then the spines. The error
 # amplifier keeps its own spines between its PMOS and the input pair. XCU fills the free
 # end of the PTAT row and MCA that of the start-up band, both tied to the amplifier by
-# the right edge.
+# the right edge. The hold on arm fills the free end of the NMOS row in two tiers, with
+# tracks of its own between them.
 #
 # Track and spine order keeps the PTAT loop's two gate nets apart and each beside nets that
 # move with its own rail at 100 kHz: pg (PMOS gates, follows vdd) between sr, vcp, d2 and
@@ -523,7 +524,7 @@ proc ptat_gen {} {
 # ERROR_AMP
 
 proc error_amp {} {
-    global cursor row_y row_high pmos_end spine_x gap arm_x
+    global cursor row_y row_high pmos_end spine_x gap arm_x flim_at
 
     # MDA and MOA widen the PMOS row above, and the spines with it. The NMOS half moves
     # right by as much, so that its channel 2 tracks to the spines keep their length.
@@ -580,10 +581,11 @@ proc error_amp {} {
     # pull-up limiter: MDA, MOA and MOF side by side, MOF's source on MOA's drain
     place 3 amp_XMDA pfet_01v8_lvt 1 4 1 {0}
     place 3 amp_XMOA pfet_01v8_lvt 10 1 1 {0}
-    place 3 amp_XMOF pfet_01v8 4 0.5 1
+    place 3 amp_XMOF pfet_01v8 4 0.25 1
     lassign [pin amp_XMOA 1 0.2] x1 y
     lassign [pin amp_XMOF 0 0.5] x2
     hwire metal2 $y $x1 $x2
+    set flim_at [list [expr {($x1 + $x2) / 2.0}] $y]
     drop [pin amp_XMOF 1] vg c3
     drop [gate amp_XMOF] od c3
 
@@ -794,7 +796,8 @@ proc start_cap {} {
 
 # OVERSHOOT ARM
 # arm follows vdd through MDA and lags it by the charge of MCA. Its wire is one M3 riser
-# at the right edge and one track in channel 3, clear of x1, x2, vg, od and start.
+# at the right edge, one track in channel 3 and one between the hold's tiers, clear of x1,
+# x2, vg, od and start.
 
 proc overshoot_arm {} {
     global cursor row_y track gap arm_x
@@ -838,6 +841,119 @@ proc overshoot_arm {} {
     drop [list $x $top] vss c5
 }
 
+# HOLD
+# MH1 copies MDA directly above it, in the PMOS row's well. The rest of the hold fills the
+# free end of row 2 in two tiers: MHR, MHP and MHS on the rail beside MSA, and MHM, MHL,
+# MHB, MHT and MHG hanging from a rail under channel 2, with MHM and MHL in a well of their
+# own. Its nets run on tracks between the tiers, so that only hb1 and vdd cross channel 2.
+
+proc ring_width {length nf} { expr {$nf * ($length + 0.29) + 1.14} }
+
+proc hold {} {
+    global cursor row_y row_flip row_high gap arm_x pmos_end track reach exits
+
+    channel hold [expr {$row_y(2) + 6.0}] {hct hb1 hc1 arm gf}
+
+    # MH1 on top of MDA, hb1 leaving down by its drain
+    set x [expr {[geo amp_XMDA cx] - [ring_width 4 1] / 2.0}]
+    set y [expr {$row_y(3) + [geo amp_XMDA top] * 2.0 + 0.5}]
+    mos amp_XMH1 pfet_01v8_lvt 0.5 4 1 $x $y
+    tie amp_XMH1 {0}
+    lassign [pin amp_XMH1 1] x1 y1
+    lassign [gate amp_XMH1 0] x2 y2
+    hwire metal2 $y1 $x2 $x1
+    vwire metal2 $x2 [expr {$y1 - 0.15}] [expr {$y2 + 0.15}]
+    drop [list $x1 $y1] hb1 hold
+    lappend exits hb1 $x1
+
+    # MH1's ring reaches the rail by an M1 strap left of MDA. Its source would otherwise be
+    # fed through the well alone.
+    set strap [expr {$x - 0.52}]
+    vwire metal1 $strap $row_y(3) $y 0.3
+    hwire metal1 $y $strap [expr {$x + 0.2}] 0.23
+    rect nwell [expr {$strap - 0.5}] $row_y(3) [expr {[geo amp_XMOA cx] - 1.0}] \
+        [expr {$y + [geo amp_XMH1 top] * 2.0 + 0.4}]
+
+    # on the rail: MHR and MHP side by side, MHS next to MSA
+    set saved $cursor(2)
+    set msa [expr {[geo amp_XMSA cx] - [ring_width 8 1] / 2.0}]
+    set cursor(2) [expr {$msa - 3 * $gap - [ring_width 16 1] - 2 * [ring_width 4 1]}]
+    set left $cursor(2)
+    place 2 amp_XMHR nfet_01v8_lvt 4 4 1
+    place 2 amp_XMHP nfet_01v8_lvt 1 4 1
+    place 2 amp_XMHS nfet_01v8 0.42 16 1 {1}
+    set cursor(2) $saved
+    drop [pin amp_XMHR 1] hct hold
+    drop [gate amp_XMHR 0] hb1 hold
+    drop [pin amp_XMHP 0] hct hold
+    drop [gate amp_XMHP] arm hold
+    drop [pin amp_XMHP 1] hc1 hold
+    drop [pin amp_XMHS 0] hb1 hold
+    drop [gate amp_XMHS] avcn c2
+
+    # Hanging tier. MHM and MHL hang from a vdd rail, MHB, MHT and MHG from a vss rail, and
+    # MHT's gate is bridged to MHG's.
+    set row_y(h) [expr {$track(c2,nc1) - 1.3}]
+    set row_flip(h) 1
+    set row_high(h) 0
+    # MHM starts 1.7 um left of MHR, so that the vdd drop to MHR's drain lands on the tier's
+    # vdd rail between MHM's stripes.
+    set cursor(h) [expr {$left - 1.7}]
+    if {$cursor(h) < [geo startup_XMIN cx] + [ring_width 1 1] / 2.0 + $gap} {
+        error "the hold runs into row 2"
+    }
+    set y [expr {$row_y(h) - 1.0 - 1.31}]
+    set right [tied amp_XMHM pfet_01v8_lvt 1 2 1 $cursor(h) $y 1 {1}]
+    set right [tied amp_XMHL pfet_01v8_lvt 1 2 1 [expr {$right + 0.5}] $y 1 {1}]
+    rect nwell [expr {$cursor(h) - 0.4}] [expr {$y - 0.4}] [expr {$right + 0.4}] [expr {$row_y(h) + 0.4}]
+    hwire metal1 $row_y(h) $cursor(h) $right 0.4
+
+    # MHB sits with its drain and gate drops between MHP's
+    set cursor(h) [expr {[stripe amp_XMHP 0] + 0.17}]
+    if {$cursor(h) < $right + $gap} { error "MHB runs into MHL" }
+    place h amp_XMHB nfet_01v8 2 1 1 {1}
+    place h amp_XMHT nfet_01v8 0.42 8 1 {0}
+    set last [place h amp_XMHG nfet_01v8 0.42 16 1 {1}]
+
+    # gf and hc1 stay in the tier
+    drop [pin amp_XMHM 0] gf hold
+    set gy [ay amp_XMHM [geo amp_XMHM gate]]
+    hwire metal1 $gy [expr {[stripe amp_XMHM 0] + 0.165}] [expr {[stripe amp_XMHL 1] - 0.165}] 0.23
+    set x [expr {([stripe amp_XMHM 1] + [stripe amp_XMHL 0]) / 2.0}]
+    lassign [pin amp_XMHL 0] x2 y2
+    hwire metal2 $y2 $x $x2
+    vwire metal2 $x [expr {$gy - 0.15}] [expr {$y2 + 0.15}]
+    via1 $x [expr {$gy - 0.045}]
+    drop [list $x [expr {$gy - 0.045}]] hc1 hold
+    drop [pin amp_XMHB 0] arm hold
+    drop [gate amp_XMHB] gf hold
+    drop [pin amp_XMHT 1] hct hold
+    drop [pin amp_XMHG 0] gf hold
+    drop [gate amp_XMHG] avcn c2
+    set gy [ay amp_XMHT [geo amp_XMHT gate]]
+    hwire metal1 $gy [expr {[stripe amp_XMHT 0] + 0.165}] [expr {[stripe amp_XMHG 1] - 0.165}] 0.23
+
+    # vdd comes straight down from the PMOS rail to MHL and MHM's rail and on to MHR's drain
+    lassign [pin amp_XMHR 0] x y
+    if {$x > $pmos_end - 0.5} { error "MHR's drain is past the PMOS rail" }
+    via2 $x $y
+    vwire metal3 $x $y $row_y(3)
+    foreach at [list $row_y(h) $row_y(3)] {
+        via1 $x $at
+        via2 $x $at
+    }
+    lappend exits vdd $x
+
+    # vss rail of the tier, tied down between MHR and MHP
+    set x [expr {([geo amp_XMHR cx] + [geo amp_XMHP cx]) / 2.0 + 0.1}]
+    vwire metal1 $x $row_y(2) $row_y(h) 0.3
+    hwire metal1 $row_y(h) $x $last 0.4
+
+    # arm's track meets the riser
+    via3 $arm_x $track(hold,arm)
+    lappend reach(hold,arm) $arm_x
+}
+
 # BUILD
 
 ptat_gen
@@ -846,11 +962,23 @@ error_amp
 startup
 start_cap
 overshoot_arm
+hold
 if {$cursor(bank) > $bank_right} { error "the resistor bank runs into the spines" }
 if {$row_y(1) - $row_high(1) < $bottom_top + 1.0} { error "row 1 runs into the bottom channel" }
 if {[lindex [lsort -real $reach(c3,pg)] end] + 2.0 > [lindex [lsort -real $reach(c3,arm)] 0]} {
     error "arm and pg meet on their shared track"
 }
+# The hold's runs down across channel 2 must clear every other net's drop there.
+foreach {net x} $exits {
+    foreach key [concat [array names reach c2,*] [array names reach hold,*]] {
+        lassign [split $key ,] chan other
+        if {$other eq $net} continue
+        foreach at $reach($key) {
+            if {abs($at - $x) < 0.65} { error "$net crosses channel 2 too close to $other" }
+        }
+    }
+}
+if {$row_y(h) - $row_high(h) < [geo amp_XMHR cy] + [geo amp_XMHR top] + 1.0} { error "the hold's tiers meet" }
 foreach {row chan first} {2 c2 nc1 3 c3 d3p 5 c5 x} {
     if {$row_y($row) + $row_high($row) > $track($chan,$first) - 0.8} { error "row $row runs into channel $chan" }
 }
@@ -879,14 +1007,17 @@ foreach {net channels} {
 trunks
 
 # LABELS
-# Ports, and the inner nets that testbenches probe, named as signoff names them.
+# Ports, and the inner nets that testbenches probe or read by name, named as signoff names
+# them.
 
-foreach {net text chan} {vdd vdd c3 vss vss c5 vdd_start vdd_start c5 vg vg c3 vctat vctat c3 start start c3 pg xptat_pg c3} {
+foreach {net text chan} {vdd vdd c3 vss vss c5 vdd_start vdd_start c5 vg vg c3 vctat vctat c3 start start c3 pg xptat_pg c3
+                         od xamp_od c3} {
     label_at $text metal3 $spine_x($net) [expr {$track($chan,$net) - 0.4}]
 }
-foreach {net text} {fb_sense fb_sense idac idac tail xamp_tail} {
+foreach {net text} {fb_sense fb_sense idac idac tail xamp_tail arm xamp_arm} {
     label_at $text metal4 [lindex [lsort -real $reach(c3,$net)] 0] $track(c3,$net)
 }
+label_at xamp_flim metal2 {*}$flim_at
 
 select top cell
 file mkdir build/layout
