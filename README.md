@@ -204,26 +204,35 @@ bias and the replicas scale with the pass device's current, and take 2.0 µA at 
 ## Layout
 
 The reference core (ptat_gen, startup, ctat_gen and error_amp) is drawn as one flat cell,
-ref_core, of 280.9 × 170.7 µm (47,955 µm², the drawn layout's area as reported by
-`signoff run signoff/ref_core.toml`). layout/ref_core.tcl places every device with Magic's
-kit generators and draws every wire, and `make layout` writes build/layout/ref_core.gds.
-The PTAT pair is interdigitated with dummies in its own guard ring, the input pair is a
-one-row common centroid (D A B B A D), and the NMOS mirrors and their degeneration
-resistors sit side by side in one orientation. The overshoot detector's copies MO1 and MO2
-sit side by side between the cross-coupled loads, its mirror (MOE and MOD) sits in the
-PMOS row, and the fast pull-up MOF is placed next to MP2, where its drain joins vg. The
-limiter MOA and its diode MDA sit beside MOF, so that flim stays within the two devices.
-The error amplifier has its own spines between its PMOS and the input pair, so that x1,
-x2 and vg stay short. The start capacitor MCS fills the free end of the start-up band
-under the start track.
+ref_core, of 280.7 × 170.7 µm (47,912 µm², the drawn layout's area as reported by
+`signoff run signoff/ref_core.toml` on commit 865466d). layout/ref_core.tcl places every
+device with Magic's kit generators and draws every wire, and `make layout` writes
+build/layout/ref_core.gds. The PTAT pair is interdigitated with dummies in its own guard
+ring, the input pair is a one-row common centroid (D A B B A D), and the NMOS mirrors and
+their degeneration resistors sit side by side in one orientation. The overshoot
+detector's copies MO1 and MO2 sit side by side between the cross-coupled loads, its mirror
+(MOE and MOD) sits in the PMOS row, and the fast pull-up MOF is placed next to MP2, where
+its drain joins vg. The limiter MOA and its diode MDA sit beside MOF, so that flim stays
+within the two devices. The error amplifier has its own spines between its PMOS and the
+input pair, so that x1, x2 and vg stay short. The start capacitor MCS fills the free end
+of the start-up band under the start track.
 
 The slope capacitor MCA is drawn as two guard rings of five fingers at the far end of the
 start-up band, because its 30 µm fingers would otherwise leave the middle ones too far
 from a tap. The compensation capacitor XCU sits at the free end of the PTAT row. arm
 reaches MCA, MSA and MOA by one riser at the right edge and one track in channel 3,
-which it shares with pg far from pg's own end. In the extracted layout arm couples at
-most 0.5 fF to x1, x2, vg or od, and vg carries 28.5 fF of wire (`signoff extract
-signoff/ref_core.toml`).
+which it shares with pg far from pg's own end.
+
+The hold on arm takes no extra area. MH1, the replica of MDA, is drawn directly above MDA
+in the same orientation and well. The other eight devices fill the free end of the NMOS
+row in two tiers. MHR and MHP sit side by side on the row's rail, with MHS next to MSA,
+and MHM and MHL (side by side, in a well of their own), MHB, MHT and MHG hang from a
+second rail under channel 2. hb1, hc1, hct, gf and arm's feed to MHP and MHB run on tracks
+between the tiers. Only hb1 and one vdd drop cross channel 2, and gf never leaves the
+tiers.
+
+In the extracted layout (`signoff extract signoff/ref_core.toml`) vg carries 28.7 fF of
+wire, arm couples at most 0.48 fF to x1, x2, vg or od, and gf has no coupling to vg or od.
 
 The start-up branch has its own supply pin, vdd_start, which the macro ties to vdd. The
 pass device, divider, DAC and capacitors stay schematic.
