@@ -501,6 +501,48 @@ def plot_trim(meta, rows, out):
     finish(figure, out / "trim_vout.png", meta)
 
 
+def plot_line(meta, rows, out):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in corners_of(rows):
+        for mode, style in (("0", ":"), ("1", "-")):
+            points = sorted(curve(rows, corner=corner, lcen=mode), key=lambda p: p["supply_v"])
+            if not points:
+                raise DatasheetError(f"line.csv has no {corner} curve with lcen {mode}")
+            axes.plot([p["supply_v"] for p in points], [p["vout_v"] * 1e3 for p in points], style,
+                      color=COLOURS[corner], label=f"{corner}, lcen {'high' if mode == '1' else 'low'}")
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("vout (mV), 2 mA, mid-scale codes")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    finish(figure, out / "line_modes.png", meta)
+
+
+def mode_table(rows, values):
+    """Line regulation and supply current with lcen low and high, worst of each corner."""
+    pairs = [("line regulation at 2 mA (%/V)", "line_regulation", "line_regulation_lcen", True),
+             ("line regulation at 5 mA (%/V)", "line_regulation_5ma", "line_regulation_lcen_light_heavy", True),
+             ("quiescent current at 1.8 V, 27 °C (µA)", "quiescent_current", "quiescent_current_lcen", True),
+             ("supply rejection at 100 kHz, 1.5 V, 2 mA (dB)", "psrr_100k", "psrr_100k_lcen", False),
+             ("output noise at 2 mA (µVrms)", "output_noise", "output_noise_lcen", True)]
+    known = {r["row"] for r in rows}
+    lines = ["| figure | corner | lcen low | lcen high |", "|---|---|---|---|"]
+    for label, low, high, higher_is_worse in pairs:
+        for name in (low, high):
+            if name not in known:
+                raise DatasheetError(f"rows.csv has no row {name}")
+        for corner in CORNERS:
+            cells = []
+            for name in (low, high):
+                found = [v["value"] for v in values if v["row"] == name and v["corner"] == corner
+                         and not v["sample"] and (name != "line_regulation_lcen_light_heavy"
+                                                  or "5m" in v["conditions"])]
+                if not found:
+                    raise DatasheetError(f"values.csv has no {name} at {corner}")
+                cells.append(number_text(max(found) if higher_is_worse else min(found)))
+            lines.append(f"| {label} | {corner} | {cells[0]} | {cells[1]} |")
+    return "\n".join(lines)
+
+
 def plot_trim_histogram(meta, parts, out):
     errors = {c: [p["err_signed_pct"] for p in parts if p["corner"] == c and p["sample"]]
               for c in CORNERS}
@@ -644,6 +686,8 @@ def build(data, out, template):
                                        numeric=["time_us", "vout_v"])
     step_meta, step = read_table(data / "load_step.csv", ["corner", "time_us", "vout_v", "iload_ma"],
                                  numeric=["time_us", "vout_v", "iload_ma"])
+    line_meta, line = read_table(data / "line.csv", ["corner", "lcen", "supply_v", "vout_v"],
+                                 numeric=["supply_v", "vout_v"])
     model_meta, model = read_table(data / "model.csv", ["folder", "figure", "value"], numeric=["value"],
                                    allow_empty=True)
 
@@ -674,12 +718,14 @@ def build(data, out, template):
                    out / "noise.png", logarithmic=True)
     plot_startup(startup_meta, startup, out)
     plot_load_step(step_meta, step, out)
+    plot_line(line_meta, line, out)
     dip_core = "extracted core" if "extracted" in dip_netlist else "schematic"
     plot_dips(dip_highest, textwrap.fill(f"{dip_command}, {dip_core}", 140), out)
 
     tables = {"rows.csv, values.csv": rows_meta, "core.csv": core_meta, "trim_sweeps.csv": trim_meta,
               "trim_parts.csv": parts_meta, "loop_gain.csv": loop_meta, "psrr.csv": psrr_meta,
               "noise.csv": noise_meta, "startup.csv": startup_meta, "load_step.csv": step_meta,
+              "line.csv": line_meta,
               "model.csv": model_meta}
     single = sorted({meta["run"] for meta in tables.values() if meta["run"].startswith("signoff sim")})
     run_note = ("" if not single else
@@ -719,6 +765,9 @@ def build(data, out, template):
         "startup_source": source(startup_meta),
         "step_source": source(step_meta),
         "step_corners": ", ".join(corners_of(step)),
+        "line_source": source(line_meta),
+        "modes": mode_table([r for r in rows if r["config"] == "nukta_rail"],
+                            [v for v in values if v["config"] == "nukta_rail"]),
         "model": model_section(rows, model_meta, model),
         "yield": yield_section(data / "yield.csv"),
         "edges": edges_section(data / "edges.csv"),

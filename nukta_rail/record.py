@@ -508,6 +508,26 @@ def startup_curves(run, corners):
     return folders, rows
 
 
+LINE_RAMP = (185e-6, 280e-6)   # s, the line testbench's last ramp, 1.98 V down to 1.5 V
+
+
+def line_curves(run, corners):
+    rows = []
+    folders = []
+    for corner in corners:
+        for mode, name in ((0, corner), (1, f"{corner}_lcen_1")):
+            folder = run.folder_of("line", name)
+            folders.append(folder)
+            time, (supply, vout) = measure.read_columns(folder / "line_curve.txt", 2)
+            window = (time >= LINE_RAMP[0]) & (time <= LINE_RAMP[1])
+            if np.count_nonzero(window) < 2 or supply[window].max() - supply[window].min() < 0.4:
+                raise RecordError(f"{folder}: line_curve.txt does not hold the ramp from 1.98 to 1.5 V")
+            time, supply, vout = time[window], supply[window], vout[window]
+            keep = decimate(time, [supply, vout], [5e-3, 0.05e-3])
+            rows += [[corner, mode, f"{supply[k]:.4f}", f"{vout[k]:.6f}"] for k in keep]
+    return folders, rows
+
+
 def load_step_curves(run, corners):
     rows = []
     folders = []
@@ -585,6 +605,8 @@ CURVES = {
                   "output noise density, 2 mA, mid-scale codes, decimated to 1.2 %"),
     "startup.csv": ("startup", startup_curves, ["corner", "ramp", "iload", "time_us", "vout_v"],
                     "supply ramp from 0 V, 2 mA drawn by a 600 ohm resistor, decimated to 4 mV"),
+    "line.csv": ("line", line_curves, ["corner", "lcen", "supply_v", "vout_v"],
+                 "2 mA, mid-scale codes, supply ramped from 1.98 to 1.5 V in 100 us, decimated to 0.05 mV"),
     "load_step.csv": ("load_step", load_step_curves, ["corner", "time_us", "vout_v", "iload_ma"],
                       "from 50 us, 0.1 to 2 mA and back with 1 us edges, decimated to 0.5 mV"),
 }

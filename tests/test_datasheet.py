@@ -312,3 +312,42 @@ def test_dip_lengths_text():
     assert datasheet.duration_text("1m") == "1 ms"
     assert datasheet.series_text(["1 µs", "10 µs", "1 ms"]) == "1 µs, 10 µs and 1 ms"
     assert datasheet.series_text(["1 ms"]) == "1 ms"
+
+
+MODE_ROWS = ["line_regulation", "line_regulation_lcen", "line_regulation_5ma", "line_regulation_lcen_light_heavy",
+             "quiescent_current", "quiescent_current_lcen", "psrr_100k", "psrr_100k_lcen", "output_noise",
+             "output_noise_lcen"]
+
+
+def mode_values(order):
+    values = []
+    for corner in datasheet.CORNERS:
+        values += [value("line_regulation", corner, 0.30), value("line_regulation_lcen", corner, 0.04),
+                   value("line_regulation_5ma", corner, 0.31, "iload=5m"),
+                   value("quiescent_current", corner, 70.0), value("quiescent_current_lcen", corner, 71.5),
+                   value("output_noise", corner, 72.0), value("output_noise_lcen", corner, 72.1)]
+        # the light-and-heavy row keeps only its 5 mA value, and rejection takes the lowest
+        pairs = [value("line_regulation_lcen_light_heavy", corner, 0.09, "iload=0 lcen=1"),
+                 value("line_regulation_lcen_light_heavy", corner, 0.03, "iload=5m lcen=1"),
+                 value("psrr_100k", corner, 25.0, "vdd=1.5", "1"), value("psrr_100k", corner, 23.0, "vdd=1.5"),
+                 value("psrr_100k", corner, 24.0, "vdd=1.5"), value("psrr_100k_lcen", corner, 27.0, "lcen=1 vdd=1.5")]
+        values += pairs[::order]
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mode_table_takes_each_corner_worst_in_either_order(order):
+    rows = [row(name) for name in MODE_ROWS]
+    table = datasheet.mode_table(rows, mode_values(order)).splitlines()
+    assert "| line regulation at 5 mA (%/V) | tt | 0.310 | 0.0300 |" in table
+    assert "| supply rejection at 100 kHz, 1.5 V, 2 mA (dB) | slow_cold | 23.0 | 27.0 |" in table
+    assert "| quiescent current at 1.8 V, 27 °C (µA) | fast_hot | 70.0 | 71.5 |" in table
+
+
+def test_mode_table_fails_without_a_row_or_a_value():
+    rows = [row(name) for name in MODE_ROWS]
+    with pytest.raises(DatasheetError):
+        datasheet.mode_table(rows[1:], mode_values(1))
+    with pytest.raises(DatasheetError):
+        datasheet.mode_table(rows, [v for v in mode_values(1) if not (v["row"] == "output_noise_lcen"
+                                                                    and v["corner"] == "slow_cold")])

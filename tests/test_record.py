@@ -382,6 +382,11 @@ def test_record_of_a_whole_run(tmp_path, monkeypatch):
                 write_columns(folder / name, time, vout, np.full_like(time, 1e-6), np.full_like(time, 1.8))
         folder = bench_folder(run, "load_step", corner)
         write_columns(folder / "load_step.txt", time, np.full_like(time, 1.2), np.full_like(time, 1e-4))
+        line_time = np.linspace(0, 280e-6, 2801)
+        supply = np.interp(line_time, [0, 180e-6, 280e-6], [1.98, 1.98, 1.5])
+        for name, slope in ((corner, 3e-3), (f"{corner}_lcen_1", -0.5e-3)):
+            folder = bench_folder(run, "line", name)
+            write_columns(folder / "line_curve.txt", line_time, supply, 1.2 + slope * (supply - 1.8))
 
     out = tmp_path / "data"
     record.record(run, core, out, {}, "test")
@@ -399,6 +404,18 @@ def test_record_of_a_whole_run(tmp_path, monkeypatch):
     assert float(loop[-1][4]) == pytest.approx(-90.0, abs=0.1)
     values = (out / "values.csv").read_text()
     assert "nukta_rail,output_error_trimmed,fast_hot,,30,1.5,%" in values
+    line = [l.split(",") for l in (out / "line.csv").read_text().splitlines() if l.startswith("slow_cold,")]
+    low = [(float(v), float(o)) for _, mode, v, o in line if mode == "0"]
+    high = [(float(v), float(o)) for _, mode, v, o in line if mode == "1"]
+    # straight lines decimate to their two ends, the ramp's first kept point and 1.5 V
+    assert low[-1] == pytest.approx((1.5, 1.2 - 0.3 * 3e-3), abs=1e-6)
+    assert high[-1] == pytest.approx((1.5, 1.2 + 0.3 * 0.5e-3), abs=1e-6)
+    assert len(low) == 2 and low[0][0] > 1.9
+
+    (run / "spec" / "line" / "tt_lcen_1" / "line_curve.txt").write_text(
+        " 0 1.98 0 1.2\n 1e-6 1.98 1e-6 1.2\n")
+    with pytest.raises(record.RecordError, match="ramp"):
+        record.record(run, core, tmp_path / "short", {}, "test")
 
     (run / "spec" / "noise" / "slow_cold" / "noise_density.txt").unlink()
     with pytest.raises(MeasurementError, match="missing"):

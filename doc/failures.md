@@ -326,7 +326,32 @@ unless a note says the core was extracted.
   steady limit, brought that tt case to 1.286 V but raised the 1 ms dip to 1.270 V (copies
   of the grid's extracted netlists). The rise of the supply can only open the limit as
   far as the fall can close it again, so arm needs a path that follows the supply down
-  without a threshold's loss. The no-load dip-peak rows stay open.
+  without a threshold's loss.
+- **Fixed by a hold on arm.** A replica of MDA and MSA (MH1, MHS) gives hb1, which follows
+  the supply down within a fraction of a µs with no capacitor of its own. A comparator
+  (MHP against MHR at 1:4, tail MHT, mirror MHL and MHM into gf against MHG) turns on MHB
+  once arm stands some 50 mV above hb1, and MHB pulls arm down with tens of µA. arm then
+  follows a falling supply, and the limit opens again when the supply returns after a
+  dip of any length. An ideal clamp of arm to hb1 gave 1.256 V for the 1.1 V, 1 µs dip at
+  tt, and the comparator 1.259 V, both with MOF at 0.5 µm (copies of the extracted
+  netlists). Two diode drops for the reference ran out of headroom at a 1.1 V supply and
+  held arm at 0.93 V (1.367 V).
+- **The pull-up's threshold voltage set the rest.** After the hold, MOF (pfet_01v8 4/0.5)
+  turned on only once od was within 0.3 V of ground, which at a 1.24 V supply came too
+  late. An lvt MOF (4/0.5, 2/1, 4/1, 4/2) brought the peaks to 1.22 to 1.25 V, but leaked
+  at fast_hot with od 0.1 V below vdd at rest and moved vout by 2.5 to 20 mV, and it
+  widened the threshold spread over mismatch. An lvt MOF behind a pair of inverters
+  (full gate swing) rang after recoveries at 5 mA, with undershoots to 0.95 V. A wider
+  MOF (8 and 16 µm) gained nothing, and L = 0.15 µm leaked 2.8 mV at fast_hot. MOF at
+  4/0.25 µm gives 1.247 V at tt, 1.242 V at slow_cold and 1.240 V at fast_hot for the
+  worst short dips, with no shift at fast_hot. With the core drawn again, every no-load
+  dip in the grid peaks at most 1.26 V (doc/dips.md).
+- **Deeper undershoots after some recoveries.** With the limit open after short dips,
+  the pull-up now takes vg close to vdd on a recovery from 1.0 to 1.2 V, and the output
+  dips below its level by up to about 170 mV for less than 1 µs as the amplifier brings
+  vg back (1.035 V at slow_cold after a 1.0 V dip of 10 µs with no load, against 1.18 V
+  before). The grid had such undershoots before, to 1.077 V at tt. No row holds the low
+  point after a recovery. The settling rows are met.
 - **The detector draws 3.6 µA at ff (2 µA planned).** Disconnecting MO1, MO2 and MSA in a
   copy of the extracted iq run at fast_hot lowers the supply current from 75.9 to
   72.3 µA. The copies carry half the load current so that od is fast enough with its
@@ -545,11 +570,25 @@ subcircuit changed.
   fb_force, so the DAC's current noise reached fb_sense and was counted again as
   divider noise (28 uV at fast_hot against 3.6 uV of thermal noise). The divider's
   noise run now has a noiseless sink of 26 uA on fb_force.
-- **Model noise above the transistors.** At tt and no load the model sums 105.7
-  uVrms (ctat_gen 38.5, error_amp 68.3, ptat_dac with the PTAT current 70.9,
-  divider 3.6), while the noise testbench gives 73.6 uVrms at 2 mA (ref_core 68.3,
-  ptat_dac 27.2, divider 3.7). The divider agrees. The quadrature sum treats the
-  PTAT generator's noise in ictat, iamp and idac as independent, and the amplifier's
-  input-referred noise is taken as the whole input-referred noise of the core less
-  Vctat, so both may count the PTAT generator more than once. Not resolved. No row
-  holds the model's noise.
+- **Model noise above the transistors (resolved).** At tt the model summed 99.1
+  uVrms (ctat_gen 38.5, error_amp 57.6, ptat_dac with the PTAT current 70.8, divider
+  3.6), while the noise testbench gave 71.9 uVrms at 2 mA. The model integrated its
+  block noise from 0.1 Hz, and the testbench from 100 Hz, which is how both the row and
+  the specification's "0.1 to 10 kHz" read. Flicker noise below 100 Hz made the
+  difference, most of it in the DAC's share (70.8 against 27.2 uVrms). With the model's
+  band set to 100 Hz to 10 kHz it sums 72.7 uVrms at tt (ctat_gen 23.9, error_amp 29.1,
+  ptat_dac 62.0, divider 3.6, line_comp 0.5 with lcen high), against 71.9 uVrms from the
+  testbench (`signoff sim signoff/nukta_rail.toml model noise --corner tt`, extracted
+  core). The thermal noise of res_high_po is right in .noise on both sides.
+
+## Line-voltage compensation
+
+These notes come from `signoff sim signoff/nukta_rail.toml line --at lcen=0,1` and the
+line_comp block testbench, with the core extracted.
+
+- **First R4 overcompensated.** Ten 0.35 x 62 µm strips (about 590 kΩ) with the 10:1
+  mirror gave 0.205 µA/V, and the slope at tt turned to -0.105 %/V at 2 mA. The slope
+  without the branch is +0.24 %/V at tt, +0.34 %/V at slow_cold and +0.29 %/V at fast_hot.
+  The strips are now 78 µm (about 740 kΩ), which leaves -0.05 to +0.03 %/V at every
+  corner and load.
+
