@@ -299,11 +299,17 @@ netlists.
      - serious
      - The 400/0.18 µm device leaves at least 0.373 V at fast_hot with no load at every
        pair of code ends (clean-clone CI run, README). Its off leakage there is 96 nA.
+       With the headroom kept, the no-load slope stays close to the 2 mA slope (0.28
+       against 0.29 %/V at fast_hot), so one compensation current serves every load.
      - pass_headroom at every corner, and the pass-device block testbench.
+       line_regulation_lcen at 2 mA and line_regulation_lcen_light_heavy at 0 and 5 mA,
+       every corner.
    * - The new rows push CI past 30 minutes.
      - serious
      - 8 samples on the fast testbenches, phase and gain rows sharing each run, and one
-       worst dip a corner in CI with the grid as a make target.
+       worst dip a corner in CI with the grid as a make target. The compensation mode
+       adds its trim with 8 samples a corner (30 in the mode without it) and nominal
+       runs for line, supply current, rejection, noise, margin, model and toggle.
      - CI time on a clean clone (README).
 
 Review of the margins, the 5 mA range and the supply dips

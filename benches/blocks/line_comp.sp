@@ -1,8 +1,8 @@
-line_comp block bench: output current against supply with lcen high, and the off current with lcen low
+line_comp block bench: off current with lcen low at the corner's supply, then output current against supply with lcen high
 
 x1 vdd 0 lcen iout line_comp
 
-.param vsup=1.5 on=1
+.param vsup={vdd} on=0
 
 * SUPPLY
 vsup vdd 0 {vsup}
@@ -18,11 +18,18 @@ save i(vfb) i(vsup)
 
 * Results go into vectors made before the first analysis, because a plain let after
 * an op lands in that op's plot. They start at -1 so that a failed op shows.
+let idle = vector(2)*0 - 1
 let out = vector(2)*0 - 1
 let supply = vector(2)*0 - 1
+let index = 0
+
+* LCEN LOW AT THE CORNER'S SUPPLY
+op
+let idle[0] = i(vfb)*1e9
+let idle[1] = -i(vsup)*1e9
 
 * LCEN HIGH AT 1.5 AND 1.98 V
-let index = 0
+alterparam on = 1
 foreach v 1.5 1.98
   alterparam vsup = $v
   reset
@@ -32,15 +39,11 @@ foreach v 1.5 1.98
   let index = index + 1
 end
 
-* LCEN LOW AT 1.98 V
-alterparam vsup = 1.98
-alterparam on = 0
-reset
-op
-let off_out = i(vfb)*1e9
-let off_supply = -i(vsup)*1e9
-
 * FIGURES
+let off_out = idle[0]
+let off_supply = idle[1]
+echo "off_out_na = $&off_out"
+echo "off_supply_na = $&off_supply"
 if vecmin(out) > 0
   let i15 = out[0]
   let i198 = out[1]
@@ -53,7 +56,5 @@ if vecmin(out) > 0
 else
   echo "error: no output current with lcen high"
 end
-echo "off_out_na = $&off_out"
-echo "off_supply_na = $&off_supply"
 .endc
 .end
