@@ -379,10 +379,13 @@ Review of the plan for dropout recovery and the drawn macro
        that stage, and compares a copy of the x1 load current with 1.75 times the x2 copy.
        The node between them swings rail to rail. Its pull-up is limited to about 8 µA
        while the supply is steady and opens to tens of µA while the supply rises, so a
-       return to light load does not drive vg past its level. Over 8 samples a corner the threshold
-       lies between 1.03 and 3.55 %, but its spread (σ about 0.43 %) does not hold 1 to 4 %
-       at three σ, and the detector draws 3.6 µA at ff against the 2 µA planned. Both stand
-       in signoff/pending or the design failures.
+       return to light load does not drive vg past its level. A hold takes the limit's gate
+       down with a falling supply, so the limit opens again after a short dip, and every
+       no-load dip of the grid peaks at most 1.254 V. Over 8 samples a corner the threshold
+       lies between 1.07 and 3.16 %, and mean plus three σ stays under 4 % (3.76 % at
+       fast_hot), but mean less three σ is 0.77 % at slow_cold, and the detector draws
+       3.6 µA at ff against the 2 µA planned (0.7 µA more for the hold). Both stand in
+       signoff/pending or the design failures.
      - overshoot_threshold_min and overshoot_threshold_max with 8 samples a corner,
        quiescent_current, the dip-peak rows and load_return_undershoot.
    * - A row holding vout at a fixed drop below the dip depth cannot be met by a pfet_01v8

@@ -303,10 +303,9 @@ def model_section(rows, model_meta, model_rows):
     lines = [f"These figures come from the model and its command bench in `{model_meta['run']}` of "
              f"{model_meta['date']}, where the model_agreement row is {status_text(row)}. The deviation "
              "compares the trimmed model with the transistors at the same codes from -40 to 125 °C at "
-             "the corner's supply with no load. The model's noise is a quadrature sum of the blocks' "
-             "noise and is not held by any row. It reads above the noise testbench, because the PTAT "
-             "generator's noise reaches the output through more than one block and is summed as if "
-             "independent.", "",
+             "the corner's supply with no load. A folder ending in lcen_1 ran, trimmed and compared "
+             "the part with lcen high. The model's noise is a quadrature sum of the blocks' noise "
+             "over 100 Hz to 10 kHz, the band of the noise testbench, and is not held by any row.", "",
              "| corner | codes dtrim, ptrim | deviation (mV) | model error (%) | transistor error (%) | "
              "model box TC (ppm/°C) | model noise (µVrms) |",
              "|---|---|---|---|---|---|---|"]
@@ -334,12 +333,19 @@ def yield_section(path):
         entries = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     if not entries or not comments:
         raise DatasheetError(f"{path.name}: no rows or no note of its command")
+    modes = "lcen" in entries[0]
     lines = [f"Trim yield of model parts ({'; '.join(comments)}). These figures come from the model, "
              "with parameters spread as the block testbenches show under mismatch (doc/yield.md).", "",
-             "| corner | parts | inside ±2 % | inside ±1 % | worst (%) |", "|---|---|---|---|---|"]
+             ("| lcen " if modes else "") + "| corner | parts | inside ±2 % | inside ±1 % | worst (%) |",
+             ("|---" if modes else "") + "|---|---|---|---|---|"]
     try:
         for entry in entries:
-            lines.append(f"| {entry['corner']} | {int(entry['parts'])} | "
+            mode = ""
+            if modes:
+                mode = {"0": "| low ", "1": "| high "}.get(entry["lcen"])
+                if mode is None:
+                    raise ValueError(f"lcen {entry['lcen']!r}")
+            lines.append(f"{mode}| {entry['corner']} | {int(entry['parts'])} | "
                          f"{float(entry['inside_2pct']) * 100:.2f} % | {float(entry['inside_1pct']) * 100:.2f} % | "
                          f"{float(entry['worst_pct']):.3f} |")
     except (KeyError, TypeError, ValueError) as error:
@@ -533,12 +539,16 @@ def mode_table(rows, values):
         for corner in CORNERS:
             cells = []
             for name in (low, high):
-                found = [v["value"] for v in values if v["row"] == name and v["corner"] == corner
-                         and not v["sample"] and (name != "line_regulation_lcen_light_heavy"
-                                                  or "5m" in v["conditions"])]
-                if not found:
+                found = [v for v in values if v["row"] == name and v["corner"] == corner
+                         and (name != "line_regulation_lcen_light_heavy" or "5m" in v["conditions"])]
+                # nominal runs where the row has them, else the worst mismatch sample
+                nominal = [v["value"] for v in found if not v["sample"]]
+                samples = [v["value"] for v in found if v["sample"]]
+                pick = nominal or samples
+                if not pick:
                     raise DatasheetError(f"values.csv has no {name} at {corner}")
-                cells.append(number_text(max(found) if higher_is_worse else min(found)))
+                text = number_text(max(pick) if higher_is_worse else min(pick))
+                cells.append(text if nominal else f"{text} (worst of {len(samples)} samples)")
             lines.append(f"| {label} | {corner} | {cells[0]} | {cells[1]} |")
     return "\n".join(lines)
 

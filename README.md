@@ -65,23 +65,25 @@ The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/nukta_rail.toml` and `signoff
-run signoff/ref_core.toml` on commit 840cc06 (the commits after it change only
-documents), on 2026-12-25 (1,002 s for the rows and 104 s for the faults on 6 cores),
-recorded in doc/data by `make record`.
-`signoff run signoff/nukta_rail.toml` ends SIGNOFF OPEN: every row is met except those
-that stand in `signoff/pending` (four supply-dip peaks and the overshoot threshold at
-three standard deviations). `signoff run signoff/ref_core.toml` ends SIGNOFF PASS. Every
-row runs with the reference core as its extracted layout (capacitance only), and the pass
-device, compensation, divider, DAC and output capacitor as schematics with estimated wire
-loads. Only model_agreement compares the model with the transistors. Each figure is the
-worst over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and fast_hot (ff,
-1.98 V, 125 °C), and over the mismatch samples where a row has them (8 a corner on the loop
-and threshold rows, 30 on the trimmed error, 10 on the PTAT start-up). Rows marked stretch
-gate nothing. The same run gives the datasheet (doc/datasheet.md). Its loop and rejection
-curves come from nominal runs at mid-scale codes (`signoff sim signoff/nukta_rail.toml
-stability --samples 0 --at iload=0,2m` and `psrr --samples 0 --at iload=2m`, every
-corner), because the whole run holds only mismatch samples there.
+The figures below come from one whole `signoff run signoff/nukta_rail.toml` on commit
+19fed65 and `signoff run signoff/ref_core.toml` on commit 59a1031 (the commits between
+them change only a block testbench and documents), on 2026-12-25 (1,200 s for the rows
+and 159 s for the faults on 7 cores), recorded in doc/data by `make record`.
+`signoff run signoff/nukta_rail.toml` ends SIGNOFF OPEN: every row is met except the two
+that stand in `signoff/pending` (the supply-dip peak at slow_cold with 5 mA and the
+overshoot threshold at mean less three standard deviations). `signoff run
+signoff/ref_core.toml` ends SIGNOFF PASS. Every row runs with the reference core as its
+extracted layout (capacitance only), and the pass device, compensation, divider, DAC,
+output capacitor and line_comp as schematics with estimated wire loads. Only
+model_agreement and model_agreement_lcen compare the model with the transistors. Each
+figure is the worst over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.5 V, -40 °C) and
+fast_hot (ff, 1.98 V, 125 °C), and over the mismatch samples where a row has them (8 a
+corner on the loop and threshold rows and on the trimmed error with lcen high, 30 on the
+trimmed error with lcen low, 10 on the PTAT start-up). Rows marked stretch gate nothing.
+The same run gives the datasheet (doc/datasheet.md). Its loop and rejection curves come
+from nominal runs at mid-scale codes (`signoff sim signoff/nukta_rail.toml stability
+--corner tt,slow_cold,fast_hot --samples 0 --at iload=0,2m` and `psrr ... --samples 0
+--at iload=2m`), because the whole run holds only mismatch samples there.
 
 The specification's rows:
 
@@ -89,81 +91,93 @@ The specification's rows:
 |---|---|---|---|---|---|
 | main_typical | untrimmed output error at mid-scale codes, 0 and 2 mA: the design centre | at most 2 % | 0.03825 % | tt | met |
 | main_corners | untrimmed output error at mid-scale codes, 0 and 2 mA: regulates inside the trim range at every corner and both temperature ends | at most 10 % | 2.113 % | tt temp=125 | met |
-| output_error_trimmed | largest \|Vout - 1.2 V\| / 1.2 V after trim, -40 to 125 C, 1.5 to 1.98 V, no load | at most 2 % | 1.458 % | slow_cold sample 8 | met |
+| output_error_trimmed | largest \|Vout - 1.2 V\| / 1.2 V after trim, -40 to 125 C, 1.5 to 1.98 V, no load | at most 2 % | 1.479 % | slow_cold sample 29 | met |
 | output_error_untrimmed | the same sweep at mid-scale codes, before trim: reported, not bound | reported | 2.114 % |  | reported |
 | line_regulation | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 2 mA | at most 1 %/V | 0.3372 %/V | slow_cold | met |
-| psrr_100k | supply rejection at 100 kHz, 2 mA, 1.5 V supply | at least 20 dB | 25.19 dB | slow_cold vdd=1.5 sample 1 | met |
-| phase_margin | loop phase margin with the 100 pF output capacitor, at 0 and 2 mA | at least 45 deg | 61.72 deg | fast_hot iload=0 sample 8 | met |
-| gain_margin | loop gain margin with the 100 pF output capacitor, at 0 and 2 mA | at least 10 dB | 18.97 dB | tt iload=2m sample 2 | met |
-| startup | time after the supply source reaches 1.5 V until Vout stays within 1% of its final value (0 if already there), 1 us and 1 ms ramps | at most 30 us | 26.68 us | slow_cold ramp=1u | met |
-| ptat_startup | self-biased PTAT generator: time after the supply source reaches 1.5 V until its current stays within 2% of its final value (0 if already there) | at most 30 us | 22.61 us | slow_cold ramp=1u sample 4 | met |
+| psrr_100k | supply rejection at 100 kHz, 2 mA, 1.5 V supply | at least 20 dB | 24.65 dB | slow_cold vdd=1.5 sample 4 | met |
+| phase_margin | loop phase margin with the 100 pF output capacitor, at 0 and 2 mA | at least 45 deg | 60.04 deg | fast_hot iload=0 sample 8 | met |
+| gain_margin | loop gain margin with the 100 pF output capacitor, at 0 and 2 mA | at least 10 dB | 19.6 dB | tt iload=2m sample 1 | met |
+| startup | time after the supply source reaches 1.5 V until Vout stays within 1% of its final value (0 if already there), 1 us and 1 ms ramps | at most 30 us | 26.66 us | slow_cold ramp=1u | met |
+| ptat_startup | self-biased PTAT generator: time after the supply source reaches 1.5 V until its current stays within 2% of its final value (0 if already there) | at most 30 us | 22.27 us | slow_cold ramp=1u sample 7 | met |
 | startup_branch_off | current left in the start-up branch once the generator runs (it is also counted in the quiescent current) | at most 200 nA | 133.1 nA | fast_hot ramp=1u | met |
 | output_noise | output noise 0.1 to 10 kHz at 2 mA, integrated from .noise on transistors | at most 150 uVrms | 80.83 uVrms | fast_hot | met |
-| quiescent_current | supply current at 1.8 V, 27 C, no load, taken from a settled transient | at most 80 uA | 75.86 uA | fast_hot temp=27 vdd=1.8 | met |
-| model_agreement | largest \|Vout(model) - Vout(transistors)\| after trim, -40 to 125 C | at most 3 mV | 0.6067 mV | fast_hot | met |
-| tc_box_trimmed | box temperature coefficient after trim at 1.8 V: (max - min) / (1.2 V * 165 C) | at most 100 ppm/C | 84.95 ppm/C |  | stretch, met |
+| quiescent_current | supply current at 1.8 V, 27 C, no load, taken from a settled transient | at most 80 uA | 76.57 uA | fast_hot temp=27 vdd=1.8 | met |
+| model_agreement | largest \|Vout(model) - Vout(transistors)\| after trim, -40 to 125 C | at most 3 mV | 0.6068 mV | fast_hot | met |
+| tc_box_trimmed | box temperature coefficient after trim at 1.8 V: (max - min) / (1.2 V * 165 C) | at most 100 ppm/C | 84.96 ppm/C |  | stretch, met |
 | load_step_undershoot | undershoot for a 0.1 to 2 mA load step with 1 us edges | at most 150 mV | 50.99 mV |  | stretch, met |
 
 Rows of our own, for the trim ends, the load range to 5 mA (10 mA as stretch), the
-margins at three standard deviations of matching, supply dips, the overshoot path and the
-return to light load:
+margins at three standard deviations of matching, the compensation mode (lcen high),
+supply dips, the overshoot path and the return to light load:
 
 | row | condition | limit | worst | where | status |
 |---|---|---|---|---|---|
-| phase_margin_dtrim0 | loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, 100 pF | at least 45 deg | 57.67 deg | fast_hot dcode=0 iload=0 pcode=31 sample 8 | met |
-| gain_margin_dtrim0 | loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, 100 pF | at least 10 dB | 18.76 dB | tt dcode=0 iload=2m pcode=31 sample 2 | met |
+| phase_margin_dtrim0 | loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, 100 pF | at least 45 deg | 56.43 deg | fast_hot dcode=0 iload=0 pcode=31 sample 8 | met |
+| gain_margin_dtrim0 | loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, 100 pF | at least 10 dB | 19.58 dB | tt dcode=0 iload=2m pcode=31 sample 3 | met |
 | phase_margin_dtrim31 | loop phase margin at dtrim 31, ptrim 0, 0, 2 and 5 mA, 100 pF | at least 45 deg | 65.98 deg | fast_hot dcode=31 iload=0 pcode=0 | met |
 | gain_margin_dtrim31 | loop gain margin at dtrim 31, ptrim 0, 0, 2 and 5 mA, 100 pF | at least 10 dB | 20.26 dB | tt dcode=31 iload=2m pcode=0 | met |
-| phase_margin_5ma | loop phase margin at mid-scale codes, 5 mA, 100 pF | at least 45 deg | 70.53 deg | tt iload=5m sample 2 | met |
-| gain_margin_5ma | loop gain margin at mid-scale codes, 5 mA, 100 pF | at least 10 dB | 21.6 dB | tt iload=5m sample 2 | met |
-| psrr_100k_5ma | supply rejection at 100 kHz, 5 mA, 1.5 V supply | at least 20 dB | 24.26 dB | slow_cold iload=5m vdd=1.5 sample 1 | met |
-| phase_margin_3sigma | loop phase margin at mid-scale codes, 0 and 2 mA, mean less three sigma | at least 45 deg | 61.16 deg | fast_hot iload=0, 3sigma of 8 samples | met |
-| gain_margin_3sigma | loop gain margin at mid-scale codes, 0 and 2 mA, mean less three sigma | at least 10 dB | 18.28 dB | tt iload=2m, 3sigma of 8 samples | met |
-| phase_margin_dtrim0_3sigma | loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | at least 45 deg | 56.72 deg | fast_hot dcode=0 iload=0 pcode=31, 3sigma of 8 samples | met |
-| gain_margin_dtrim0_3sigma | loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | at least 10 dB | 17.77 dB | slow_cold dcode=0 iload=0 pcode=31, 3sigma of 8 samples | met |
-| phase_margin_5ma_3sigma | loop phase margin at mid-scale codes, 5 mA, mean less three sigma | at least 45 deg | 67.61 deg | tt iload=5m, 3sigma of 8 samples | met |
-| gain_margin_5ma_3sigma | loop gain margin at mid-scale codes, 5 mA, mean less three sigma | at least 10 dB | 20.99 dB | tt iload=5m, 3sigma of 8 samples | met |
-| psrr_100k_3sigma | supply rejection at 100 kHz, 2 mA, 1.5 V supply, mean less three sigma | at least 20 dB | 24.22 dB | slow_cold vdd=1.5, 3sigma of 8 samples | met |
-| psrr_100k_5ma_3sigma | supply rejection at 100 kHz, 5 mA, 1.5 V supply, mean less three sigma | at least 20 dB | 23.1 dB | slow_cold iload=5m vdd=1.5, 3sigma of 8 samples | met |
+| phase_margin_5ma | loop phase margin at mid-scale codes, 5 mA, 100 pF | at least 45 deg | 75.19 deg | tt iload=5m sample 8 | met |
+| gain_margin_5ma | loop gain margin at mid-scale codes, 5 mA, 100 pF | at least 10 dB | 22.07 dB | fast_hot iload=5m sample 1 | met |
+| psrr_100k_5ma | supply rejection at 100 kHz, 5 mA, 1.5 V supply | at least 20 dB | 23.85 dB | slow_cold iload=5m vdd=1.5 sample 4 | met |
+| phase_margin_3sigma | loop phase margin at mid-scale codes, 0 and 2 mA, mean less three sigma | at least 45 deg | 56.95 deg | fast_hot iload=0, 3sigma of 8 samples | met |
+| gain_margin_3sigma | loop gain margin at mid-scale codes, 0 and 2 mA, mean less three sigma | at least 10 dB | 18.22 dB | tt iload=2m, 3sigma of 8 samples | met |
+| phase_margin_dtrim0_3sigma | loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | at least 45 deg | 51.06 deg | tt dcode=0 iload=0 pcode=31, 3sigma of 8 samples | met |
+| gain_margin_dtrim0_3sigma | loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | at least 10 dB | 18.24 dB | tt dcode=0 iload=2m pcode=31, 3sigma of 8 samples | met |
+| phase_margin_5ma_3sigma | loop phase margin at mid-scale codes, 5 mA, mean less three sigma | at least 45 deg | 68.47 deg | tt iload=5m, 3sigma of 8 samples | met |
+| gain_margin_5ma_3sigma | loop gain margin at mid-scale codes, 5 mA, mean less three sigma | at least 10 dB | 20.68 dB | tt iload=5m, 3sigma of 8 samples | met |
+| psrr_100k_3sigma | supply rejection at 100 kHz, 2 mA, 1.5 V supply, mean less three sigma | at least 20 dB | 23.42 dB | slow_cold vdd=1.5, 3sigma of 8 samples | met |
+| psrr_100k_5ma_3sigma | supply rejection at 100 kHz, 5 mA, 1.5 V supply, mean less three sigma | at least 20 dB | 22.65 dB | slow_cold iload=5m vdd=1.5, 3sigma of 8 samples | met |
 | startup_peak | highest Vout during start-up, 1 us and 1 ms ramps, 0 and 2 mA: 5 % over nominal | at most 1.26 V | 1.208 V | slow_cold ramp=1m | met |
+| line_comp_branch_current | supply current of line_comp with lcen high at 1.98 V, fb_force held at 0.6 V | at most 3 uA | 1.54 uA | fast_hot | met |
+| line_comp_off_current | supply current of line_comp with lcen low at the corner's supply | at most 10 nA | 0.047 nA | fast_hot | met |
+| line_regulation_lcen | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 2 mA, lcen high | at most 0.1 %/V | 0.04757 %/V | tt lcen=1 | met |
+| line_regulation_lcen_light_heavy | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 0 and 5 mA, lcen high | at most 0.15 %/V | 0.05087 %/V | tt iload=0 lcen=1 | met |
+| line_regulation_lcen_spread | line regulation at 2 mA with lcen high over mismatch: printed, not bound | reported | 0.04549 %/V |  | reported |
+| output_error_trimmed_lcen | largest \|Vout - 1.2 V\| / 1.2 V after a trim with lcen high, -40 to 125 C, 1.5 to 1.98 V, no load | at most 2 % | 1.346 % | slow_cold lcen=1 sample 5 | met |
+| quiescent_current_lcen | supply current at 1.8 V, 27 C, no load, lcen high | at most 80 uA | 77.52 uA | fast_hot lcen=1 temp=27 vdd=1.8 | met |
+| psrr_100k_lcen | supply rejection at 100 kHz, 2 mA, 1.5 V supply, lcen high | at least 20 dB | 26.24 dB | slow_cold lcen=1 vdd=1.5 | met |
+| output_noise_lcen | output noise 0.1 to 10 kHz at 2 mA, lcen high | at most 150 uVrms | 80.83 uVrms | fast_hot lcen=1 | met |
+| phase_margin_dtrim0_lcen | loop phase margin at dtrim 0, ptrim 31, no load, 100 pF, lcen high | at least 45 deg | 59.5 deg | fast_hot dcode=0 iload=0 lcen=1 pcode=31 | met |
+| model_agreement_lcen | largest \|Vout(model) - Vout(transistors)\| after trim with lcen high, -40 to 125 C | at most 3 mV | 0.6063 mV | fast_hot lcen=1 | met |
+| lcen_toggle | excursion of Vout beyond its two DC levels when lcen rises and falls at 2 mA, per cent of 1.2 V | at most 1 % | 0.03008 % | fast_hot | met |
 | pass_headroom | vdd - vg at no load, mid-scale codes and every pair of dtrim and ptrim ends; the error amplifier's pull-up loses its gain below about 0.3 V | at least 0.3 V | 0.3728 V | fast_hot | met |
 | line_regulation_5ma | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 5 mA | at most 1 %/V | 0.3457 %/V | slow_cold iload=5m | met |
 | output_noise_5ma | output noise 0.1 to 10 kHz at 5 mA, integrated from .noise on transistors | at most 150 uVrms | 80.86 uVrms | fast_hot iload=5m | met |
 | load_regulation_5ma | \|Vout(5 mA) - Vout(0)\| / 1.2 V at a 1.5 V supply, DC | at most 0.5 % | 0.1338 % | fast_hot iload=5m iload_high=10m vdd=1.5 | met |
-| startup_5ma | time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | at most 30 us | 26.68 us | slow_cold ramp=1u rload=240 | met |
+| startup_5ma | time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | at most 30 us | 26.66 us | slow_cold ramp=1u rload=240 | met |
 | startup_peak_5ma | highest Vout during start-up, 1 us and 1 ms ramps, no load and 240 Ohm | at most 1.26 V | 1.208 V | slow_cold ramp=1m rload=240 | met |
 | load_step_undershoot_5ma | undershoot for a 0.1 to 5 mA load step with 1 us edges | at most 150 mV | 87.97 mV | fast_hot iload=5m | met |
 | line_regulation_10ma | \|Vout(1.98 V) - Vout(1.5 V)\| / 0.48 V / 1.2 V at 10 mA | at most 1 %/V | 0.7101 %/V |  | stretch, met |
 | output_noise_10ma | output noise 0.1 to 10 kHz at 10 mA, integrated from .noise on transistors | at most 150 uVrms | 80.88 uVrms |  | stretch, met |
 | load_regulation_10ma | \|Vout(10 mA) - Vout(0)\| / 1.2 V at a 1.5 V supply, DC, from the same sweep as the 5 mA row | at most 0.5 % | 0.23 % |  | stretch, met |
-| startup_10ma | time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 120 Ohm | at most 30 us | 26.68 us |  | stretch, met |
+| startup_10ma | time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 120 Ohm | at most 30 us | 26.66 us |  | stretch, met |
 | startup_peak_10ma | highest Vout during start-up, 1 us and 1 ms ramps, no load and 120 Ohm | at most 1.26 V | 1.208 V |  | stretch, met |
 | load_step_undershoot_10ma | undershoot for a 0.1 to 10 mA load step with 1 us edges | at most 150 mV | 126.2 mV |  | stretch, met |
 | phase_margin_10ma | loop phase margin at mid-scale codes, 10 mA, 100 pF | at least 45 deg | 78.76 deg |  | stretch, met |
 | gain_margin_10ma | loop gain margin at mid-scale codes, 10 mA, 100 pF | at least 10 dB | 24.21 dB |  | stretch, met |
 | psrr_100k_10ma | supply rejection at 100 kHz, 10 mA, 1.5 V supply | at least 20 dB | 17.15 dB |  | stretch, missed |
-| dip_peak_tt_noload | highest Vout from the dip on, supply dip to 1.1 V for 1 us recovered in 1 us, no load | at most 1.26 V | 1.404 V | tt depth=1.1 length=1u rload=1g | missed, pending |
-| dip_settle_tt_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 1 us recovered in 1 us, no load | at most 30 us | 1.778 us | tt depth=1.1 length=1u rload=1g | met |
-| dip_peak_tt_5ma | highest Vout from the dip on, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.257 V | tt depth=1.0 length=10u rload=240 | met |
-| dip_settle_tt_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.1597 us | tt depth=1.0 length=10u rload=240 | met |
-| dip_peak_slow_cold_noload | highest Vout from the dip on, supply dip to 1.1 V for 1 us recovered in 1 us, no load | at most 1.26 V | 1.28 V | slow_cold depth=1.1 length=1u rload=1g | missed, pending |
-| dip_settle_slow_cold_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 1 us recovered in 1 us, no load | at most 30 us | 0.6103 us | slow_cold depth=1.1 length=1u rload=1g | met |
+| dip_peak_tt_noload | highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 1.26 V | 1.254 V | tt depth=1.1 length=10u rload=1g | met |
+| dip_settle_tt_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 30 us | 0.4472 us | tt depth=1.1 length=10u rload=1g | met |
+| dip_peak_tt_5ma | highest Vout from the dip on, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.253 V | tt depth=1.0 length=10u rload=240 | met |
+| dip_settle_tt_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.03097 us | tt depth=1.0 length=10u rload=240 | met |
+| dip_peak_slow_cold_noload | highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 1.26 V | 1.251 V | slow_cold depth=1.1 length=10u rload=1g | met |
+| dip_settle_slow_cold_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 30 us | 1.907 us | slow_cold depth=1.1 length=10u rload=1g | met |
 | dip_peak_slow_cold_5ma | highest Vout from the dip on, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.324 V | slow_cold depth=1.0 length=1m rload=240 | missed, pending |
-| dip_settle_slow_cold_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 2.628 us | slow_cold depth=1.0 length=1m rload=240 | met |
-| dip_peak_fast_hot_noload | highest Vout from the dip on, supply dip to 1.0 V for 1 us recovered in 1 us, no load | at most 1.26 V | 1.381 V | fast_hot depth=1.0 length=1u rload=1g | missed, pending |
-| dip_settle_fast_hot_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 us recovered in 1 us, no load | at most 30 us | 3.029 us | fast_hot depth=1.0 length=1u rload=1g | met |
-| dip_peak_fast_hot_5ma | highest Vout from the dip on, supply dip to 1.2 V for 1 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.254 V | fast_hot depth=1.2 length=1u rload=240 | met |
-| dip_settle_fast_hot_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 1 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.3493 us | fast_hot depth=1.2 length=1u rload=240 | met |
-| dip_vg_5ma | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | at most 0.05 V | 0.04111 V | tt depth=1.3 length=10u rload=240 | met |
+| dip_settle_slow_cold_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 2.629 us | slow_cold depth=1.0 length=1m rload=240 | met |
+| dip_peak_fast_hot_noload | highest Vout from the dip on, supply dip to 1.2 V for 10 us recovered in 1 us, no load | at most 1.26 V | 1.248 V | fast_hot depth=1.2 length=10u rload=1g | met |
+| dip_settle_fast_hot_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 10 us recovered in 1 us, no load | at most 30 us | 0.491 us | fast_hot depth=1.2 length=10u rload=1g | met |
+| dip_peak_fast_hot_5ma | highest Vout from the dip on, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.243 V | fast_hot depth=1.2 length=100u rload=240 | met |
+| dip_settle_fast_hot_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.6696 us | fast_hot depth=1.2 length=100u rload=240 | met |
+| dip_vg_5ma | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | at most 0.05 V | 0.0411 V | tt depth=1.3 length=10u rload=240 | met |
 | dip_vg_5ma_fast_hot | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.2 V for 10 us, 240 ohm (5 mA) | at most 0.05 V | 0.03331 V | fast_hot depth=1.2 length=10u rload=240 | met |
-| load_return_overshoot | overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | at most 150 mV | 68.15 mV | fast_hot history=3 iload=5m | met |
-| load_return_undershoot | undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | at most 150 mV | 90.55 mV | tt history=2 iload=5m | met |
-| load_step_overshoot | overshoot for a 2 to 0.1 mA return after 30 us at 2 mA, 1 us edges (the run of load_step_undershoot) | at most 150 mV | 35.85 mV | fast_hot | met |
-| load_step_overshoot_5ma | overshoot for a 5 to 0.1 mA return after 30 us at 5 mA, 1 us edges | at most 150 mV | 62.98 mV | fast_hot iload=5m | met |
-| overshoot_threshold_min | rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg | at least 1 % | 1.03 % | slow_cold sample 5 | met |
-| overshoot_threshold_max | rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg | at most 4 % | 3.551 % | fast_hot sample 6 | met |
-| overshoot_threshold_min_3sigma | rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean less three sigma | at least 1 % | 0.7308 % | slow_cold, 3sigma of 8 samples | missed, pending |
-| overshoot_threshold_max_3sigma | rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean plus three sigma | at most 4 % | 4.425 % | fast_hot, 3sigma of 8 samples | missed, pending |
+| load_return_overshoot | overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | at most 150 mV | 64.17 mV | fast_hot history=3 iload=5m | met |
+| load_return_undershoot | undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | at most 150 mV | 86.22 mV | tt history=2 iload=5m | met |
+| load_step_overshoot | overshoot for a 2 to 0.1 mA return after 30 us at 2 mA, 1 us edges (the run of load_step_undershoot) | at most 150 mV | 35.83 mV | fast_hot | met |
+| load_step_overshoot_5ma | overshoot for a 5 to 0.1 mA return after 30 us at 5 mA, 1 us edges | at most 150 mV | 61.05 mV | fast_hot iload=5m | met |
+| overshoot_threshold_min | rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg | at least 1 % | 1.072 % | slow_cold sample 7 | met |
+| overshoot_threshold_max | rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg | at most 4 % | 3.165 % | fast_hot sample 5 | met |
+| overshoot_threshold_min_3sigma | rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean less three sigma | at least 1 % | 0.7687 % | slow_cold, 3sigma of 8 samples | missed, pending |
+| overshoot_threshold_max_3sigma | rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean plus three sigma | at most 4 % | 3.76 % | fast_hot, 3sigma of 8 samples | met |
 
 The drawn core's own rows:
 
@@ -172,44 +186,51 @@ The drawn core's own rows:
 | idac_min | PTAT current handed to the DAC, into its input diode, settled after a 1 us supply ramp | at least 2.5 uA | 3.204 uA | slow_cold | met |
 | idac_typical | PTAT current handed to the DAC at the design centre, 4.5 uA within 10 % | 4.05 to 4.95 uA | 4.51 uA | tt | met |
 
-Both planted circuit faults are caught in the same run: the DAC's 16-unit leg drawn at
-twice its width fails main_typical, and the Miller capacitor returned to vout fails
-phase_margin_dtrim0. The core's planted layout fault is caught by LVS. doc/release.md
-keeps the earlier release runs. The model's trim yield over 10,000 parts a corner is in
-doc/yield.md (from the model, before the amplifier was resized for matching and before
-the overshoot path, and not run again).
+The three planted circuit faults are caught in the same run: the DAC's 16-unit leg drawn
+at twice its width fails main_typical, the Miller capacitor returned to vout fails
+phase_margin_dtrim0, and line_comp's output device drawn at the width of its diode fails
+line_regulation_lcen. The core's planted layout fault is caught by LVS. doc/release.md
+keeps the earlier release runs. No release run was made for this edition, because rows
+stand in signoff/pending. The model's trim yield over 10,000 parts a corner in both modes
+is in doc/yield.md.
 
 `make record` copies a whole run's figures and curves into doc/data, and `make datasheet`
 draws doc/datasheet.md and its plots from them. Four targets stay out of CI and keep their
 results in doc/: `make crossings` (doc/crossings.md), `make dips` (the grid of supply dips,
 doc/dips.md), `make edges` (load-step edges from 10 ns to 1 µs, doc/edges.md) and `make
 mismatch-split` (mismatch confined to one block or device group, doc/mismatch_split.md,
-not run again since the overshoot path and the new CC2 switch). The first three were run
-on this circuit.
+not run again since the overshoot path and the new CC2 switch). `make dips` was run on
+this circuit. `make crossings` and `make edges` were run before the hold on the pull-up
+limit, the shorter pull-up MOF and the compensation branch were added, and not again.
 
 ## Quiescent current
 
 The specification allows 80 µA at 1.8 V, 27 °C and no load. The budget below is the
 split at the ff process, where the current is highest, from the settled transient of the
 iq testbench with the core extracted (`signoff sim signoff/nukta_rail.toml iq --corner
-fast_hot`). The overshoot detector's share was found by disconnecting its branches in a
-copy of that run. The other branches were split with ammeters in a copy of the macro's
-netlist before the detector was added, and were not measured again. They add up to the
-whole figure of the run named under Results.
+fast_hot`, commit 59a1031). The overshoot detector's share was found by disconnecting its
+branches in a copy of an earlier run, and the hold's from the drain currents of its
+three bias devices at the same operating point. The other branches were split with
+ammeters in a copy of the macro's netlist before the detector was added, and were not
+measured again. They add up to the whole figure of the run.
 
 | branch, by its supply current | ff process |
 |---|---|
 | reference core without the overshoot detector (PTAT generator, start-up, CTAT generator, error amplifier) | 25.8 µA |
 | overshoot detector (its two copies and the bias of its pull-up limit) | 3.6 µA |
+| hold on the pull-up limit's gate (MHS, MHT, MHG) | 0.7 µA |
 | pass device: the divider with the PTAT DAC's sink, and the Rz bias (1.8 µA) | 43.3 µA |
 | pass-device replicas for Rz and the CC2 switch | 2.5 µA |
 | divider switches and DAC supply | 0.5 µA |
-| total | 75.9 µA |
-| left for the line-voltage compensation branch (3 µA planned) and margin | 4.1 µA |
+| total with lcen low | 76.6 µA |
+| line_comp with lcen high | 1.0 µA |
+| total with lcen high | 77.5 µA |
 
 The detector was planned at 2 µA. Its copies carry half the first stage's load current,
 because less leaves its output node too slow with its wiring (doc/failures.md). The Rz
 bias and the replicas scale with the pass device's current, and take 2.0 µA at tt.
+line_comp draws most at the top of the supply range, 1.54 µA at 1.98 V and fast_hot
+(line_comp_branch_current), which is inside the 3 µA planned for it.
 
 ## Layout
 
@@ -269,17 +290,17 @@ which CI prints. While designing, `signoff sim signoff/nukta_rail.toml
 BENCH --corner tt` runs one testbench at one corner. A deck run by hand in plain ngspice
 needs the kit's `.spiceinit` settings (`set ngbehavior=hsa`), which `signoff` supplies.
 
-Some targets stay out of CI because they take longer or are recorded by hand.
-`make record` copies the figures and curves of the last whole `signoff run` into
-doc/data/, and `make datasheet` writes doc/datasheet.md and its plots from doc/data/ alone.
-`make yield` trims 10,000 model parts a corner (doc/yield.md), `make crossings` runs
-each block at the crossings of the specification's ranges (doc/crossings.md), and
-`make dips`, `make edges` and `make mismatch-split` record the supply-dip grid, the
-load-step edges and the mismatch split (doc/dips.md, doc/edges.md, doc/mismatch_split.md). The
-mismatch split builds ref_core from its schematic leaves, not from the drawn core,
-because it cuts the device groups out of the leaf netlists by instance name. Its ranking
-is compared with the spread of the extracted core in doc/mismatch_split.md, and no row
-of the sign-off depends on it.
+Some targets stay out of CI because they take longer or are recorded by hand. `make
+record` copies the figures and curves of the last whole `signoff run` into doc/data/,
+and `make datasheet` writes doc/datasheet.md and its plots from doc/data/ alone. `make
+yield` trims 10,000 model parts a corner in each mode of lcen (doc/yield.md), `make
+crossings` runs each block at the crossings of the specification's ranges
+(doc/crossings.md), and `make dips`, `make edges` and `make mismatch-split` record the
+supply-dip grid, the load-step edges and the mismatch split (doc/dips.md, doc/edges.md,
+doc/mismatch_split.md). The mismatch split builds ref_core from its schematic leaves,
+not from the drawn core, because it cuts the device groups out of the leaf netlists by
+instance name. Its ranking is compared with the spread of the extracted core in
+doc/mismatch_split.md, and no row of the sign-off depends on it.
 
 | folder | contents |
 |---|---|

@@ -53,8 +53,9 @@ as one flat cell. The pass device, divider, DAC and capacitors are schematics.
 | vout | output | 1.2 V, 0 to 5 mA, 100 pF on chip, no external capacitor |
 | dtrim4..dtrim0 | input | absolute code, static CMOS levels referred to vdd, 16 is mid-scale |
 | ptrim4..ptrim0 | input | slope code, static CMOS levels referred to vdd, 16 is mid-scale |
+| lcen | input | line-voltage compensation on when high, static CMOS level referred to vdd |
 
-The trim pins must be held static. Inverters inside the divider and the DAC drive the
+The trim pins and lcen must be held static. Inverters inside the divider and the DAC drive the
 switch gates, so the pins see only gate loads.
 
 ## Operating conditions
@@ -73,7 +74,7 @@ capacitors low). Rows that name a supply or temperature override the corner's ow
 
 ## Electrical characteristics
 
-Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac. The sign-off verdict of that run is OPEN.
+Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac. The sign-off verdict of that run is OPEN.
 
 Minimum and maximum are taken over the corners and, where a row has them, over the mismatch
 samples. Typical is the tt value, or the mean of the tt samples where the row runs with
@@ -88,65 +89,78 @@ goals. The status is the sign-off's own for each row. Errors are magnitudes in p
 | Output voltage error, untrimmed | mid-scale codes, 0 and 2 mA, tt only | 0.0382 | 0.0382 | 0.0382 | ≤ 2 | % | tt | met |
 | Output voltage error, untrimmed, temperature ends | mid-scale codes, 0 and 2 mA, -40 °C | 0.355 | 0.355 | 0.666 | ≤ 10 | % | slow_cold | met |
 | Output voltage error, untrimmed, temperature ends | mid-scale codes, 0 and 2 mA, 125 °C | 1.11 | 2.11 | 2.11 | ≤ 10 | % | tt | met |
-| Output voltage error after trim | -40 to 125 °C, 1.5 to 1.98 V, no load, 30 mismatch samples a corner | 0.652 | 0.931 | 1.46 | ≤ 2 | % | slow_cold sample 8 | met |
+| Output voltage error after trim | -40 to 125 °C, 1.5 to 1.98 V, no load, 30 mismatch samples a corner | 0.739 | 0.957 | 1.48 | ≤ 2 | % | slow_cold sample 29 | met |
 | Output voltage error before trim | same sweep, mid-scale codes | 1.13 | 2.11 | 2.11 | — (goal) | % | tt | reported |
 | Temperature coefficient after trim (box) | 1.8 V, -40 to 125 °C, tt | 85.0 | 85.0 | 85.0 | ≤ 100 (goal) | ppm/°C | tt | reported |
-| Line regulation | 1.5 to 1.98 V, 2 mA | 0.237 | 0.237 | 0.337 | ≤ 1 | %/V | slow_cold | met |
-| Supply rejection | 100 kHz, 2 mA, 1.5 V | 25.2 | 28.0 | 29.1 | ≥ 20 | dB | slow_cold sample 1 | met |
+| Line regulation | 1.5 to 1.98 V, 2 mA | 0.238 | 0.238 | 0.337 | ≤ 1 | %/V | slow_cold | met |
+| Supply rejection | 100 kHz, 2 mA, 1.5 V | 24.6 | 27.7 | 28.3 | ≥ 20 | dB | slow_cold sample 4 | met |
 | Output noise | 0.1 to 10 kHz, 2 mA, from .noise | 65.2 | 71.9 | 80.8 | ≤ 150 | µVrms | fast_hot | met |
-| Quiescent current | no load, settled, 27 °C, 1.8 V | 52.0 | 60.8 | 75.9 | ≤ 80 | µA | fast_hot | met |
-| Phase margin | 100 pF, mid-scale codes, 0 mA | 61.7 | 69.1 | 79.0 | ≥ 45 | ° | fast_hot sample 8 | met |
-| Phase margin | 100 pF, mid-scale codes, 2 mA | 69.5 | 76.3 | 89.6 | ≥ 45 | ° | tt sample 2 | met |
-| Gain margin | 100 pF, mid-scale codes, 0 mA | 20.6 | 24.3 | 31.0 | ≥ 10 | dB | slow_cold sample 2 | met |
-| Gain margin | 100 pF, mid-scale codes, 2 mA | 19.0 | 20.0 | 23.1 | ≥ 10 | dB | tt sample 2 | met |
-| Phase margin | dtrim 0, ptrim 31, 0 mA | 57.7 | 63.0 | 73.1 | ≥ 45 | ° | fast_hot sample 8 | met |
-| Phase margin | dtrim 0, ptrim 31, 2 mA | 65.3 | 71.6 | 82.1 | ≥ 45 | ° | tt sample 2 | met |
-| Phase margin | dtrim 0, ptrim 31, 5 mA | 66.2 | 72.5 | 83.5 | ≥ 45 | ° | tt sample 2 | met |
+| Quiescent current | no load, settled, 27 °C, 1.8 V | 52.3 | 61.3 | 76.6 | ≤ 80 | µA | fast_hot | met |
+| Phase margin | 100 pF, mid-scale codes, 0 mA | 60.0 | 67.3 | 80.1 | ≥ 45 | ° | fast_hot sample 8 | met |
+| Phase margin | 100 pF, mid-scale codes, 2 mA | 73.5 | 77.2 | 89.9 | ≥ 45 | ° | tt sample 8 | met |
+| Gain margin | 100 pF, mid-scale codes, 0 mA | 23.6 | 25.8 | 32.3 | ≥ 10 | dB | slow_cold sample 5 | met |
+| Gain margin | 100 pF, mid-scale codes, 2 mA | 19.6 | 20.4 | 23.8 | ≥ 10 | dB | tt sample 1 | met |
+| Phase margin | dtrim 0, ptrim 31, 0 mA | 56.4 | 61.3 | 73.9 | ≥ 45 | ° | fast_hot sample 8 | met |
+| Phase margin | dtrim 0, ptrim 31, 2 mA | 68.7 | 72.3 | 82.1 | ≥ 45 | ° | tt sample 8 | met |
+| Phase margin | dtrim 0, ptrim 31, 5 mA | 70.4 | 73.4 | 83.4 | ≥ 45 | ° | tt sample 8 | met |
 | Phase margin | dtrim 31, ptrim 0, 0 mA | 66.0 | 72.1 | 80.1 | ≥ 45 | ° | fast_hot | met |
 | Phase margin | dtrim 31, ptrim 0, 2 mA | 79.9 | 79.9 | 90.2 | ≥ 45 | ° | tt | met |
 | Phase margin | dtrim 31, ptrim 0, 5 mA | 81.1 | 81.1 | 92.9 | ≥ 45 | ° | tt | met |
-| Gain margin | dtrim 0, ptrim 31, 0 mA | 19.2 | 23.2 | 30.7 | ≥ 10 | dB | slow_cold sample 2 | met |
-| Gain margin | dtrim 0, ptrim 31, 2 mA | 18.8 | 19.8 | 22.6 | ≥ 10 | dB | tt sample 2 | met |
-| Gain margin | dtrim 0, ptrim 31, 5 mA | 21.4 | 22.5 | 25.1 | ≥ 10 | dB | tt sample 2 | met |
-| Gain margin | dtrim 31, ptrim 0, 0 mA | 25.1 | 25.7 | 31.3 | ≥ 10 | dB | slow_cold | met |
+| Gain margin | dtrim 0, ptrim 31, 0 mA | 22.3 | 24.8 | 31.8 | ≥ 10 | dB | slow_cold sample 5 | met |
+| Gain margin | dtrim 0, ptrim 31, 2 mA | 19.6 | 20.2 | 23.4 | ≥ 10 | dB | tt sample 3 | met |
+| Gain margin | dtrim 0, ptrim 31, 5 mA | 22.0 | 22.9 | 25.9 | ≥ 10 | dB | tt sample 1 | met |
+| Gain margin | dtrim 31, ptrim 0, 0 mA | 25.2 | 25.7 | 31.3 | ≥ 10 | dB | slow_cold | met |
 | Gain margin | dtrim 31, ptrim 0, 2 mA | 20.3 | 20.3 | 22.7 | ≥ 10 | dB | tt | met |
 | Gain margin | dtrim 31, ptrim 0, 5 mA | 22.4 | 22.8 | 27.8 | ≥ 10 | dB | fast_hot | met |
 | Start-up time to 1 % | from the supply at 1.5 V, 0 and 2 mA, 1 µs ramp | 14.4 | 14.4 | 26.7 | ≤ 30 | µs | slow_cold | met |
 | Start-up time to 1 % | from the supply at 1.5 V, 0 and 2 mA, 1 ms ramp | 0 | 0 | 0 | ≤ 30 | µs | tt | met |
 | Peak output during start-up | 0 and 2 mA, 1 µs ramp | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
 | Peak output during start-up | 0 and 2 mA, 1 ms ramp | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
-| PTAT generator start-up to 2 % | 10 mismatch samples a corner, 1 µs ramp | 13.0 | 13.1 | 22.6 | ≤ 30 | µs | slow_cold sample 4 | met |
+| PTAT generator start-up to 2 % | 10 mismatch samples a corner, 1 µs ramp | 13.0 | 13.1 | 22.3 | ≤ 30 | µs | slow_cold sample 7 | met |
 | PTAT generator start-up to 2 % | 10 mismatch samples a corner, 1 ms ramp | 0 | 0 | 0 | ≤ 30 | µs | tt sample 1 | met |
 | Start-up branch current, running | 1 µs ramp | 48.4 | 101 | 133 | ≤ 200 | nA | fast_hot | met |
 | Start-up branch current, running | 1 ms ramp | 48.4 | 101 | 133 | ≤ 200 | nA | fast_hot | met |
 | Load step undershoot | 0.1 to 2 mA in 1 µs | 33.2 | 34.5 | 51.0 | ≤ 150 (goal) | mV | fast_hot | reported |
 | Model against transistors after trim | -40 to 125 °C | 0.113 | 0.282 | 0.607 | ≤ 3 | mV | fast_hot | met |
-| loop phase margin at mid-scale codes, 5 mA, 100 pF | 5 mA | 70.5 | 77.3 | 91.0 | ≥ 45 | ° | tt sample 2 | met |
-| loop gain margin at mid-scale codes, 5 mA, 100 pF | 5 mA | 21.6 | 22.6 | 26.2 | ≥ 10 | dB | tt sample 2 | met |
-| supply rejection at 100 kHz, 5 mA, 1.5 V supply | 5 mA, 1.5 V | 24.3 | 27.2 | 28.5 | ≥ 20 | dB | slow_cold sample 1 | met |
-| loop phase margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 0 mA | 61.2 | 65.5 | 71.7 | ≥ 45 | ° | fast_hot sample 3sigma | met |
-| loop phase margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 2 mA | 66.5 | 66.5 | 85.3 | ≥ 45 | ° | tt sample 3sigma | met |
-| loop gain margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 0 mA | 19.1 | 20.8 | 29.0 | ≥ 10 | dB | slow_cold sample 3sigma | met |
-| loop gain margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 2 mA | 18.3 | 18.3 | 20.1 | ≥ 10 | dB | tt sample 3sigma | met |
-| loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 0 mA | 56.7 | 58.9 | 65.0 | ≥ 45 | ° | fast_hot sample 3sigma | met |
-| loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 2 mA | 62.6 | 62.6 | 76.9 | ≥ 45 | ° | tt sample 3sigma | met |
-| loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 5 mA | 63.6 | 63.6 | 78.8 | ≥ 45 | ° | tt sample 3sigma | met |
-| loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 0 mA | 17.8 | 19.5 | 28.6 | ≥ 10 | dB | slow_cold sample 3sigma | met |
-| loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 2 mA | 18.0 | 18.0 | 20.1 | ≥ 10 | dB | tt sample 3sigma | met |
-| loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 5 mA | 20.8 | 20.8 | 22.5 | ≥ 10 | dB | tt sample 3sigma | met |
-| loop phase margin at mid-scale codes, 5 mA, mean less three sigma | 5 mA | 67.6 | 67.6 | 87.1 | ≥ 45 | ° | tt sample 3sigma | met |
-| loop gain margin at mid-scale codes, 5 mA, mean less three sigma | 5 mA | 21.0 | 21.0 | 22.8 | ≥ 10 | dB | tt sample 3sigma | met |
-| supply rejection at 100 kHz, 2 mA, 1.5 V supply, mean less three sigma | 1.5 V | 24.2 | 26.4 | 26.5 | ≥ 20 | dB | slow_cold sample 3sigma | met |
-| supply rejection at 100 kHz, 5 mA, 1.5 V supply, mean less three sigma | 5 mA, 1.5 V | 23.1 | 25.1 | 25.1 | ≥ 20 | dB | slow_cold sample 3sigma | met |
+| loop phase margin at mid-scale codes, 5 mA, 100 pF | 5 mA | 75.2 | 78.4 | 91.2 | ≥ 45 | ° | tt sample 8 | met |
+| loop gain margin at mid-scale codes, 5 mA, 100 pF | 5 mA | 22.1 | 23.0 | 26.8 | ≥ 10 | dB | fast_hot sample 1 | met |
+| supply rejection at 100 kHz, 5 mA, 1.5 V supply | 5 mA, 1.5 V | 23.9 | 26.9 | 27.6 | ≥ 20 | dB | slow_cold sample 4 | met |
+| loop phase margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 0 mA | 57.0 | 57.6 | 61.7 | ≥ 45 | ° | fast_hot sample 3sigma | met |
+| loop phase margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 2 mA | 66.1 | 66.1 | 84.4 | ≥ 45 | ° | tt sample 3sigma | met |
+| loop gain margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 0 mA | 22.5 | 23.5 | 30.0 | ≥ 10 | dB | slow_cold sample 3sigma | met |
+| loop gain margin at mid-scale codes, 0 and 2 mA, mean less three sigma | 2 mA | 18.2 | 18.2 | 20.1 | ≥ 10 | dB | tt sample 3sigma | met |
+| loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 0 mA | 51.1 | 51.1 | 56.2 | ≥ 45 | ° | tt sample 3sigma | met |
+| loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 2 mA | 62.3 | 62.3 | 76.5 | ≥ 45 | ° | tt sample 3sigma | met |
+| loop phase margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 5 mA | 64.7 | 64.7 | 78.8 | ≥ 45 | ° | tt sample 3sigma | met |
+| loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 0 mA | 21.2 | 22.6 | 29.5 | ≥ 10 | dB | slow_cold sample 3sigma | met |
+| loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 2 mA | 18.2 | 18.2 | 20.1 | ≥ 10 | dB | tt sample 3sigma | met |
+| loop gain margin at dtrim 0, ptrim 31, 0, 2 and 5 mA, mean less three sigma | 5 mA | 20.6 | 20.6 | 22.1 | ≥ 10 | dB | tt sample 3sigma | met |
+| loop phase margin at mid-scale codes, 5 mA, mean less three sigma | 5 mA | 68.5 | 68.5 | 86.7 | ≥ 45 | ° | tt sample 3sigma | met |
+| loop gain margin at mid-scale codes, 5 mA, mean less three sigma | 5 mA | 20.7 | 20.7 | 22.7 | ≥ 10 | dB | tt sample 3sigma | met |
+| supply rejection at 100 kHz, 2 mA, 1.5 V supply, mean less three sigma | 1.5 V | 23.4 | 25.8 | 26.0 | ≥ 20 | dB | slow_cold sample 3sigma | met |
+| supply rejection at 100 kHz, 5 mA, 1.5 V supply, mean less three sigma | 5 mA, 1.5 V | 22.6 | 24.9 | 24.9 | ≥ 20 | dB | slow_cold sample 3sigma | met |
+| supply current of line_comp with lcen high at 1.98 V, fb_force held at 0.6 V |  | 1.04 | 1.25 | 1.54 | ≤ 3 | µA | fast_hot | met |
+| supply current of line_comp with lcen low at the corner's supply |  | 0.00240 | 0.00304 | 0.0470 | ≤ 10 | nA | fast_hot | met |
+| |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 2 mA, lcen high | lcen=1 | 0.0276 | 0.0476 | 0.0476 | ≤ 0.1 | %/V | tt | met |
+| |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 0 and 5 mA, lcen high | 0 mA, lcen=1 | 0.000694 | 0.0509 | 0.0509 | ≤ 0.15 | %/V | tt | met |
+| |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 0 and 5 mA, lcen high | 5 mA, lcen=1 | 0.0361 | 0.0368 | 0.0453 | ≤ 0.15 | %/V | fast_hot | met |
+| line regulation at 2 mA with lcen high over mismatch: printed, not bound | lcen=1 | 0.0373 | 0.0486 | 0.0564 | — (goal) | %/V | tt sample 7 | reported |
+| largest |Vout - 1.2 V| / 1.2 V after a trim with lcen high, -40 to 125 C, 1.5 to 1.98 V, no load | lcen=1 | 0.621 | 0.870 | 1.35 | ≤ 2 | % | slow_cold sample 5 | met |
+| supply current at 1.8 V, 27 C, no load, lcen high | lcen=1, 27 °C, 1.8 V | 53.1 | 62.1 | 77.5 | ≤ 80 | µA | fast_hot | met |
+| supply rejection at 100 kHz, 2 mA, 1.5 V supply, lcen high | lcen=1, 1.5 V | 26.2 | 28.1 | 28.1 | ≥ 20 | dB | slow_cold | met |
+| output noise 0.1 to 10 kHz at 2 mA, lcen high | lcen=1 | 65.2 | 71.9 | 80.8 | ≤ 150 | µVrms | fast_hot | met |
+| loop phase margin at dtrim 0, ptrim 31, no load, 100 pF, lcen high | 0 mA, lcen=1 | 59.5 | 62.5 | 70.4 | ≥ 45 | ° | fast_hot | met |
+| largest |Vout(model) - Vout(transistors)| after trim with lcen high, -40 to 125 C | lcen=1 | 0.116 | 0.282 | 0.606 | ≤ 3 | mV | fast_hot | met |
+| excursion of Vout beyond its two DC levels when lcen rises and falls at 2 mA, per cent of 1.2 V |  | 0.0164 | 0.0269 | 0.0301 | ≤ 1 | % | fast_hot | met |
 | vdd - vg at no load, mid-scale codes and every pair of dtrim and ptrim ends; the error amplifier's pull-up loses its gain below about 0.3 V |  | 0.373 | 0.654 | 0.870 | ≥ 0.3 | V | fast_hot | met |
-| |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 5 mA | 5 mA | 0.249 | 0.249 | 0.346 | ≤ 1 | %/V | slow_cold | met |
+| |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 5 mA | 5 mA | 0.248 | 0.248 | 0.346 | ≤ 1 | %/V | slow_cold | met |
 | output noise 0.1 to 10 kHz at 5 mA, integrated from .noise on transistors | 5 mA | 65.2 | 71.9 | 80.9 | ≤ 150 | µVrms | fast_hot | met |
 | |Vout(5 mA) - Vout(0)| / 1.2 V at a 1.5 V supply, DC | 5 mA, iload_high=10m, 1.5 V | 0.0430 | 0.0527 | 0.134 | ≤ 0.5 | % | fast_hot | met |
-| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | 1 µs ramp, rload=240 | 14.5 | 14.5 | 26.7 | ≤ 30 | µs | slow_cold | met |
+| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | 1 µs ramp, rload=240 | 14.4 | 14.4 | 26.7 | ≤ 30 | µs | slow_cold | met |
 | time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | 1 ms ramp, rload=240 | 0 | 0 | 0 | ≤ 30 | µs | tt | met |
 | highest Vout during start-up, 1 us and 1 ms ramps, no load and 240 Ohm | 1 µs ramp, rload=240 | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
 | highest Vout during start-up, 1 us and 1 ms ramps, no load and 240 Ohm | 1 ms ramp, rload=240 | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
-| undershoot for a 0.1 to 5 mA load step with 1 us edges | 5 mA | 59.4 | 61.9 | 88.0 | ≤ 150 | mV | fast_hot | met |
+| undershoot for a 0.1 to 5 mA load step with 1 us edges | 5 mA | 59.5 | 61.9 | 88.0 | ≤ 150 | mV | fast_hot | met |
 | |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 10 mA | 10 mA | 0.290 | 0.290 | 0.710 | ≤ 1 (goal) | %/V | slow_cold | reported |
 | output noise 0.1 to 10 kHz at 10 mA, integrated from .noise on transistors | 10 mA | 62.7 | 71.9 | 80.9 | ≤ 150 (goal) | µVrms | fast_hot | reported |
 | |Vout(10 mA) - Vout(0)| / 1.2 V at a 1.5 V supply, DC, from the same sweep as the 5 mA row | 5 mA, iload_high=10m, 1.5 V | 0.0818 | 0.0818 | 0.230 | ≤ 0.5 (goal) | % | slow_cold | reported |
@@ -158,41 +172,41 @@ goals. The status is the sign-off's own for each row. Errors are magnitudes in p
 | loop phase margin at mid-scale codes, 10 mA, 100 pF | 10 mA | 78.8 | 78.8 | 91.9 | ≥ 45 (goal) | ° | tt | reported |
 | loop gain margin at mid-scale codes, 10 mA, 100 pF | 10 mA | 24.2 | 24.6 | 30.7 | ≥ 10 (goal) | dB | fast_hot | reported |
 | supply rejection at 100 kHz, 10 mA, 1.5 V supply | 10 mA, 1.5 V | 17.1 | 24.2 | 24.2 | ≥ 20 (goal) | dB | slow_cold | reported |
-| highest Vout from the dip on, supply dip to 1.1 V for 1 us recovered in 1 us, no load | depth=1.1, length=1u, rload=1g | 1.40 | 1.40 | 1.40 | ≤ 1.26 | V | tt | **not met**, open |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 1 us recovered in 1 us, no load | depth=1.1, length=1u, rload=1g | 1.78 | 1.78 | 1.78 | ≤ 30 | µs | tt | met |
-| highest Vout from the dip on, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 1.26 | 1.26 | 1.26 | ≤ 1.26 | V | tt | met |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 0.160 | 0.160 | 0.160 | ≤ 30 | µs | tt | met |
-| highest Vout from the dip on, supply dip to 1.1 V for 1 us recovered in 1 us, no load | depth=1.1, length=1u, rload=1g | 1.28 | — | 1.28 | ≤ 1.26 | V | slow_cold | **not met**, open |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 1 us recovered in 1 us, no load | depth=1.1, length=1u, rload=1g | 0.610 | — | 0.610 | ≤ 30 | µs | slow_cold | met |
+| highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 1.25 | 1.25 | 1.25 | ≤ 1.26 | V | tt | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 0.447 | 0.447 | 0.447 | ≤ 30 | µs | tt | met |
+| highest Vout from the dip on, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 1.25 | 1.25 | 1.25 | ≤ 1.26 | V | tt | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 0.0310 | 0.0310 | 0.0310 | ≤ 30 | µs | tt | met |
+| highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 1.25 | — | 1.25 | ≤ 1.26 | V | slow_cold | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 1.91 | — | 1.91 | ≤ 30 | µs | slow_cold | met |
 | highest Vout from the dip on, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=1m, rload=240 | 1.32 | — | 1.32 | ≤ 1.26 | V | slow_cold | **not met**, open |
 | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=1m, rload=240 | 2.63 | — | 2.63 | ≤ 30 | µs | slow_cold | met |
-| highest Vout from the dip on, supply dip to 1.0 V for 1 us recovered in 1 us, no load | depth=1.0, length=1u, rload=1g | 1.38 | — | 1.38 | ≤ 1.26 | V | fast_hot | **not met**, open |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 us recovered in 1 us, no load | depth=1.0, length=1u, rload=1g | 3.03 | — | 3.03 | ≤ 30 | µs | fast_hot | met |
-| highest Vout from the dip on, supply dip to 1.2 V for 1 us recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=1u, rload=240 | 1.25 | — | 1.25 | ≤ 1.26 | V | fast_hot | met |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 1 us recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=1u, rload=240 | 0.349 | — | 0.349 | ≤ 30 | µs | fast_hot | met |
-| highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=0.9, length=10u, rload=240 | 0.00000193 | 0.00000892 | 0.00000892 | ≤ 0.05 | V | tt | met |
-| highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 0.00000586 | 0.0000288 | 0.0000288 | ≤ 0.05 | V | tt | met |
+| highest Vout from the dip on, supply dip to 1.2 V for 10 us recovered in 1 us, no load | depth=1.2, length=10u, rload=1g | 1.25 | — | 1.25 | ≤ 1.26 | V | fast_hot | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 10 us recovered in 1 us, no load | depth=1.2, length=10u, rload=1g | 0.491 | — | 0.491 | ≤ 30 | µs | fast_hot | met |
+| highest Vout from the dip on, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=100u, rload=240 | 1.24 | — | 1.24 | ≤ 1.26 | V | fast_hot | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=100u, rload=240 | 0.670 | — | 0.670 | ≤ 30 | µs | fast_hot | met |
+| highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=0.9, length=10u, rload=240 | 0.00000196 | 0.00000898 | 0.00000898 | ≤ 0.05 | V | tt | met |
+| highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 0.00000591 | 0.0000288 | 0.0000288 | ≤ 0.05 | V | tt | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.1, length=10u, rload=240 | 0.0000104 | 0.000916 | 0.000916 | ≤ 0.05 | V | tt | met |
-| highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.2, length=10u, rload=240 | 0.0000201 | 0.00176 | 0.00176 | ≤ 0.05 | V | tt | met |
+| highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.2, length=10u, rload=240 | 0.0000202 | 0.00176 | 0.00176 | ≤ 0.05 | V | tt | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.3, length=10u, rload=240 | 0.00176 | 0.0411 | 0.0411 | ≤ 0.05 | V | tt | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.2 V for 10 us, 240 ohm (5 mA) | depth=0.9, length=10u, rload=240 | 0.00939 | — | 0.00939 | ≤ 0.05 | V | fast_hot | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.2 V for 10 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 0.00941 | — | 0.00941 | ≤ 0.05 | V | fast_hot | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.2 V for 10 us, 240 ohm (5 mA) | depth=1.1, length=10u, rload=240 | 0.0136 | — | 0.0136 | ≤ 0.05 | V | fast_hot | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.2 V for 10 us, 240 ohm (5 mA) | depth=1.2, length=10u, rload=240 | 0.0333 | — | 0.0333 | ≤ 0.05 | V | fast_hot | met |
-| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=0, 5 mA | 27.9 | 47.9 | 63.0 | ≤ 150 | mV | fast_hot | met |
-| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=1, 5 mA | 27.8 | 48.0 | 63.2 | ≤ 150 | mV | fast_hot | met |
-| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=2, 5 mA | 27.8 | 48.5 | 63.7 | ≤ 150 | mV | fast_hot | met |
-| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=3, 5 mA | 27.9 | 48.0 | 68.2 | ≤ 150 | mV | fast_hot | met |
-| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=0, 5 mA | 0.413 | 88.0 | 88.0 | ≤ 150 | mV | tt | met |
-| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=1, 5 mA | 0.413 | 88.1 | 88.1 | ≤ 150 | mV | tt | met |
-| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=2, 5 mA | 31.6 | 90.5 | 90.5 | ≤ 150 | mV | tt | met |
-| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=3, 5 mA | 31.6 | 80.4 | 80.4 | ≤ 150 | mV | tt | met |
-| overshoot for a 2 to 0.1 mA return after 30 us at 2 mA, 1 us edges (the run of load_step_undershoot) |  | 26.9 | 26.9 | 35.9 | ≤ 150 | mV | fast_hot | met |
-| overshoot for a 5 to 0.1 mA return after 30 us at 5 mA, 1 us edges | 5 mA | 27.9 | 47.9 | 63.0 | ≤ 150 | mV | fast_hot | met |
-| rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg |  | 1.03 | 2.10 | 3.55 | ≥ 1 | % | slow_cold sample 5 | met |
-| rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg |  | 1.03 | 2.10 | 3.55 | ≤ 4 | % | fast_hot sample 6 | met |
-| rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean less three sigma |  | 0.731 | 1.06 | 1.85 | ≥ 1 | % | slow_cold sample 3sigma | **not met**, open |
-| rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean plus three sigma |  | 3.11 | 3.15 | 4.42 | ≤ 4 | % | fast_hot sample 3sigma | **not met**, open |
+| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=0, 5 mA | 30.0 | 44.3 | 61.0 | ≤ 150 | mV | fast_hot | met |
+| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=1, 5 mA | 30.2 | 44.4 | 61.2 | ≤ 150 | mV | fast_hot | met |
+| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=2, 5 mA | 30.7 | 44.7 | 61.8 | ≤ 150 | mV | fast_hot | met |
+| overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | history=3, 5 mA | 29.9 | 44.3 | 64.2 | ≤ 150 | mV | fast_hot | met |
+| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=0, 5 mA | 24.9 | 84.3 | 84.3 | ≤ 150 | mV | tt | met |
+| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=1, 5 mA | 25.6 | 84.4 | 84.4 | ≤ 150 | mV | tt | met |
+| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=2, 5 mA | 31.6 | 86.2 | 86.2 | ≤ 150 | mV | tt | met |
+| undershoot for a 5 to 0.1 mA return with 1 us edges, after the same four histories as load_return_overshoot | history=3, 5 mA | 31.6 | 77.8 | 77.8 | ≤ 150 | mV | tt | met |
+| overshoot for a 2 to 0.1 mA return after 30 us at 2 mA, 1 us edges (the run of load_step_undershoot) |  | 27.0 | 27.0 | 35.8 | ≤ 150 | mV | fast_hot | met |
+| overshoot for a 5 to 0.1 mA return after 30 us at 5 mA, 1 us edges | 5 mA | 30.0 | 44.3 | 61.0 | ≤ 150 | mV | fast_hot | met |
+| rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg |  | 1.07 | 1.82 | 3.16 | ≥ 1 | % | slow_cold sample 7 | met |
+| rise of the tap above the regulation point, as a share of the 1.2 V output, at which the overshoot path pulls 5 uA into vg |  | 1.07 | 1.82 | 3.16 | ≤ 4 | % | fast_hot sample 5 | met |
+| rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean less three sigma |  | 0.769 | 1.01 | 1.81 | ≥ 1 | % | slow_cold sample 3sigma | **not met**, open |
+| rise of the tap above the regulation point at which the overshoot path pulls 5 uA into vg, mean plus three sigma |  | 2.40 | 2.64 | 3.76 | ≤ 4 | % | fast_hot sample 3sigma | met |
 
 A row shown as open stands on the sign-off's pending list with its cause. A goal row is
 printed by the sign-off and gates nothing.
@@ -213,52 +227,52 @@ The procedure is `nukta_rail.trim.trim()`. It uses the divider's own k(code) tab
 DAC's gain per code, and it rejects a reading outside 0.9 to 1.5 V, a missing or repeated
 reading and a code outside 0 to 31.
 
-The codes that the procedure chose in the run (`signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac), for the nominal part of
+The codes that the procedure chose in the run (`signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac), for the nominal part of
 each corner and over its 30 mismatch samples:
 
 | corner | nominal dtrim | nominal ptrim | dtrim over samples | ptrim over samples | worst trimmed error over samples |
 |---|---|---|---|---|---|
-| tt | 14 | 20 | 11 to 16 | 17 to 22 | -1.31 % (sample 21) |
-| slow_cold | 13 | 20 | 10 to 15 | 18 to 23 | -1.46 % (sample 8) |
-| fast_hot | 15 | 18 | 12 to 17 | 15 to 21 | -1.23 % (sample 23) |
+| tt | 14 | 20 | 12 to 15 | 18 to 22 | -1.26 % (sample 12) |
+| slow_cold | 13 | 20 | 11 to 15 | 19 to 22 | -1.48 % (sample 29) |
+| fast_hot | 15 | 18 | 13 to 17 | 16 to 19 | -1.30 % (sample 24) |
 
 ![output over temperature before and after trim](trim_vout.png)
 
 Output at 1.8 V and no load, from -40 to 125 °C, before trim (dotted, mid-scale codes) and
 after trim (solid), for the nominal part of each corner. The band is ±2 %. Run:
-`signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+`signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![trimmed error over the samples](trim_histogram.png)
 
 The signed worst error of each mismatch sample after trim, over -40 to 125 °C and 1.5,
-1.8 and 1.98 V, in bins of 0.2 %, stacked by corner. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+1.8 and 1.98 V, in bins of 0.2 %, stacked by corner. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ## Typical curves
 
 ![loop gain and phase](loop_gain.png)
 
 Loop gain and phase by Tian's injection between the tap and the amplifier, at mid-scale
-codes with 100 pF, at 0 mA (solid) and 2 mA (dashed). Run: `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` of 2026-12-25 02:35 UTC, commit e7ede75 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+codes with 100 pF, at 0 mA (solid) and 2 mA (dashed). Run: `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` of 2026-12-25 05:42 UTC, commit 19fed65 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![supply rejection](psrr.png)
 
 Supply rejection from 10 Hz to 10 MHz at 2 mA and 1.5 V, mid-scale codes, at
-tt, slow_cold, fast_hot. Run: `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` of 2026-12-25 02:35 UTC, commit e7ede75 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+tt, slow_cold, fast_hot. Run: `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` of 2026-12-25 05:42 UTC, commit 19fed65 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![output noise density](noise.png)
 
 Output noise density from 10 Hz to 10 MHz at 2 mA, mid-scale codes, from .noise, at
-tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![start-up](startup.png)
 
 Output after a supply ramp from 0 V over 1 µs (left) and 1 ms (right), mid-scale codes,
-with no load (dotted) and 2 mA drawn by a 600 Ω resistor (solid). Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+with no load (dotted) and 2 mA drawn by a 600 Ω resistor (solid). Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![load step](load_step.png)
 
 Output for a load step from 0.1 to 2 mA at 60 µs and back at 90 µs, both with 1 µs
-edges, at the corner's supply, at tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, miller_comp, pass_dev, ptat_dac.
+edges, at the corner's supply, at tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![load-step edges](edges.png)
 
@@ -283,18 +297,64 @@ Highest output after a supply dip against the depth of the dip. The supply falls
 from the corner's level to the depth, stays there for the dip length and recovers in
 1 µs. Each point is the highest over the lengths 1 µs, 10 µs, 100 µs and 1 ms, with no load (dotted)
 and 5 mA drawn by a 240 Ω resistor (solid). The dashed line is the 1.26 V limit
-of the dip peak rows. Run: `signoff sim signoff/nukta_rail.toml dip --corner tt,slow_cold,fast_hot --at depth=0,0.5,0.9,1.0,1.1,1.2,1.3,1.4,1.5 --at length=1u,10u,100u,1m --at rload=1g,240 -j 2 --out build/dips`, which simulates the extracted reference core with the other blocks as schematics. The grid is tabulated in
+of the dip peak rows. Run: `signoff sim signoff/nukta_rail.toml dip --corner tt,slow_cold,fast_hot --at depth=0,0.5,0.9,1.0,1.1,1.2,1.3,1.4,1.5 --at length=1u,10u,100u,1m --at rload=1g,240 -j 6 --out build/dips`, which simulates the extracted reference core with the other blocks as schematics. The grid is tabulated in
 [Recovery from supply dips](dips.md).
+
+## Line-voltage compensation
+
+Without compensation the output rises by about 3 to 4 mV per volt of supply, because the
+PTAT current grows with the supply and the loop gain is finite. With lcen high, the
+branch line_comp sources a current of about 0.17 µA/V, (vdd - Vsg)/R4 taken through a
+10:1 PMOS mirror with R4 of about 740 kΩ on res_high_po, into fb_force. That lowers the
+output by R2 times the current, about 3.4 mV/V. With lcen low the branch is open and
+draws no current.
+
+![output against supply in both modes](line_modes.png)
+
+Output against supply at 2 mA and mid-scale codes with lcen low (dotted) and high
+(solid). The curves are untrimmed, so the two modes also differ by the branch's DC share,
+about 3 mV at the output, which the trim takes up. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+
+The worst figure of each corner in both modes, from the run under Electrical
+characteristics:
+
+| figure | corner | lcen low | lcen high |
+|---|---|---|---|
+| line regulation at 2 mA (%/V) | tt | 0.238 | 0.0476 |
+| line regulation at 2 mA (%/V) | slow_cold | 0.337 | 0.0276 |
+| line regulation at 2 mA (%/V) | fast_hot | 0.295 | 0.0319 |
+| line regulation at 5 mA (%/V) | tt | 0.248 | 0.0368 |
+| line regulation at 5 mA (%/V) | slow_cold | 0.346 | 0.0361 |
+| line regulation at 5 mA (%/V) | fast_hot | 0.309 | 0.0453 |
+| quiescent current at 1.8 V, 27 °C (µA) | tt | 61.3 | 62.1 |
+| quiescent current at 1.8 V, 27 °C (µA) | slow_cold | 52.3 | 53.1 |
+| quiescent current at 1.8 V, 27 °C (µA) | fast_hot | 76.6 | 77.5 |
+| supply rejection at 100 kHz, 1.5 V, 2 mA (dB) | tt | 26.8 (worst of 8 samples) | 28.1 |
+| supply rejection at 100 kHz, 1.5 V, 2 mA (dB) | slow_cold | 24.6 (worst of 8 samples) | 26.2 |
+| supply rejection at 100 kHz, 1.5 V, 2 mA (dB) | fast_hot | 26.5 (worst of 8 samples) | 27.4 |
+| output noise at 2 mA (µVrms) | tt | 71.9 | 71.9 |
+| output noise at 2 mA (µVrms) | slow_cold | 65.2 | 65.2 |
+| output noise at 2 mA (µVrms) | fast_hot | 80.8 | 80.8 |
+
+The mode is chosen once for a part, and the part is trimmed in that mode, because the
+branch's DC share and its temperature drift are part of what the codes correct. lcen high
+suits a rail whose supply moves by more than a few hundred mV in use, at a cost of
+about 1 to 1.5 µA. lcen low saves that current where the supply is held within a narrow
+band. Toggling lcen while the rail is in use moves the output by the DC share, with no
+loss of regulation (row lcen_toggle).
 
 ## Model
 
-These figures come from the model and its command bench in `signoff run signoff/nukta_rail.toml` of 2026-12-25 02:52 UTC, where the model_agreement row is met. The deviation compares the trimmed model with the transistors at the same codes from -40 to 125 °C at the corner's supply with no load. The model's noise is a quadrature sum of the blocks' noise and is not held by any row. It reads above the noise testbench, because the PTAT generator's noise reaches the output through more than one block and is summed as if independent.
+These figures come from the model and its command bench in `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, where the model_agreement row is met. The deviation compares the trimmed model with the transistors at the same codes from -40 to 125 °C at the corner's supply with no load. A folder ending in lcen_1 ran, trimmed and compared the part with lcen high. The model's noise is a quadrature sum of the blocks' noise over 100 Hz to 10 kHz, the band of the noise testbench, and is not held by any row.
 
 | corner | codes dtrim, ptrim | deviation (mV) | model error (%) | transistor error (%) | model box TC (ppm/°C) | model noise (µVrms) |
 |---|---|---|---|---|---|---|
-| fast_hot | 15, 18 | 0.607 | 0.829 | 0.833 | 79.2 | 115 |
-| slow_cold | 13, 20 | 0.113 | 1.29 | 1.30 | 98.3 | 88.1 |
-| tt | 14, 20 | 0.282 | 0.716 | 0.720 | 83.3 | 99.1 |
+| fast_hot | 15, 18 | 0.607 | 0.829 | 0.833 | 79.2 | 80.8 |
+| fast_hot_lcen_1 | 15, 18 | 0.606 | 0.754 | 0.751 | 78.1 | 80.8 |
+| slow_cold | 13, 20 | 0.113 | 1.29 | 1.30 | 98.3 | 65.2 |
+| slow_cold_lcen_1 | 13, 21 | 0.116 | 0.863 | 0.873 | 93.6 | 65.8 |
+| tt | 14, 20 | 0.282 | 0.716 | 0.720 | 83.3 | 72.7 |
+| tt_lcen_1 | 14, 20 | 0.282 | 0.938 | 0.962 | 85.3 | 72.7 |
 
 Trim yield of model parts (made by python3 -m nukta_rail.yield_run build/yield/model/spec/model/tt build/yield/model/spec/model/slow_cold build/yield/model/spec/model/fast_hot --samples 6 --parts 10000; on 2026-12-24 15:00 UTC; model parts trimmed by nukta_rail.trim, error over -40 to 125 C in 5 C steps at 1.5, 1.8 and 1.98 V, no load). These figures come from the model, with parameters spread as the block testbenches show under mismatch (doc/yield.md).
 
@@ -306,8 +366,8 @@ Trim yield of model parts (made by python3 -m nukta_rail.yield_run build/yield/m
 
 ## Layout
 
-The reference core is drawn as one flat cell, ref_core, of 47,955 µm². Its
-extracted wiring capacitance is 2,424 fF, and extraction is capacitance only. The
+The reference core is drawn as one flat cell, ref_core, of 47,912 µm². Its
+extracted wiring capacitance is 2,479 fF, and extraction is capacitance only. The
 PTAT pair is interdigitated with dummies in its own guard ring, and the input pair is a
 one-row common centroid. The testbenches of the macro in the recorded run simulate
 the extracted core, while the pass device, divider, DAC and capacitors stay schematic with
@@ -315,7 +375,7 @@ estimated wire loads.
 
 ![ref_core layout](ref_core_layout.png)
 
-Run: `signoff run signoff/ref_core.toml` of 2026-12-25 02:52 UTC, commit e7ede75, on transistors, with ref_core (extracted by Magic), verdict PASS. DRC: no violation. LVS: 97 devices and 6 ports match.
+Run: `signoff run signoff/ref_core.toml` of 2026-12-25 05:11 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic), verdict PASS. DRC: no violation. LVS: 106 devices and 6 ports match.
 
 | parameter | conditions | min | typ | max | limit | unit | where worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -336,13 +396,14 @@ a commit, and its run is the one named in Recovery from supply dips.
 
 | data | run | date | commit | inputs hashed by the run | netlist |
 |---|---|---|---|---|---|
-| rows.csv, values.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 26 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| core.csv | `signoff run signoff/ref_core.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 4 as in the run | extracted: ref_core (extracted by Magic); schematic: none |
-| trim_sweeps.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 26 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| trim_parts.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 26 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| loop_gain.csv | `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` | 2026-12-25 02:35 UTC | e7ede75 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| psrr.csv | `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` | 2026-12-25 02:35 UTC | e7ede75 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| noise.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 26 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| startup.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 26 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| load_step.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 26 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
-| model.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 02:52 UTC | e7ede75 | all 26 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, miller_comp, pass_dev, ptat_dac |
+| rows.csv, values.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| core.csv | `signoff run signoff/ref_core.toml` | 2026-12-25 05:11 UTC | 19fed65 | all 4 as in the run | extracted: ref_core (extracted by Magic); schematic: none |
+| trim_sweeps.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| trim_parts.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| loop_gain.csv | `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` | 2026-12-25 05:42 UTC | 19fed65 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| psrr.csv | `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` | 2026-12-25 05:42 UTC | 19fed65 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| noise.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| startup.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| load_step.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| line.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| model.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |

@@ -589,6 +589,6 @@ line_comp block testbench, with the core extracted.
 - **First R4 overcompensated.** Ten 0.35 x 62 µm strips (about 590 kΩ) with the 10:1
   mirror gave 0.205 µA/V, and the slope at tt turned to -0.105 %/V at 2 mA. The slope
   without the branch is +0.24 %/V at tt, +0.34 %/V at slow_cold and +0.29 %/V at fast_hot.
-  The strips are now 78 µm (about 740 kΩ), which leaves -0.05 to +0.03 %/V at every
-  corner and load.
+  The strips are now 78 µm (about 740 kΩ), which leaves at most 0.051 %/V in magnitude
+  at every corner at 0, 2 and 5 mA (the whole run named in the README).
 
