@@ -52,7 +52,8 @@ PTAT current and the finite loop gain give. The part is trimmed in the mode it r
                                             └───────────────┘
 ```
 
-The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp.
+The reference core (ref_core) is ptat_gen, startup, ctat_gen and error_amp. line_comp (not shown) takes
+vdd and lcen and sources its current into fb_force beside the DAC.
 
 | port | direction | function |
 |---|---|---|
@@ -266,7 +267,7 @@ In the extracted layout (`signoff extract signoff/ref_core.toml`) vg carries 28.
 wire, arm couples at most 0.48 fF to x1, x2, vg or od, and gf has no coupling to vg or od.
 
 The start-up branch has its own supply pin, vdd_start, which the macro ties to vdd. The
-pass device, divider, DAC and capacitors stay schematic.
+pass device, divider, DAC, capacitors and line_comp stay schematic.
 
 ![ref_core layout](doc/ref_core_layout.png)
 

@@ -42,7 +42,9 @@ Approach for Low-Dropout Voltage Regulators", IEEE TCAS-II, 2014, sections II an
 ```
 
 The reference core (ref_core) holds ptat_gen, startup, ctat_gen and error_amp and is drawn
-as one flat cell. The pass device, divider, DAC and capacitors are schematics.
+as one flat cell. line_comp (not shown) takes vdd and lcen and sources its current into
+fb_force beside the DAC. The pass device, divider, DAC, capacitors and line_comp are
+schematics.
 
 ## Pins
 

@@ -293,7 +293,9 @@ unless a note says the core was extracted.
   (1.269 V); 40 pF with 10 pF on start (1.268 V, start-up too slow); an lvt pull-up
   (1.303 V, no change, because the tap already sits at Vctat). What is left is the
   PTAT current and Vctat, both about 10 mV high on their nodes for 1 to 2 µs while the
-  supply recovers. The row stays in signoff/pending.
+  supply recovers. With the hold in place, 2 and 6 pF from vdd to pg (so that pg follows
+  the supply up) gave 1.320 and 1.315 V for the 10 µs dip to 1.0 V (1.322 V without),
+  in copies of the extracted netlist. The row stays in signoff/pending.
 - **A proportional pull-up leaked at regulation.** The detector node as a diode with a
   30/1 lvt mirror into vg gave 1.278 V at tt with no load, and at fast_hot it pulled
   vg up at regulation and moved vout by 10 mV. An lvt switch for the pull-up did the
