@@ -200,9 +200,9 @@ draws doc/datasheet.md and its plots from them. Four targets stay out of CI and 
 results in doc/: `make crossings` (doc/crossings.md), `make dips` (the grid of supply dips,
 doc/dips.md), `make edges` (load-step edges from 10 ns to 1 µs, doc/edges.md) and `make
 mismatch-split` (mismatch confined to one block or device group, doc/mismatch_split.md,
-not run again since the overshoot path and the new CC2 switch). `make dips` and `make
-edges` were run on this circuit. `make crossings` was run before the hold on the pull-up
-limit, the shorter pull-up MOF and the compensation branch were added, and not again.
+not run again since the overshoot path and the new CC2 switch). `make dips`, `make
+edges` and `make crossings` were run on this circuit (crossings with lcen low, as its
+testbenches have no lcen condition).
 
 ## Quiescent current
 

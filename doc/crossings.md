@@ -65,9 +65,11 @@ plan states no number are stretch rows, printed only.
 
 ## Findings
 
-The table gives the rows that the last run below misses. The overshoot detector, whose
-copies load the first stage's x1 and x2, went into error_amp between the previous run and
-this one, so the amplifier's Gm, roll-off and current moved.
+The table gives the rows that the last run below misses. The hold on the pull-up limit's
+gate and the shorter pull-up MOF went into error_amp between the previous run and this
+one. The amplifier's current rose by about 0.5 µA, and no other row moved by more than
+0.3 dB or 0.2°. The overshoot detector, whose copies load the first stage's x1 and x2,
+went in the run before, and took the amplifier's Gm and roll-off down.
 
 | block | row | limit | worst | where | tt |
 |---|---|---|---|---|---|
@@ -77,7 +79,7 @@ this one, so the amplifier's Gm, roll-off and current moved.
 | error_amp | Gm, input 0.3 V | 100 to 150 µS | 50.5 µS | fast_hot_1v5 | not run |
 | error_amp | Gm, input 0.55 V | 100 to 150 µS | 88.9 µS | slow_cold | not run |
 | error_amp | Gm -3 dB frequency | at least 40 MHz | 16.3 MHz | slow_hot_1v98 | 18.9 MHz |
-| error_amp | supply current | at most 10 µA | 12.74 µA | fast_cold_1v98 | 12.41 µA |
+| error_amp | supply current | at most 10 µA | 13.37 µA | fast_cold_1v98 | 12.92 µA |
 | ptat_gen | ictat supply sensitivity | within ±1 %/V | 2.13 %/V | slow_cold | 1.32 %/V |
 | pass_dev | gate capacitance on vg | at most 0.52 pF | 0.635 pF | fast_cold_1v98 | 0.625 pF |
 
@@ -89,7 +91,7 @@ this one, so the amplifier's Gm, roll-off and current moved.
   and x2 in the block testbench, which carries estimated wire loads only). The whole
   circuit keeps at least 62.6° and 17.9 dB at every crossing in the stability testbench,
   and its own rows hold 57.7° and 18.8 dB over mismatch with the core extracted (README).
-- The amplifier's current includes about 3.4 µA for the detector.
+- The amplifier's current includes about 3.4 µA for the detector and 0.5 µA for the hold.
 - ptat_gen's ictat output moves by more than 1 %/V at most crossings. Its effect on Vctat
   is under 0.4 mV/V.
 - The 400/0.18 µm pass device, sized for 5 mA and for the amplifier's headroom at
@@ -111,13 +113,13 @@ The plan gives no limit for the resistance alone, so the rows are stretch rows.
 
 <!-- results: written by crossings/table.py -->
 
-The run finished at 2026-12-25 02:33 UTC on the design of commit 5a54b4f. It was made by `make crossings`, which runs the command below and then crossings/table.py.
+The run finished at 2026-12-25 06:18 UTC on the design of commit 0e153d4. It was made by `make crossings`, which runs the command below and then crossings/table.py.
 
     signoff run crossings/crossings.toml -j 2 --out build/crossings
 
-It ended in SIGNOFF FAIL. The values come from the schematic netlists of the leaf cells, and from the extracted core wherever a testbench reaches ref_core. The run's notes on netlists:
+It ended in SIGNOFF OPEN. The values come from the schematic netlists of the leaf cells, and from the extracted core wherever a testbench reaches ref_core. The run's notes on netlists:
 
-- pass_dev, miller_comp, divider, ptat_dac, cout: simulated from the SPICE netlist, with no layout extracted
+- pass_dev, miller_comp, divider, ptat_dac, cout and 1 more: simulated from the SPICE netlist, with no layout extracted
 - ptat_gen, startup, ctat_gen: simulated from the SPICE netlist, with no layout extracted
 - error_amp, pass_dev, miller_comp, cout: simulated from the SPICE netlist, with no layout extracted
 - pass_dev: simulated from the SPICE netlist, with no layout extracted
@@ -138,15 +140,14 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 ### Rows not met
 
 - `ptat_ictat_line` (fail): 2.13417 %/V (at least -1, at most 1) at slow_cold; 7 values from 0.86459 to 2.1342, 6 outside
-- `amp_gain` (fail): 52.7486 dB (at least 60) at fast_rc_high; 7 values from 52.749 to 62.369, 4 outside
-- `amp_gm` (fail): 67.1659 uS (at least 100, at most 150) at fast_hot_1v5; 7 values from 67.166 to 95.195, 7 outside
-- `amp_pole` (fail): 16.2675 MHz (at least 40) at slow_hot_1v98; 7 values from 16.267 to 20.83, 7 outside
-- `amp_current` (fail): 12.7397 uA (at most 10) at fast_cold_1v98; 7 values from 11.994 to 12.74, 7 outside
-- `amp_gain_low_input` (fail): 50.2505 dB (at least 60) at fast_rc_high vctat=0.3; 2 values from 50.251 to 51.042, 2 outside
-- `amp_gm_low_input` (fail): 50.5009 uS (at least 100, at most 150) at fast_hot_1v5 vctat=0.3; 2 values from 50.501 to 51.069, 2 outside
+- `amp_gain` (fail): 52.7457 dB (at least 60) at fast_rc_high; 7 values from 52.746 to 62.369, 4 outside
+- `amp_gm` (fail): 67.1837 uS (at least 100, at most 150) at fast_hot_1v5; 7 values from 67.184 to 95.195, 7 outside
+- `amp_pole` (fail): 16.2672 MHz (at least 40) at slow_hot_1v98; 7 values from 16.267 to 20.831, 7 outside
+- `amp_current` (fail): 13.3719 uA (at most 10) at fast_cold_1v98; 7 values from 12.557 to 13.372, 7 outside
+- `amp_gain_low_input` (fail): 50.2474 dB (at least 60) at fast_rc_high vctat=0.3; 2 values from 50.247 to 51.039, 2 outside
+- `amp_gm_low_input` (fail): 50.5134 uS (at least 100, at most 150) at fast_hot_1v5 vctat=0.3; 2 values from 50.513 to 51.082, 2 outside
 - `amp_gm_high_input` (fail): 88.8812 uS (at least 100, at most 150) at slow_cold vctat=0.55
 - `pass_gate` (fail): 0.635176 pF (at most 0.52) at fast_cold_1v98; 7 values from 0.57779 to 0.63518, 7 outside
-- `pending/loop_pm` (fail): nothing fails under the pending row crossings:spec:loop_pm: remove the row
 
 ### Every figure
 
@@ -157,7 +158,7 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | main | fast_hot_1v5 | vout_err_pct | 1.238 % | at most 10 % | met |
 | main | slow_hot_1v98 | vout_err_pct | 1.75 % | at most 10 % | met |
 | main | fast_cold_1v98 | vout_err_pct | 0.6153 % | at most 10 % | met |
-| main | fast_rc_high | vout_err_pct | 5.215 % | at most 10 % | met |
+| main | fast_rc_high | vout_err_pct | 5.216 % | at most 10 % | met |
 | main | slow_rc_low | vout_err_pct | 1.962 % | at most 10 % | met |
 | main | tt | vctat_v | 0.3955 V | 0.3 to 0.55 V | met |
 | main | slow_cold | vctat_v | 0.4637 V | 0.3 to 0.55 V | met |
@@ -182,37 +183,37 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | main | slow_rc_low | tail_vsd_v | 1.241 V | reported | reported |
 | stability | tt | pm_deg (iload=0) | 68.47 deg | at least 45 deg | met |
 | stability | tt | pm_deg (iload=2m) | 76.91 deg | at least 45 deg | met |
-| stability | slow_cold | pm_deg (iload=0) | 76.23 deg | at least 45 deg | met |
+| stability | slow_cold | pm_deg (iload=0) | 76.17 deg | at least 45 deg | met |
 | stability | slow_cold | pm_deg (iload=2m) | 79.53 deg | at least 45 deg | met |
-| stability | fast_hot_1v5 | pm_deg (iload=0) | 66.39 deg | at least 45 deg | met |
-| stability | fast_hot_1v5 | pm_deg (iload=2m) | 89.16 deg | at least 45 deg | met |
-| stability | slow_hot_1v98 | pm_deg (iload=0) | 69.29 deg | at least 45 deg | met |
+| stability | fast_hot_1v5 | pm_deg (iload=0) | 66.38 deg | at least 45 deg | met |
+| stability | fast_hot_1v5 | pm_deg (iload=2m) | 89.14 deg | at least 45 deg | met |
+| stability | slow_hot_1v98 | pm_deg (iload=0) | 69.28 deg | at least 45 deg | met |
 | stability | slow_hot_1v98 | pm_deg (iload=2m) | 82.4 deg | at least 45 deg | met |
-| stability | fast_cold_1v98 | pm_deg (iload=0) | 62.79 deg | at least 45 deg | met |
-| stability | fast_cold_1v98 | pm_deg (iload=2m) | 72.38 deg | at least 45 deg | met |
-| stability | fast_rc_high | pm_deg (iload=0) | 62.64 deg | at least 45 deg | met |
-| stability | fast_rc_high | pm_deg (iload=2m) | 91.26 deg | at least 45 deg | met |
+| stability | fast_cold_1v98 | pm_deg (iload=0) | 62.73 deg | at least 45 deg | met |
+| stability | fast_cold_1v98 | pm_deg (iload=2m) | 72.4 deg | at least 45 deg | met |
+| stability | fast_rc_high | pm_deg (iload=0) | 62.63 deg | at least 45 deg | met |
+| stability | fast_rc_high | pm_deg (iload=2m) | 91.25 deg | at least 45 deg | met |
 | stability | slow_rc_low | pm_deg (iload=0) | 67.68 deg | at least 45 deg | met |
-| stability | slow_rc_low | pm_deg (iload=2m) | 80.02 deg | at least 45 deg | met |
-| stability | tt | gm_db (iload=0) | 24.93 dB | at least 10 dB | met |
+| stability | slow_rc_low | pm_deg (iload=2m) | 80.01 deg | at least 45 deg | met |
+| stability | tt | gm_db (iload=0) | 24.94 dB | at least 10 dB | met |
 | stability | tt | gm_db (iload=2m) | 20.34 dB | at least 10 dB | met |
-| stability | slow_cold | gm_db (iload=0) | 24.14 dB | at least 10 dB | met |
-| stability | slow_cold | gm_db (iload=2m) | 22.24 dB | at least 10 dB | met |
+| stability | slow_cold | gm_db (iload=0) | 24.06 dB | at least 10 dB | met |
+| stability | slow_cold | gm_db (iload=2m) | 22.25 dB | at least 10 dB | met |
 | stability | fast_hot_1v5 | gm_db (iload=0) | 29.87 dB | at least 10 dB | met |
-| stability | fast_hot_1v5 | gm_db (iload=2m) | 20.09 dB | at least 10 dB | met |
+| stability | fast_hot_1v5 | gm_db (iload=2m) | 20.06 dB | at least 10 dB | met |
 | stability | slow_hot_1v98 | gm_db (iload=0) | 26.73 dB | at least 10 dB | met |
 | stability | slow_hot_1v98 | gm_db (iload=2m) | 20.96 dB | at least 10 dB | met |
-| stability | fast_cold_1v98 | gm_db (iload=0) | 25.65 dB | at least 10 dB | met |
-| stability | fast_cold_1v98 | gm_db (iload=2m) | 19.32 dB | at least 10 dB | met |
+| stability | fast_cold_1v98 | gm_db (iload=0) | 25.41 dB | at least 10 dB | met |
+| stability | fast_cold_1v98 | gm_db (iload=2m) | 19.49 dB | at least 10 dB | met |
 | stability | fast_rc_high | gm_db (iload=0) | 34 dB | at least 10 dB | met |
-| stability | fast_rc_high | gm_db (iload=2m) | 23.45 dB | at least 10 dB | met |
+| stability | fast_rc_high | gm_db (iload=2m) | 23.43 dB | at least 10 dB | met |
 | stability | slow_rc_low | gm_db (iload=0) | 24.74 dB | at least 10 dB | met |
 | stability | slow_rc_low | gm_db (iload=2m) | 17.63 dB | at least 10 dB | met |
-| stability | slow_cold | pm_deg (dcode=0, iload=0, pcode=31) | 70.4 deg | at least 45 deg | met |
-| stability | slow_cold | gm_db (dcode=0, iload=0, pcode=31) | 22.79 dB | at least 10 dB | met |
+| stability | slow_cold | pm_deg (dcode=0, iload=0, pcode=31) | 70.28 deg | at least 45 deg | met |
+| stability | slow_cold | gm_db (dcode=0, iload=0, pcode=31) | 22.69 dB | at least 10 dB | met |
 | stability | slow_cold | vout_v (dcode=0, iload=0, pcode=31) | 1.109 V | reported | reported |
-| stability | slow_cold | pm_deg (dcode=31, iload=0, pcode=0) | 80.08 deg | at least 45 deg | met |
-| stability | slow_cold | gm_db (dcode=31, iload=0, pcode=0) | 25.07 dB | at least 10 dB | met |
+| stability | slow_cold | pm_deg (dcode=31, iload=0, pcode=0) | 80.11 deg | at least 45 deg | met |
+| stability | slow_cold | gm_db (dcode=31, iload=0, pcode=0) | 25.17 dB | at least 10 dB | met |
 | stability | slow_cold | vout_v (dcode=31, iload=0, pcode=0) | 1.289 V | reported | reported |
 | ptat_gen | tt | idac_ua | 4.509 uA | at least 2.5 uA | met |
 | ptat_gen | slow_cold | idac_ua | 3.208 uA | at least 2.5 uA | met |
@@ -314,39 +315,39 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | error_amp | slow_rc_low | dc_gain_db | 55.54 dB | at least 60 dB | **missed** |
 | error_amp | tt | gm_us | 80.1 uS | 100 to 150 uS | **missed** |
 | error_amp | slow_cold | gm_us | 90.59 uS | 100 to 150 uS | **missed** |
-| error_amp | fast_hot_1v5 | gm_us | 67.17 uS | 100 to 150 uS | **missed** |
-| error_amp | slow_hot_1v98 | gm_us | 70.06 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_hot_1v5 | gm_us | 67.18 uS | 100 to 150 uS | **missed** |
+| error_amp | slow_hot_1v98 | gm_us | 70.07 uS | 100 to 150 uS | **missed** |
 | error_amp | fast_cold_1v98 | gm_us | 95.19 uS | 100 to 150 uS | **missed** |
-| error_amp | fast_rc_high | gm_us | 67.94 uS | 100 to 150 uS | **missed** |
-| error_amp | slow_rc_low | gm_us | 70.06 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_rc_high | gm_us | 67.96 uS | 100 to 150 uS | **missed** |
+| error_amp | slow_rc_low | gm_us | 70.07 uS | 100 to 150 uS | **missed** |
 | error_amp | tt | gm_f3db_mhz | 18.91 MHz | at least 40 MHz | **missed** |
 | error_amp | slow_cold | gm_f3db_mhz | 20.83 MHz | at least 40 MHz | **missed** |
-| error_amp | fast_hot_1v5 | gm_f3db_mhz | 16.31 MHz | at least 40 MHz | **missed** |
+| error_amp | fast_hot_1v5 | gm_f3db_mhz | 16.3 MHz | at least 40 MHz | **missed** |
 | error_amp | slow_hot_1v98 | gm_f3db_mhz | 16.27 MHz | at least 40 MHz | **missed** |
 | error_amp | fast_cold_1v98 | gm_f3db_mhz | 20.44 MHz | at least 40 MHz | **missed** |
-| error_amp | fast_rc_high | gm_f3db_mhz | 16.5 MHz | at least 40 MHz | **missed** |
+| error_amp | fast_rc_high | gm_f3db_mhz | 16.49 MHz | at least 40 MHz | **missed** |
 | error_amp | slow_rc_low | gm_f3db_mhz | 16.27 MHz | at least 40 MHz | **missed** |
-| error_amp | tt | iq_ua | 12.41 uA | at most 10 uA | **missed** |
-| error_amp | slow_cold | iq_ua | 12.32 uA | at most 10 uA | **missed** |
-| error_amp | fast_hot_1v5 | iq_ua | 11.99 uA | at most 10 uA | **missed** |
-| error_amp | slow_hot_1v98 | iq_ua | 12.49 uA | at most 10 uA | **missed** |
-| error_amp | fast_cold_1v98 | iq_ua | 12.74 uA | at most 10 uA | **missed** |
-| error_amp | fast_rc_high | iq_ua | 12.62 uA | at most 10 uA | **missed** |
-| error_amp | slow_rc_low | iq_ua | 12.49 uA | at most 10 uA | **missed** |
-| error_amp | tt | vout_unbiased_peak_v | 0.06397 V | at most 1.26 V | met |
-| error_amp | slow_cold | vout_unbiased_peak_v | 0.04649 V | at most 1.26 V | met |
-| error_amp | fast_hot_1v5 | vout_unbiased_peak_v | 0.08661 V | at most 1.26 V | met |
-| error_amp | slow_hot_1v98 | vout_unbiased_peak_v | 0.1152 V | at most 1.26 V | met |
+| error_amp | tt | iq_ua | 12.92 uA | at most 10 uA | **missed** |
+| error_amp | slow_cold | iq_ua | 12.73 uA | at most 10 uA | **missed** |
+| error_amp | fast_hot_1v5 | iq_ua | 12.56 uA | at most 10 uA | **missed** |
+| error_amp | slow_hot_1v98 | iq_ua | 12.87 uA | at most 10 uA | **missed** |
+| error_amp | fast_cold_1v98 | iq_ua | 13.37 uA | at most 10 uA | **missed** |
+| error_amp | fast_rc_high | iq_ua | 13.21 uA | at most 10 uA | **missed** |
+| error_amp | slow_rc_low | iq_ua | 12.87 uA | at most 10 uA | **missed** |
+| error_amp | tt | vout_unbiased_peak_v | 0.06398 V | at most 1.26 V | met |
+| error_amp | slow_cold | vout_unbiased_peak_v | 0.0465 V | at most 1.26 V | met |
+| error_amp | fast_hot_1v5 | vout_unbiased_peak_v | 0.08656 V | at most 1.26 V | met |
+| error_amp | slow_hot_1v98 | vout_unbiased_peak_v | 0.1151 V | at most 1.26 V | met |
 | error_amp | fast_cold_1v98 | vout_unbiased_peak_v | 0.0661 V | at most 1.26 V | met |
-| error_amp | fast_rc_high | vout_unbiased_peak_v | 0.1172 V | at most 1.26 V | met |
-| error_amp | slow_rc_low | vout_unbiased_peak_v | 0.1147 V | at most 1.26 V | met |
+| error_amp | fast_rc_high | vout_unbiased_peak_v | 0.1171 V | at most 1.26 V | met |
+| error_amp | slow_rc_low | vout_unbiased_peak_v | 0.1146 V | at most 1.26 V | met |
 | error_amp | tt | offset_mv | 0.3325 mV | reported | reported |
 | error_amp | slow_cold | offset_mv | 0.2134 mV | reported | reported |
-| error_amp | fast_hot_1v5 | offset_mv | 0.436 mV | reported | reported |
-| error_amp | slow_hot_1v98 | offset_mv | 0.5394 mV | reported | reported |
+| error_amp | fast_hot_1v5 | offset_mv | 0.4334 mV | reported | reported |
+| error_amp | slow_hot_1v98 | offset_mv | 0.5388 mV | reported | reported |
 | error_amp | fast_cold_1v98 | offset_mv | 0.247 mV | reported | reported |
-| error_amp | fast_rc_high | offset_mv | 0.4883 mV | reported | reported |
-| error_amp | slow_rc_low | offset_mv | 0.5394 mV | reported | reported |
+| error_amp | fast_rc_high | offset_mv | 0.4856 mV | reported | reported |
+| error_amp | slow_rc_low | offset_mv | 0.5388 mV | reported | reported |
 | error_amp | tt | vg_unbiased_v | 1.8 V | reported | reported |
 | error_amp | slow_cold | vg_unbiased_v | 1.5 V | reported | reported |
 | error_amp | fast_hot_1v5 | vg_unbiased_v | 1.5 V | reported | reported |
@@ -356,8 +357,8 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | error_amp | slow_rc_low | vg_unbiased_v | 1.98 V | reported | reported |
 | error_amp | fast_hot_1v5 | dc_gain_db (vctat=0.3) | 51.04 dB | at least 60 dB | **missed** |
 | error_amp | fast_rc_high | dc_gain_db (vctat=0.3) | 50.25 dB | at least 60 dB | **missed** |
-| error_amp | fast_hot_1v5 | gm_us (vctat=0.3) | 50.5 uS | 100 to 150 uS | **missed** |
-| error_amp | fast_rc_high | gm_us (vctat=0.3) | 51.07 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_hot_1v5 | gm_us (vctat=0.3) | 50.51 uS | 100 to 150 uS | **missed** |
+| error_amp | fast_rc_high | gm_us (vctat=0.3) | 51.08 uS | 100 to 150 uS | **missed** |
 | error_amp | slow_cold | dc_gain_db (vctat=0.55) | 62.32 dB | at least 60 dB | met |
 | error_amp | slow_cold | gm_us (vctat=0.55) | 88.88 uS | 100 to 150 uS | **missed** |
 | loop | tt | pm_deg (iload=0) | 67.88 deg | at least 45 deg | met |
@@ -365,27 +366,27 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | loop | slow_cold | pm_deg (iload=0) | 76.95 deg | at least 45 deg | met |
 | loop | slow_cold | pm_deg (iload=2m) | 86.57 deg | at least 45 deg | met |
 | loop | fast_hot_1v5 | pm_deg (iload=0) | 59.28 deg | at least 45 deg | met |
-| loop | fast_hot_1v5 | pm_deg (iload=2m) | 81.46 deg | at least 45 deg | met |
+| loop | fast_hot_1v5 | pm_deg (iload=2m) | 81.45 deg | at least 45 deg | met |
 | loop | slow_hot_1v98 | pm_deg (iload=0) | 68.55 deg | at least 45 deg | met |
 | loop | slow_hot_1v98 | pm_deg (iload=2m) | 83.37 deg | at least 45 deg | met |
-| loop | fast_cold_1v98 | pm_deg (iload=0) | 65.41 deg | at least 45 deg | met |
+| loop | fast_cold_1v98 | pm_deg (iload=0) | 65.4 deg | at least 45 deg | met |
 | loop | fast_cold_1v98 | pm_deg (iload=2m) | 81.22 deg | at least 45 deg | met |
-| loop | fast_rc_high | pm_deg (iload=0) | 59.43 deg | at least 45 deg | met |
-| loop | fast_rc_high | pm_deg (iload=2m) | 83.63 deg | at least 45 deg | met |
+| loop | fast_rc_high | pm_deg (iload=0) | 59.42 deg | at least 45 deg | met |
+| loop | fast_rc_high | pm_deg (iload=2m) | 83.62 deg | at least 45 deg | met |
 | loop | slow_rc_low | pm_deg (iload=0) | 64.52 deg | at least 45 deg | met |
 | loop | slow_rc_low | pm_deg (iload=2m) | 79.8 deg | at least 45 deg | met |
-| loop | tt | gm_db (iload=0) | 27.2 dB | at least 10 dB | met |
+| loop | tt | gm_db (iload=0) | 27.21 dB | at least 10 dB | met |
 | loop | tt | gm_db (iload=2m) | 21.28 dB | at least 10 dB | met |
 | loop | slow_cold | gm_db (iload=0) | 26.06 dB | at least 10 dB | met |
-| loop | slow_cold | gm_db (iload=2m) | 23.7 dB | at least 10 dB | met |
+| loop | slow_cold | gm_db (iload=2m) | 23.9 dB | at least 10 dB | met |
 | loop | fast_hot_1v5 | gm_db (iload=0) | 29.25 dB | at least 10 dB | met |
-| loop | fast_hot_1v5 | gm_db (iload=2m) | 19.67 dB | at least 10 dB | met |
+| loop | fast_hot_1v5 | gm_db (iload=2m) | 19.66 dB | at least 10 dB | met |
 | loop | slow_hot_1v98 | gm_db (iload=0) | 26.9 dB | at least 10 dB | met |
-| loop | slow_hot_1v98 | gm_db (iload=2m) | 19.75 dB | at least 10 dB | met |
-| loop | fast_cold_1v98 | gm_db (iload=0) | 28.32 dB | at least 10 dB | met |
+| loop | slow_hot_1v98 | gm_db (iload=2m) | 19.74 dB | at least 10 dB | met |
+| loop | fast_cold_1v98 | gm_db (iload=0) | 28.27 dB | at least 10 dB | met |
 | loop | fast_cold_1v98 | gm_db (iload=2m) | 22.25 dB | at least 10 dB | met |
-| loop | fast_rc_high | gm_db (iload=0) | 31.33 dB | at least 10 dB | met |
-| loop | fast_rc_high | gm_db (iload=2m) | 21.14 dB | at least 10 dB | met |
+| loop | fast_rc_high | gm_db (iload=0) | 31.32 dB | at least 10 dB | met |
+| loop | fast_rc_high | gm_db (iload=2m) | 21.13 dB | at least 10 dB | met |
 | loop | slow_rc_low | gm_db (iload=0) | 25.89 dB | at least 10 dB | met |
 | loop | slow_rc_low | gm_db (iload=2m) | 18.27 dB | at least 10 dB | met |
 | loop | tt | psrr_db (iload=2m, vdd=1.5) | 30.42 dB | at least 20 dB | met |
@@ -393,22 +394,22 @@ It ended in SIGNOFF FAIL. The values come from the schematic netlists of the lea
 | loop | fast_hot_1v5 | psrr_db (iload=2m, vdd=1.5) | 31.97 dB | at least 20 dB | met |
 | loop | slow_hot_1v98 | psrr_db (iload=2m, vdd=1.5) | 27.88 dB | at least 20 dB | met |
 | loop | fast_cold_1v98 | psrr_db (iload=2m, vdd=1.5) | 30.87 dB | at least 20 dB | met |
-| loop | fast_rc_high | psrr_db (iload=2m, vdd=1.5) | 26.65 dB | at least 20 dB | met |
+| loop | fast_rc_high | psrr_db (iload=2m, vdd=1.5) | 26.66 dB | at least 20 dB | met |
 | loop | slow_rc_low | psrr_db (iload=2m, vdd=1.5) | 32.55 dB | at least 20 dB | met |
 | loop | tt | ugf_mhz (iload=0) | 1.129 MHz | reported | reported |
 | loop | tt | ugf_mhz (iload=2m) | 4.26 MHz | reported | reported |
 | loop | slow_cold | ugf_mhz (iload=0) | 1.047 MHz | reported | reported |
-| loop | slow_cold | ugf_mhz (iload=2m) | 3.12 MHz | reported | reported |
+| loop | slow_cold | ugf_mhz (iload=2m) | 3.119 MHz | reported | reported |
 | loop | fast_hot_1v5 | ugf_mhz (iload=0) | 1.148 MHz | reported | reported |
-| loop | fast_hot_1v5 | ugf_mhz (iload=2m) | 4.899 MHz | reported | reported |
+| loop | fast_hot_1v5 | ugf_mhz (iload=2m) | 4.9 MHz | reported | reported |
 | loop | slow_hot_1v98 | ugf_mhz (iload=0) | 1.055 MHz | reported | reported |
-| loop | slow_hot_1v98 | ugf_mhz (iload=2m) | 4.483 MHz | reported | reported |
+| loop | slow_hot_1v98 | ugf_mhz (iload=2m) | 4.484 MHz | reported | reported |
 | loop | fast_cold_1v98 | ugf_mhz (iload=0) | 1.262 MHz | reported | reported |
 | loop | fast_cold_1v98 | ugf_mhz (iload=2m) | 4.332 MHz | reported | reported |
-| loop | fast_rc_high | ugf_mhz (iload=0) | 0.8972 MHz | reported | reported |
-| loop | fast_rc_high | ugf_mhz (iload=2m) | 4.141 MHz | reported | reported |
+| loop | fast_rc_high | ugf_mhz (iload=0) | 0.8974 MHz | reported | reported |
+| loop | fast_rc_high | ugf_mhz (iload=2m) | 4.142 MHz | reported | reported |
 | loop | slow_rc_low | ugf_mhz (iload=0) | 1.311 MHz | reported | reported |
-| loop | slow_rc_low | ugf_mhz (iload=2m) | 5.565 MHz | reported | reported |
+| loop | slow_rc_low | ugf_mhz (iload=2m) | 5.566 MHz | reported | reported |
 | pass_dev | tt | id_ma | 15.21 mA | at least 2 mA | met |
 | pass_dev | slow_cold | id_ma | 7.908 mA | at least 2 mA | met |
 | pass_dev | fast_hot_1v5 | id_ma | 12.25 mA | at least 2 mA | met |
