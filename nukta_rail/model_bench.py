@@ -32,8 +32,8 @@ NOISE_SINK = 26e-6         # A
 # The core is run without the loop: the amplifier input is driven through the
 # divider's resistance, vg is loaded by pass_dev and miller_comp with the drain held,
 # and idac feeds ptat_dac with its output held. line_comp sources into its own held
-# node, so that its current is not mixed with the DAC's legs. The DAC bits have their own sources,
-# so that a code change needs no reset.
+# node, so that its current is not mixed with the DAC's legs. The DAC bits have their
+# own sources, so that a code change needs no reset.
 CORE_DECK = """\
 nukta_rail model: reference core with its loads
 .include {header}
