@@ -282,16 +282,16 @@ Undershoot and overshoot for a step from 0.1 mA to the load and back, against th
 
 | load (mA) | edge (ns) | undershoot (mV) | overshoot (mV) |
 |---|---|---|---|
-| 2 | 10 | 258 (fast_hot) | 187 (fast_hot) |
-| 2 | 30 | 245 (fast_hot) | 172 (fast_hot) |
-| 2 | 100 | 171 (fast_hot) | 116 (fast_hot) |
-| 2 | 300 | 101 (fast_hot) | 72 (fast_hot) |
+| 2 | 10 | 258 (fast_hot) | 185 (fast_hot) |
+| 2 | 30 | 245 (fast_hot) | 171 (fast_hot) |
+| 2 | 100 | 171 (fast_hot) | 106 (fast_hot) |
+| 2 | 300 | 101 (fast_hot) | 67 (fast_hot) |
 | 2 | 1000 | 51 (fast_hot) | 36 (fast_hot) |
-| 5 | 10 | 441 (fast_hot) | 318 (fast_hot) |
-| 5 | 30 | 396 (fast_hot) | 288 (fast_hot) |
-| 5 | 100 | 258 (fast_hot) | 154 (slow_cold) |
-| 5 | 300 | 160 (fast_hot) | 85 (slow_cold) |
-| 5 | 1000 | 88 (fast_hot) | 63 (fast_hot) |
+| 5 | 10 | 441 (fast_hot) | 315 (fast_hot) |
+| 5 | 30 | 396 (fast_hot) | 283 (fast_hot) |
+| 5 | 100 | 258 (fast_hot) | 142 (slow_cold) |
+| 5 | 300 | 160 (fast_hot) | 80 (slow_cold) |
+| 5 | 1000 | 88 (fast_hot) | 61 (fast_hot) |
 
 ![recovery from supply dips](dips.png)
 
@@ -358,13 +358,16 @@ These figures come from the model and its command bench in `signoff run signoff/
 | tt | 14, 20 | 0.282 | 0.716 | 0.720 | 83.3 | 72.7 |
 | tt_lcen_1 | 14, 20 | 0.282 | 0.938 | 0.962 | 85.3 | 72.7 |
 
-Trim yield of model parts (made by python3 -m nukta_rail.yield_run build/yield/model/spec/model/tt build/yield/model/spec/model/slow_cold build/yield/model/spec/model/fast_hot --samples 6 --parts 10000; on 2026-12-24 15:00 UTC; model parts trimmed by nukta_rail.trim, error over -40 to 125 C in 5 C steps at 1.5, 1.8 and 1.98 V, no load). These figures come from the model, with parameters spread as the block testbenches show under mismatch (doc/yield.md).
+Trim yield of model parts (made by python3 -m nukta_rail.yield_run build/yield/model/spec/model/tt build/yield/model/spec/model/slow_cold build/yield/model/spec/model/fast_hot --samples 6 --parts 10000 --modes 0 1; on 2026-12-25 06:34 UTC; model parts trimmed by nukta_rail.trim, error over -40 to 125 C in 5 C steps at 1.5, 1.8 and 1.98 V, no load). These figures come from the model, with parameters spread as the block testbenches show under mismatch (doc/yield.md).
 
-| corner | parts | inside ±2 % | inside ±1 % | worst (%) |
-|---|---|---|---|---|
-| tt | 10000 | 100.00 % | 70.70 % | 1.387 |
-| slow_cold | 10000 | 100.00 % | 32.98 % | 1.677 |
-| fast_hot | 10000 | 100.00 % | 79.25 % | 1.526 |
+| lcen | corner | parts | inside ±2 % | inside ±1 % | worst (%) |
+|---|---|---|---|---|---|
+| low | tt | 10000 | 100.00 % | 70.42 % | 1.259 |
+| low | slow_cold | 10000 | 100.00 % | 32.38 % | 1.538 |
+| low | fast_hot | 10000 | 100.00 % | 78.54 % | 1.313 |
+| high | tt | 10000 | 100.00 % | 79.90 % | 1.265 |
+| high | slow_cold | 10000 | 100.00 % | 40.50 % | 1.481 |
+| high | fast_hot | 10000 | 100.00 % | 85.94 % | 1.263 |
 
 ## Layout
 
