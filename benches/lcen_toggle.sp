@@ -37,8 +37,9 @@ echo "vout_low_v = $&vout_low"
 echo "vout_high_v = $&vout_high"
 echo "vout_back_v = $&vout_back"
 echo "share_mv = $&share"
-* Both levels must regulate, and lcen low must give back the first level.
-if abs(vout_low - 1.2) < 0.12 & abs(vout_high - 1.2) < 0.12 & abs(vout_back - vout_low) < 0.002
+* Both levels must regulate, lcen low must give back the first level, and the toggle
+* must move the output by at least 0.5 mV, or it never reached the branch.
+if abs(vout_low - 1.2) < 0.12 & abs(vout_high - 1.2) < 0.12 & abs(vout_back - vout_low) < 0.002 & abs(share) > 0.5
   echo "excess_pct = $&excess_pct"
 else
   echo "output not regulating around the toggle"

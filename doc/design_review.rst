@@ -381,7 +381,7 @@ Review of the plan for dropout recovery and the drawn macro
        while the supply is steady and opens to tens of µA while the supply rises, so a
        return to light load does not drive vg past its level. A hold takes the limit's gate
        down with a falling supply, so the limit opens again after a short dip, and every
-       no-load dip of the grid peaks at most 1.254 V. Over 8 samples a corner the threshold
+       no-load dip of the grid peaks at most 1.254 V (`make dips`, doc/dips.md). Over 8 samples a corner the threshold
        lies between 1.07 and 3.16 %, and mean plus three σ stays under 4 % (3.76 % at
        fast_hot), but mean less three σ is 0.77 % at slow_cold, and the detector draws
        3.6 µA at ff against the 2 µA planned (0.7 µA more for the hold). Both stand in

@@ -40,10 +40,15 @@ foreach v 1.5 1.98
 end
 
 * FIGURES
-let off_out = idle[0]
-let off_supply = idle[1]
-echo "off_out_na = $&off_out"
-echo "off_supply_na = $&off_supply"
+* A supply current below zero is the -1 left by a failed op, not a leakage.
+if idle[1] >= 0
+  let off_out = idle[0]
+  let off_supply = idle[1]
+  echo "off_out_na = $&off_out"
+  echo "off_supply_na = $&off_supply"
+else
+  echo "error: no operating point with lcen low"
+end
 if vecmin(out) > 0
   let i15 = out[0]
   let i198 = out[1]

@@ -6,7 +6,7 @@ bandgap and LDO to settle and agree. It runs from 1.5 to 1.98 V, drives 0 to 5 m
 100 pF of on-chip capacitance and is trimmed by two static 5-bit codes. Figures at 10 mA
 are given as stretch figures only. A static pin, lcen, selects a line-voltage
 compensation mode that cuts the output's supply slope from about 0.3 %/V to under
-0.1 %/V for 1 to 1.5 µA more supply current.
+0.1 %/V for 1 to 1.5 µA more supply current (the run under Results).
 
 The error amplifier compares a CTAT voltage from a current-driven NMOS generator with a tap
 of the output divider, and an NMOS mirror draws a PTAT current out of the top of the lower
@@ -333,7 +333,9 @@ depth and length, and at most 1.254 V at 5 mA at tt and fast_hot (doc/dips.md). 
 slow_cold with 5 mA, dips to 1.0 and 1.1 V for 10 µs or longer peak at up to 1.324 V,
 because the reference itself comes back high for 1 to 2 µs. A recovery can also dip the
 output below its level by up to about 170 mV for less than 1 µs, as the pull-up takes vg
-close to vdd and the amplifier brings it back.
+close to vdd and the amplifier brings it back (copies of the dip grid's run folders with
+the hold added to the extracted netlist, before the core was drawn again; no row holds
+it).
 
 The trim pins and lcen are static CMOS levels referred to vdd. They are meant to be tied
 to fuses or to always-on registers, and they must not change while the rail is in use.

@@ -304,12 +304,14 @@ of the dip peak rows. Run: `signoff sim signoff/nukta_rail.toml dip --corner tt,
 
 ## Line-voltage compensation
 
-Without compensation the output rises by about 3 to 4 mV per volt of supply, because the
-PTAT current grows with the supply and the loop gain is finite. With lcen high, the
+Without compensation the output rises by about 3 to 4 mV per volt of supply (table
+below), because the PTAT current grows with the supply and the loop gain is finite. With lcen high, the
 branch line_comp sources a current of about 0.17 µA/V, (vdd - Vsg)/R4 taken through a
 10:1 PMOS mirror with R4 of about 740 kΩ on res_high_po, into fb_force. That lowers the
 output by R2 times the current, about 3.4 mV/V. With lcen low the branch is open and
-draws no current.
+draws no current. The branch's own figures (line_comp_branch_current and
+line_comp_off_current under Electrical characteristics) come from its block testbench in
+the same run.
 
 ![output against supply in both modes](line_modes.png)
 

@@ -352,7 +352,9 @@ unless a note says the core was extracted.
   the pull-up now takes vg close to vdd on a recovery from 1.0 to 1.2 V, and the output
   dips below its level by up to about 170 mV for less than 1 µs as the amplifier brings
   vg back (1.035 V at slow_cold after a 1.0 V dip of 10 µs with no load, against 1.18 V
-  before). The grid had such undershoots before, to 1.077 V at tt. No row holds the low
+  before, in copies of the grid's run folders with the hold added to the extracted
+  netlist before the core was drawn again). The grid had such undershoots before, to
+  1.077 V at tt. No row holds the low
   point after a recovery. The settling rows are met.
 - **The detector draws 3.6 µA at ff (2 µA planned).** Disconnecting MO1, MO2 and MSA in a
   copy of the extracted iq run at fast_hot lowers the supply current from 75.9 to
