@@ -245,7 +245,7 @@ C {lab_pin.sym} 3020 610 0 0 {name=l147 sig_type=std_logic lab=hb1}
 C {lab_pin.sym} 2980 640 0 0 {name=l148 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 3020 670 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 640 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {W/L 1/4 lvt: a quarter of MHR, so the hold acts only with arm some 50 mV above hb1 and stays off at rest over mismatch} 3220 560 0 0 0.2 0.2 {}
+T {W/L 1/4 lvt: a quarter of MHR, so the hold acts only with arm some 50 mV above hb1 and not at rest} 3220 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 640 0 0 {name=MHP W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3320 610 0 0 {name=l151 sig_type=std_logic lab=hc1}
 C {lab_pin.sym} 3280 640 0 0 {name=l152 sig_type=std_logic lab=arm}

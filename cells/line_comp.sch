@@ -8,7 +8,7 @@ C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=lcen}
 C {opin.sym} -400 -80 0 0 {name=p4 lab=iout}
-T {W/L 20/8: carries (vdd - Vsg)/R4, about 2 uA, long for matching and flicker noise} -80 -80 0 0 0.2 0.2 {}
+T {W/L 20/8: carries (vdd - Vsg)/R4, 0.9 to 1.3 uA at 1.98 V, long for matching and flicker noise} -80 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD W=20 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}

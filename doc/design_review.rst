@@ -338,8 +338,10 @@ with the core extracted, and from the dip grid (doc/dips.md).
        the PTAT generator overshot after a dip (6 pF on start) and the DAC's mirror gate
        was lifted as its legs left triode (20 pF on the gate). With the core extracted, the grid's worst
        dips at 5 mA peak at 1.257 V (tt) and 1.254 V (fast_hot), and every dip of 100 µs or
-       longer with no load stays under 1.26 V. Short dips with no load (1.404 V at tt for
-       1 µs) and slow_cold at 5 mA (1.324 V) still miss and stand in signoff/pending.
+       longer with no load stays under 1.26 V. Short dips with no load peaked at 1.404 V
+       (tt, 1 µs) until a hold on the pull-up limit's gate was added; now every dip of the
+       grid with no load peaks at most 1.254 V (`make dips`). slow_cold at 5 mA (1.324 V)
+       still misses and stands in signoff/pending.
      - The six dip-peak rows, the dip grid (`make dips`, doc/dips.md) and its plot in the
        datasheet.
    * - CC2's switched plate keeps the charge of the last event, so a return to light load
@@ -347,7 +349,8 @@ with the core extracted, and from the dip grid (doc/dips.md).
      - serious
      - MPS has its own gate node, which falls slowly at light load, so CC2 is reconnected
        over several microseconds and draws at most about 0.4 µA from vg. After the four histories the return
-       overshoots by at most 68 mV and undershoots by at most 91 mV.
+       overshoots by at most 64 mV and undershoots by at most 86 mV (the run named in the
+       README, with the hold on the pull-up limit in place).
      - load_return_overshoot and load_return_undershoot after four histories,
        load_step_overshoot at 2 and 5 mA, and the edge sweep (`make edges`).
    * - The crossings rows in signoff/pending carried figures from before the amplifier was

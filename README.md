@@ -66,10 +66,10 @@ vdd and lcen and sources its current into fb_force beside the DAC.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/nukta_rail.toml` on commit
-19fed65 and `signoff run signoff/ref_core.toml` on commit 59a1031 (the commits between
-them change only a block testbench and documents), on 2026-12-25 (1,200 s for the rows
-and 159 s for the faults on 7 cores), recorded in doc/data by `make record`.
+The figures below come from the whole `signoff run signoff/nukta_rail.toml` and `signoff
+run signoff/ref_core.toml` that `.ci/run` made on a clean clone of commit 5382e7f on
+2026-12-25 (1,250 s for the rows and 168 s for the faults on 8 cores), recorded in
+doc/data by `make record`.
 `signoff run signoff/nukta_rail.toml` ends SIGNOFF OPEN: every row is met except the two
 that stand in `signoff/pending` (the supply-dip peak at slow_cold with 5 mA and the
 overshoot threshold at mean less three standard deviations). `signoff run
@@ -159,16 +159,16 @@ supply dips, the overshoot path and the return to light load:
 | psrr_100k_10ma | supply rejection at 100 kHz, 10 mA, 1.5 V supply | at least 20 dB | 17.15 dB |  | stretch, missed |
 | dip_peak_tt_noload | highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 1.26 V | 1.254 V | tt depth=1.1 length=10u rload=1g | met |
 | dip_settle_tt_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 30 us | 0.4472 us | tt depth=1.1 length=10u rload=1g | met |
-| dip_peak_tt_5ma | highest Vout from the dip on, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.253 V | tt depth=1.0 length=10u rload=240 | met |
-| dip_settle_tt_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.03097 us | tt depth=1.0 length=10u rload=240 | met |
+| dip_peak_tt_5ma | highest Vout from the dip on, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.254 V | tt depth=1.0 length=1m rload=240 | met |
+| dip_settle_tt_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.04399 us | tt depth=1.0 length=1m rload=240 | met |
 | dip_peak_slow_cold_noload | highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 1.26 V | 1.251 V | slow_cold depth=1.1 length=10u rload=1g | met |
 | dip_settle_slow_cold_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | at most 30 us | 1.907 us | slow_cold depth=1.1 length=10u rload=1g | met |
 | dip_peak_slow_cold_5ma | highest Vout from the dip on, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.324 V | slow_cold depth=1.0 length=1m rload=240 | missed, pending |
 | dip_settle_slow_cold_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 2.629 us | slow_cold depth=1.0 length=1m rload=240 | met |
-| dip_peak_fast_hot_noload | highest Vout from the dip on, supply dip to 1.2 V for 10 us recovered in 1 us, no load | at most 1.26 V | 1.248 V | fast_hot depth=1.2 length=10u rload=1g | met |
-| dip_settle_fast_hot_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 10 us recovered in 1 us, no load | at most 30 us | 0.491 us | fast_hot depth=1.2 length=10u rload=1g | met |
-| dip_peak_fast_hot_5ma | highest Vout from the dip on, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.243 V | fast_hot depth=1.2 length=100u rload=240 | met |
-| dip_settle_fast_hot_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.6696 us | fast_hot depth=1.2 length=100u rload=240 | met |
+| dip_peak_fast_hot_noload | highest Vout from the dip on, supply dip to 1.3 V for 1 ms recovered in 1 us, no load | at most 1.26 V | 1.248 V | fast_hot depth=1.3 length=1m rload=1g | met |
+| dip_settle_fast_hot_noload | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.3 V for 1 ms recovered in 1 us, no load | at most 30 us | 0.5643 us | fast_hot depth=1.3 length=1m rload=1g | met |
+| dip_peak_fast_hot_5ma | highest Vout from the dip on, supply dip to 1.2 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 1.26 V | 1.245 V | fast_hot depth=1.2 length=1m rload=240 | met |
+| dip_settle_fast_hot_5ma | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | at most 30 us | 0.6691 us | fast_hot depth=1.2 length=1m rload=240 | met |
 | dip_vg_5ma | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | at most 0.05 V | 0.0411 V | tt depth=1.3 length=10u rload=240 | met |
 | dip_vg_5ma_fast_hot | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.2 V for 10 us, 240 ohm (5 mA) | at most 0.05 V | 0.03331 V | fast_hot depth=1.2 length=10u rload=240 | met |
 | load_return_overshoot | overshoot for a 5 to 0.1 mA return with 1 us edges, after 30 us at 5 mA (history 0), a hold at 5 mA from the operating point (history 1), a power-up into a 5 mA resistive load (history 2) and a supply dip to 1.2 V for 20 us at 5 mA (history 3) | at most 150 mV | 64.17 mV | fast_hot history=3 iload=5m | met |
@@ -286,8 +286,8 @@ On a fresh machine two commands do all the set-up and the work:
     bash .ci/run    # installs the Python packages, runs the tests and the whole sign-off
 
 `.ci/run` ends in `make test`, which runs pytest, draws the core's layout and runs
-`signoff run` on every configuration in `signoff/`. On a clean clone of commit 00e2fb3
-with an empty HOME it took 22 min 7 s on 8 cores (2026-12-25), 1,099 s of it for the
+`signoff run` on every configuration in `signoff/`. On a clean clone of commit 5382e7f
+with an empty HOME it took 24 min 19 s on 8 cores (2026-12-25), 1,250 s of it for the
 macro's rows. Open items stand in `signoff/pending`,
 which CI prints. While designing, `signoff sim signoff/nukta_rail.toml
 BENCH --corner tt` runs one testbench at one corner. A deck run by hand in plain ngspice
@@ -324,7 +324,7 @@ The macro needs vdd, vss, the ten trim pins and lcen. vout carries its own 100 p
 capacitor is added outside, and the load may be anywhere from 0 to 5 mA. The
 specification's rows hold at 2 mA, and rows of our own hold the same figures at 5 mA.
 Load steps with edges faster than about 500 ns undershoot by more than 150 mV at 5 mA
-(doc/edges.md), and the return from 5 mA overshoots by at most 68 mV with 1 µs edges,
+(doc/edges.md), and the return from 5 mA overshoots by at most 64 mV with 1 µs edges,
 whatever the load's history (load_return_overshoot in the run under Results).
 
 A supply dip below regulation leaves the rail as high as the pass device allows. After

@@ -76,7 +76,7 @@ capacitors low). Rows that name a supply or temperature override the corner's ow
 
 ## Electrical characteristics
 
-Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac. The sign-off verdict of that run is OPEN.
+Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac. The sign-off verdict of that run is OPEN.
 
 Minimum and maximum are taken over the corners and, where a row has them, over the mismatch
 samples. Typical is the tt value, or the mean of the tt samples where the row runs with
@@ -176,16 +176,16 @@ goals. The status is the sign-off's own for each row. Errors are magnitudes in p
 | supply rejection at 100 kHz, 10 mA, 1.5 V supply | 10 mA, 1.5 V | 17.1 | 24.2 | 24.2 | ≥ 20 (goal) | dB | slow_cold | reported |
 | highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 1.25 | 1.25 | 1.25 | ≤ 1.26 | V | tt | met |
 | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 0.447 | 0.447 | 0.447 | ≤ 30 | µs | tt | met |
-| highest Vout from the dip on, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 1.25 | 1.25 | 1.25 | ≤ 1.26 | V | tt | met |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 10 us recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 0.0310 | 0.0310 | 0.0310 | ≤ 30 | µs | tt | met |
+| highest Vout from the dip on, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=1m, rload=240 | 1.25 | 1.25 | 1.25 | ≤ 1.26 | V | tt | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=1m, rload=240 | 0.0440 | 0.0440 | 0.0440 | ≤ 30 | µs | tt | met |
 | highest Vout from the dip on, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 1.25 | — | 1.25 | ≤ 1.26 | V | slow_cold | met |
 | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.1 V for 10 us recovered in 1 us, no load | depth=1.1, length=10u, rload=1g | 1.91 | — | 1.91 | ≤ 30 | µs | slow_cold | met |
 | highest Vout from the dip on, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=1m, rload=240 | 1.32 | — | 1.32 | ≤ 1.26 | V | slow_cold | **not met**, open |
 | time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.0 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.0, length=1m, rload=240 | 2.63 | — | 2.63 | ≤ 30 | µs | slow_cold | met |
-| highest Vout from the dip on, supply dip to 1.2 V for 10 us recovered in 1 us, no load | depth=1.2, length=10u, rload=1g | 1.25 | — | 1.25 | ≤ 1.26 | V | fast_hot | met |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 10 us recovered in 1 us, no load | depth=1.2, length=10u, rload=1g | 0.491 | — | 0.491 | ≤ 30 | µs | fast_hot | met |
-| highest Vout from the dip on, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=100u, rload=240 | 1.24 | — | 1.24 | ≤ 1.26 | V | fast_hot | met |
-| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 100 us recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=100u, rload=240 | 0.670 | — | 0.670 | ≤ 30 | µs | fast_hot | met |
+| highest Vout from the dip on, supply dip to 1.3 V for 1 ms recovered in 1 us, no load | depth=1.3, length=1m, rload=1g | 1.25 | — | 1.25 | ≤ 1.26 | V | fast_hot | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.3 V for 1 ms recovered in 1 us, no load | depth=1.3, length=1m, rload=1g | 0.564 | — | 0.564 | ≤ 30 | µs | fast_hot | met |
+| highest Vout from the dip on, supply dip to 1.2 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=1m, rload=240 | 1.25 | — | 1.25 | ≤ 1.26 | V | fast_hot | met |
+| time after the supply is back until Vout stays within 1% of its final value, supply dip to 1.2 V for 1 ms recovered in 1 us, 240 ohm (5 mA) | depth=1.2, length=1m, rload=240 | 0.669 | — | 0.669 | ≤ 30 | µs | fast_hot | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=0.9, length=10u, rload=240 | 0.00000196 | 0.00000898 | 0.00000898 | ≤ 0.05 | V | tt | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.0, length=10u, rload=240 | 0.00000591 | 0.0000288 | 0.0000288 | ≤ 0.05 | V | tt | met |
 | highest vg from 2 us after the supply reaches the dip's depth to the recovery, dips to 0.9 to 1.3 V for 10 us, 240 ohm (5 mA) | depth=1.1, length=10u, rload=240 | 0.0000104 | 0.000916 | 0.000916 | ≤ 0.05 | V | tt | met |
@@ -229,7 +229,7 @@ The procedure is `nukta_rail.trim.trim()`. It uses the divider's own k(code) tab
 DAC's gain per code, and it rejects a reading outside 0.9 to 1.5 V, a missing or repeated
 reading and a code outside 0 to 31.
 
-The codes that the procedure chose in the run (`signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac), for the nominal part of
+The codes that the procedure chose in the run (`signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac), for the nominal part of
 each corner and over its 30 mismatch samples:
 
 | corner | nominal dtrim | nominal ptrim | dtrim over samples | ptrim over samples | worst trimmed error over samples |
@@ -242,39 +242,39 @@ each corner and over its 30 mismatch samples:
 
 Output at 1.8 V and no load, from -40 to 125 °C, before trim (dotted, mid-scale codes) and
 after trim (solid), for the nominal part of each corner. The band is ±2 %. Run:
-`signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+`signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![trimmed error over the samples](trim_histogram.png)
 
 The signed worst error of each mismatch sample after trim, over -40 to 125 °C and 1.5,
-1.8 and 1.98 V, in bins of 0.2 %, stacked by corner. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+1.8 and 1.98 V, in bins of 0.2 %, stacked by corner. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ## Typical curves
 
 ![loop gain and phase](loop_gain.png)
 
 Loop gain and phase by Tian's injection between the tap and the amplifier, at mid-scale
-codes with 100 pF, at 0 mA (solid) and 2 mA (dashed). Run: `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` of 2026-12-25 05:42 UTC, commit 19fed65 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+codes with 100 pF, at 0 mA (solid) and 2 mA (dashed). Run: `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` of 2026-12-25 05:42 UTC, commit 5382e7f with uncommitted changes at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![supply rejection](psrr.png)
 
 Supply rejection from 10 Hz to 10 MHz at 2 mA and 1.5 V, mid-scale codes, at
-tt, slow_cold, fast_hot. Run: `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` of 2026-12-25 05:42 UTC, commit 19fed65 at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+tt, slow_cold, fast_hot. Run: `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` of 2026-12-25 05:42 UTC, commit 5382e7f with uncommitted changes at recording, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![output noise density](noise.png)
 
 Output noise density from 10 Hz to 10 MHz at 2 mA, mid-scale codes, from .noise, at
-tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![start-up](startup.png)
 
 Output after a supply ramp from 0 V over 1 µs (left) and 1 ms (right), mid-scale codes,
-with no load (dotted) and 2 mA drawn by a 600 Ω resistor (solid). Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+with no load (dotted) and 2 mA drawn by a 600 Ω resistor (solid). Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![load step](load_step.png)
 
 Output for a load step from 0.1 to 2 mA at 60 µs and back at 90 µs, both with 1 µs
-edges, at the corner's supply, at tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+edges, at the corner's supply, at tt, slow_cold, fast_hot. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 ![load-step edges](edges.png)
 
@@ -317,7 +317,7 @@ the same run.
 
 Output against supply at 2 mA and mid-scale codes with lcen low (dotted) and high
 (solid). The curves are untrimmed, so the two modes also differ by the branch's DC share,
-about 3 mV at the output, which the trim takes up. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
+about 3 mV at the output, which the trim takes up. Run: `signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic) and the schematics of cout, divider, line_comp, miller_comp, pass_dev, ptat_dac.
 
 The worst figure of each corner in both modes, from the run under Electrical
 characteristics:
@@ -349,7 +349,7 @@ loss of regulation (row lcen_toggle).
 
 ## Model
 
-These figures come from the model and its command bench in `signoff run signoff/nukta_rail.toml` of 2026-12-25 05:39 UTC, where the model_agreement row is met. The deviation compares the trimmed model with the transistors at the same codes from -40 to 125 °C at the corner's supply with no load. A folder ending in lcen_1 ran, trimmed and compared the part with lcen high. The model's noise is a quadrature sum of the blocks' noise over 100 Hz to 10 kHz, the band of the noise testbench, and is not held by any row.
+These figures come from the model and its command bench in `signoff run signoff/nukta_rail.toml` of 2026-12-25 07:38 UTC, where the model_agreement row is met. The deviation compares the trimmed model with the transistors at the same codes from -40 to 125 °C at the corner's supply with no load. A folder ending in lcen_1 ran, trimmed and compared the part with lcen high. The model's noise is a quadrature sum of the blocks' noise over 100 Hz to 10 kHz, the band of the noise testbench, and is not held by any row.
 
 | corner | codes dtrim, ptrim | deviation (mV) | model error (%) | transistor error (%) | model box TC (ppm/°C) | model noise (µVrms) |
 |---|---|---|---|---|---|---|
@@ -382,7 +382,7 @@ estimated wire loads.
 
 ![ref_core layout](ref_core_layout.png)
 
-Run: `signoff run signoff/ref_core.toml` of 2026-12-25 05:11 UTC, commit 19fed65, on transistors, with ref_core (extracted by Magic), verdict PASS. DRC: no violation. LVS: 106 devices and 6 ports match.
+Run: `signoff run signoff/ref_core.toml` of 2026-12-25 07:38 UTC, commit 5382e7f with uncommitted changes, on transistors, with ref_core (extracted by Magic), verdict PASS. DRC: no violation. LVS: 106 devices and 6 ports match.
 
 | parameter | conditions | min | typ | max | limit | unit | where worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -403,14 +403,14 @@ a commit, and its run is the one named in Recovery from supply dips.
 
 | data | run | date | commit | inputs hashed by the run | netlist |
 |---|---|---|---|---|---|
-| rows.csv, values.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| core.csv | `signoff run signoff/ref_core.toml` | 2026-12-25 05:11 UTC | 19fed65 | all 4 as in the run | extracted: ref_core (extracted by Magic); schematic: none |
-| trim_sweeps.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| trim_parts.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| loop_gain.csv | `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` | 2026-12-25 05:42 UTC | 19fed65 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| psrr.csv | `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` | 2026-12-25 05:42 UTC | 19fed65 at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| noise.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| startup.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| load_step.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| line.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
-| model.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 05:39 UTC | 19fed65 | all 30 as in the run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| rows.csv, values.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| core.csv | `signoff run signoff/ref_core.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 2 of 4 changed since the run (build/layout/ref_core.gds, build/lvs/ref_core.spice) | extracted: ref_core (extracted by Magic); schematic: none |
+| trim_sweeps.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| trim_parts.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| loop_gain.csv | `signoff sim signoff/nukta_rail.toml stability --corner tt,slow_cold,fast_hot` | 2026-12-25 05:42 UTC | 5382e7f with uncommitted changes at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| psrr.csv | `signoff sim signoff/nukta_rail.toml psrr --corner tt,slow_cold,fast_hot` | 2026-12-25 05:42 UTC | 5382e7f with uncommitted changes at recording | none, a single-bench run | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| noise.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| startup.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| load_step.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| line.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
+| model.csv | `signoff run signoff/nukta_rail.toml` | 2026-12-25 07:38 UTC | 5382e7f with uncommitted changes | 8 of 30 changed since the run (build/cells/cout.spice, build/cells/divider.spice, build/cells/line_comp.spice) | extracted: ref_core (extracted by Magic); schematic: cout, divider, line_comp, miller_comp, pass_dev, ptat_dac |
