@@ -48,7 +48,7 @@ ROWS = {
     "phase_margin_dtrim31": ("Phase margin", "dtrim 31, ptrim 0"),
     "gain_margin_dtrim0": ("Gain margin", "dtrim 0, ptrim 31"),
     "gain_margin_dtrim31": ("Gain margin", "dtrim 31, ptrim 0"),
-    "startup": ("Start-up time to 1 %", "from the supply at 1.5 V, 0 and 2 mA"),
+    "startup": ("Start-up time to 1 %", "from the supply at 1.5 V, mid-scale codes, 0 and 2 mA"),
     "startup_peak": ("Peak output during start-up", "0 and 2 mA"),
     "ptat_startup": ("PTAT generator start-up to 2 %", "10 mismatch samples a corner"),
     "startup_branch_off": ("Start-up branch current, running", ""),
@@ -56,6 +56,12 @@ ROWS = {
     "model_agreement": ("Model against transistors after trim", "-40 to 125 °C"),
     "idac_min": ("PTAT current to the DAC (core alone)", "after a 1 µs ramp"),
     "idac_typical": ("PTAT current to the DAC (core alone)", "tt, design centre"),
+}
+
+# conditions of rows of our own whose wording is the sign-off's
+OWN_CONDITIONS = {
+    "startup_5ma": "mid-scale codes",
+    "startup_10ma": "mid-scale codes",
 }
 
 
@@ -233,7 +239,7 @@ def characteristics(rows, values):
              "|---|---|---|---|---|---|---|---|---|"]
     for name in order:
         row = next(r for r in rows if r["row"] == name)
-        parameter, conditions = ROWS.get(name, (row["about"], ""))
+        parameter, conditions = ROWS.get(name, (row["about"], OWN_CONDITIONS.get(name, "")))
         unit = UNITS.get(row["unit"], row["unit"])
         entries = by_row.get(name, [])
         if row["status"] == "not run":

@@ -114,8 +114,8 @@ goals. The status is the sign-off's own for each row. Errors are magnitudes in p
 | Gain margin | dtrim 31, ptrim 0, 0 mA | 25.2 | 25.7 | 31.3 | ≥ 10 | dB | slow_cold | met |
 | Gain margin | dtrim 31, ptrim 0, 2 mA | 20.3 | 20.3 | 22.7 | ≥ 10 | dB | tt | met |
 | Gain margin | dtrim 31, ptrim 0, 5 mA | 22.4 | 22.8 | 27.8 | ≥ 10 | dB | fast_hot | met |
-| Start-up time to 1 % | from the supply at 1.5 V, 0 and 2 mA, 1 µs ramp | 14.4 | 14.4 | 26.7 | ≤ 30 | µs | slow_cold | met |
-| Start-up time to 1 % | from the supply at 1.5 V, 0 and 2 mA, 1 ms ramp | 0 | 0 | 0 | ≤ 30 | µs | tt | met |
+| Start-up time to 1 % | from the supply at 1.5 V, mid-scale codes, 0 and 2 mA, 1 µs ramp | 14.4 | 14.4 | 26.7 | ≤ 30 | µs | slow_cold | met |
+| Start-up time to 1 % | from the supply at 1.5 V, mid-scale codes, 0 and 2 mA, 1 ms ramp | 0 | 0 | 0 | ≤ 30 | µs | tt | met |
 | Peak output during start-up | 0 and 2 mA, 1 µs ramp | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
 | Peak output during start-up | 0 and 2 mA, 1 ms ramp | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
 | PTAT generator start-up to 2 % | 10 mismatch samples a corner, 1 µs ramp | 13.0 | 13.1 | 22.3 | ≤ 30 | µs | slow_cold sample 7 | met |
@@ -158,16 +158,16 @@ goals. The status is the sign-off's own for each row. Errors are magnitudes in p
 | |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 5 mA | 5 mA | 0.248 | 0.248 | 0.346 | ≤ 1 | %/V | slow_cold | met |
 | output noise 0.1 to 10 kHz at 5 mA, integrated from .noise on transistors | 5 mA | 65.2 | 71.9 | 80.9 | ≤ 150 | µVrms | fast_hot | met |
 | |Vout(5 mA) - Vout(0)| / 1.2 V at a 1.5 V supply, DC | 5 mA, iload_high=10m, 1.5 V | 0.0430 | 0.0527 | 0.134 | ≤ 0.5 | % | fast_hot | met |
-| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | 1 µs ramp, rload=240 | 14.4 | 14.4 | 26.7 | ≤ 30 | µs | slow_cold | met |
-| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | 1 ms ramp, rload=240 | 0 | 0 | 0 | ≤ 30 | µs | tt | met |
+| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | mid-scale codes, 1 µs ramp, rload=240 | 14.4 | 14.4 | 26.7 | ≤ 30 | µs | slow_cold | met |
+| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 240 Ohm | mid-scale codes, 1 ms ramp, rload=240 | 0 | 0 | 0 | ≤ 30 | µs | tt | met |
 | highest Vout during start-up, 1 us and 1 ms ramps, no load and 240 Ohm | 1 µs ramp, rload=240 | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
 | highest Vout during start-up, 1 us and 1 ms ramps, no load and 240 Ohm | 1 ms ramp, rload=240 | 1.19 | 1.20 | 1.21 | ≤ 1.26 | V | slow_cold | met |
 | undershoot for a 0.1 to 5 mA load step with 1 us edges | 5 mA | 59.5 | 61.9 | 88.0 | ≤ 150 | mV | fast_hot | met |
 | |Vout(1.98 V) - Vout(1.5 V)| / 0.48 V / 1.2 V at 10 mA | 10 mA | 0.290 | 0.290 | 0.710 | ≤ 1 (goal) | %/V | slow_cold | reported |
 | output noise 0.1 to 10 kHz at 10 mA, integrated from .noise on transistors | 10 mA | 62.7 | 71.9 | 80.9 | ≤ 150 (goal) | µVrms | fast_hot | reported |
 | |Vout(10 mA) - Vout(0)| / 1.2 V at a 1.5 V supply, DC, from the same sweep as the 5 mA row | 5 mA, iload_high=10m, 1.5 V | 0.0818 | 0.0818 | 0.230 | ≤ 0.5 (goal) | % | slow_cold | reported |
-| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 120 Ohm | 1 µs ramp, rload=120 | 14.5 | 14.5 | 26.7 | ≤ 30 (goal) | µs | slow_cold | reported |
-| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 120 Ohm | 1 ms ramp, rload=120 | 0 | 0 | 0 | ≤ 30 (goal) | µs | tt | reported |
+| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 120 Ohm | mid-scale codes, 1 µs ramp, rload=120 | 14.5 | 14.5 | 26.7 | ≤ 30 (goal) | µs | slow_cold | reported |
+| time after the supply source reaches 1.5 V until Vout stays within 1 % of its final value, 1 us and 1 ms ramps, no load and 120 Ohm | mid-scale codes, 1 ms ramp, rload=120 | 0 | 0 | 0 | ≤ 30 (goal) | µs | tt | reported |
 | highest Vout during start-up, 1 us and 1 ms ramps, no load and 120 Ohm | 1 µs ramp, rload=120 | 1.19 | 1.20 | 1.21 | ≤ 1.26 (goal) | V | slow_cold | reported |
 | highest Vout during start-up, 1 us and 1 ms ramps, no load and 120 Ohm | 1 ms ramp, rload=120 | 1.19 | 1.20 | 1.21 | ≤ 1.26 (goal) | V | slow_cold | reported |
 | undershoot for a 0.1 to 10 mA load step with 1 us edges | 10 mA | 90.8 | 96.0 | 126 | ≤ 150 (goal) | mV | fast_hot | reported |
@@ -237,6 +237,9 @@ each corner and over its 30 mismatch samples:
 | tt | 14 | 20 | 12 to 15 | 18 to 22 | -1.26 % (sample 12) |
 | slow_cold | 13 | 20 | 11 to 15 | 19 to 22 | -1.48 % (sample 29) |
 | fast_hot | 15 | 18 | 13 to 17 | 16 to 19 | -1.30 % (sample 24) |
+
+At slow_cold on the 1 µs ramp, start-up takes longer than 30 µs at codes that set the
+output low (dtrim 0 with ptrim 31, for example) and for some trimmed mismatch samples.
 
 ![output over temperature before and after trim](trim_vout.png)
 
